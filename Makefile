@@ -1,0 +1,30 @@
+# ---------------------------------------------------------------------------
+# Makefile  nerve-split build, tests and sign-off
+# ---------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIG  := signoff/nerve_split.toml
+
+.PHONY: all netlists test pattern tables signoff clean
+
+all: netlists test
+
+# ---------------------------------------------------------------- generated files
+netlists:
+	$(PYTHON) -m nerve_split.netlists spice/ns_macro.sp
+	$(PYTHON) -m nerve_split.sequence benches/stimulus
+
+# ---------------------------------------------------------------- checks
+test:
+	$(PYTHON) -m pytest -q
+
+pattern:
+	signoff sim $(CONFIG) pattern --corner typ
+
+tables:
+	$(PYTHON) -m nerve_split.tables build/tables
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

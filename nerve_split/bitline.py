@@ -1,0 +1,64 @@
+# ---------------------------------------------------------------------------
+# nerve_split/bitline.py  bitline differential at sense enable
+# ---------------------------------------------------------------------------
+"""Post script of the bitline bench: ``python3 -m nerve_split.bitline``.
+
+At the rising 50 % point of SAE in each read, the differential is the data
+bitline less the reference bitline for a '1' and the reverse for a '0', so
+a differential of the wrong sign is negative. The lower of the two sense
+inputs is printed beside it, and every read's latched output is checked."""
+
+import os
+import sys
+from pathlib import Path
+
+from . import sequence
+from .waveform import WaveformError, first_crossing, read_table, value_at
+
+BIT = 0
+
+
+def sense_points(table, cycles, memory):
+    """(expected bit, differential V, lower input V, output V / supply) for each read."""
+    reads = sequence.expected_reads(cycles, memory)
+    indices = [index for index, cycle in enumerate(cycles) if cycle.operation == "read"]
+    found = []
+    for index, (moment, address, word) in zip(indices, reads):
+        start, end = sequence.rising_edge(index), sequence.rising_edge(index + 1)
+        supply = value_at(table["scale"], table["v(vdd)"], start)
+        strobe = first_crossing(table["scale"], table["v(xdut.sae)"], supply / 2, "rise", start, end, "SAE")
+        top = value_at(table["scale"], table["v(xdut.blt0)"], strobe)
+        bottom = value_at(table["scale"], table["v(xdut.blb0)"], strobe)
+        data, reference = (top, bottom) if address < sequence.WORDS // 2 else (bottom, top)
+        bit = word >> BIT & 1
+        found.append((bit, data - reference if bit else reference - data, min(top, bottom),
+                      value_at(table["scale"], table["v(q0)"], moment) / supply))
+    return found
+
+
+def figures(points):
+    zeros = [difference for bit, difference, _low, _out in points if bit == 0]
+    ones = [difference for bit, difference, _low, _out in points if bit == 1]
+    if not zeros or not ones:
+        raise WaveformError("the sequence lacks a read '0' or a read '1'")
+    wrong = sum(not (output > 0.6 if bit else output < 0.4) for bit, _difference, _low, output in points)
+    return {"diff0_mv": min(zeros) * 1e3, "diff1_mv": min(ones) * 1e3,
+            "low_input_mv": min(low for _bit, _difference, low, _out in points) * 1e3, "wrong_reads": wrong}
+
+
+def main(argv):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    make, memory = sequence.SEQUENCES["bitline"]
+    try:
+        table = read_table(folder / "bitline.txt", ["v(vdd)", "v(q0)", "v(xdut.sae)", "v(xdut.blt0)", "v(xdut.blb0)"])
+        found = figures(sense_points(table, make(), memory))
+    except WaveformError as error:
+        print(f"bitline: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

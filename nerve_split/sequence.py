@@ -1,0 +1,215 @@
+# ---------------------------------------------------------------------------
+# nerve_split/sequence.py  bench cycle sequences and their input stimulus
+# ---------------------------------------------------------------------------
+"""Cycle sequences for the macro benches, the PWL stimulus that drives them,
+and the read-back that each sequence expects.
+
+Every input pin is driven from an ideal source through 1 kOhm with 200 ps
+edges (10 to 90 %). Inputs for cycle k change half a period before its
+rising edge, so they have half a period of setup and of hold.
+"""
+
+import dataclasses
+import sys
+from pathlib import Path
+
+PERIOD = 20e-9
+FIRST_EDGE = 5e-9
+EDGE = 250e-12          # 0 to 100 %, so 200 ps from 10 to 90 %
+SOURCE_OHMS = 1000
+WIDTH = 8
+WORDS = 16
+
+
+@dataclasses.dataclass(frozen=True)
+class Cycle:
+    operation: str      # read, write or idle
+    address: int = 0
+    data: int = 0
+
+
+def rising_edge(index):
+    return FIRST_EDGE + index * PERIOD
+
+
+# ---------------------------------------------------------------- sequences
+
+def checkerboard_word(address, inverse=False):
+    word = 0x55 if address % 2 == 0 else 0xAA
+    return word ^ 0xFF if inverse else word
+
+
+def pattern():
+    """Checkerboard and its inverse, written and read back at every address."""
+    cycles = [Cycle("idle"), Cycle("idle")]
+    for inverse in (False, True):
+        cycles += [Cycle("write", address, checkerboard_word(address, inverse)) for address in range(WORDS)]
+        cycles += [Cycle("read", address) for address in range(WORDS)]
+    return cycles + [Cycle("idle")]
+
+
+def disturb():
+    """Neighbour cases: write after write, read '1' right after writing '0'
+    at the next address (in the same half and across halves), read after a
+    read of a row holding '0', and a first read on discharged bitlines."""
+    cycles = [
+        Cycle("read", 1),                       # bitlines start at 0 V
+        Cycle("write", 2, 0x00), Cycle("write", 3, 0x00),
+        Cycle("write", 5, 0x00), Cycle("read", 6),
+        Cycle("write", 7, 0x00), Cycle("read", 8),
+        Cycle("write", 15, 0x00), Cycle("read", 0),
+        Cycle("read", 9), Cycle("read", 10),
+        Cycle("read", 12), Cycle("read", 13),
+        Cycle("read", 4), Cycle("read", 11),
+        Cycle("idle"),
+    ]
+    return cycles
+
+
+DISTURB_MEMORY = {0: 0xFF, 1: 0xFF, 2: 0xFF, 3: 0xFF, 4: 0x00, 5: 0xFF, 6: 0xFF, 7: 0xFF,
+                  8: 0xFF, 9: 0x00, 10: 0xFF, 11: 0xFF, 12: 0x00, 13: 0xFF, 14: 0x00, 15: 0xFF}
+
+
+def access():
+    """Every output bit toggles twice, reading across the two halves."""
+    return [Cycle("idle"), Cycle("read", 2), Cycle("read", 9), Cycle("read", 2), Cycle("read", 9), Cycle("idle")]
+
+
+ACCESS_MEMORY = {address: 0x55 if address < 8 else 0xAA for address in range(WORDS)}
+
+
+def supply():
+    """Alternating writes and reads of changing data after two settling cycles."""
+    cycles = [Cycle("write", 0, 0x00), Cycle("read", 0)]
+    for index in range(4):
+        cycles += [Cycle("write", 3 * index + 1, 0x5A ^ (0xFF * (index % 2))), Cycle("read", 3 * index + 2)]
+    return cycles + [Cycle("idle")]
+
+
+SUPPLY_MEMORY = {address: checkerboard_word(address) for address in range(WORDS)}
+
+def bitline():
+    """Read '0' and read '1' in each half of column 0."""
+    return [Cycle("idle"), Cycle("read", 3), Cycle("read", 4), Cycle("read", 11), Cycle("read", 12), Cycle("idle")]
+
+
+BITLINE_MEMORY = {address: 0xFF if address % 4 == 0 else 0x00 for address in range(WORDS)}
+
+SEQUENCES = {"pattern": (pattern, None), "disturb": (disturb, DISTURB_MEMORY),
+             "access": (access, ACCESS_MEMORY), "supply": (supply, SUPPLY_MEMORY),
+             "bitline": (bitline, BITLINE_MEMORY)}
+# The bitline bench simulates column 0 alone.
+COLUMNS = {"bitline": [0]}
+
+
+# ---------------------------------------------------------------- stimulus
+
+def pin_levels(cycles):
+    """{pin: [0 or 1 for each cycle]} for every input pin but the clock."""
+    levels = {pin: [] for pin in ["CE", "WE", *[f"A{bit}" for bit in range(4)], *[f"D{bit}" for bit in range(WIDTH)]]}
+    held = Cycle("idle")
+    for cycle in cycles:
+        # Address and data hold their last value through idle cycles.
+        if cycle.operation != "idle":
+            held = cycle
+        levels["CE"].append(int(cycle.operation != "idle"))
+        levels["WE"].append(int(cycle.operation == "write"))
+        for bit in range(4):
+            levels[f"A{bit}"].append(held.address >> bit & 1)
+        for bit in range(WIDTH):
+            levels[f"D{bit}"].append(held.data >> bit & 1)
+    return levels
+
+
+def pwl(levels):
+    """PWL points for one pin: each change ramps over EDGE, centred half a period before its edge."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            middle = rising_edge(index) - PERIOD / 2
+            points += [(middle - EDGE / 2, levels[index - 1]), (middle + EDGE / 2, levels[index])]
+    return " ".join(f"{time * 1e9:.4f}n {'{vdd}' if level else '0'}" for time, level in points)
+
+
+def stimulus(name, cycles, margin_code=0):
+    lines = [
+        f"* {name} stimulus, {len(cycles)} cycles at {1e-6 / PERIOD:g} MHz",
+        "* Generated by nerve_split/sequence.py; edit the generator, not this file.",
+        "",
+        f"VCLK SCLK 0 PULSE(0 {{vdd}} {(FIRST_EDGE - EDGE / 2) * 1e9:g}n {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
+        f"{(PERIOD / 2 - EDGE) * 1e9:g}n {PERIOD * 1e9:g}n)",
+        f"RCLK SCLK CLK {SOURCE_OHMS}",
+    ]
+    for pin, levels in pin_levels(cycles).items():
+        lines += [f"V{pin} S{pin} 0 PWL({pwl(levels)})", f"R{pin} S{pin} {pin} {SOURCE_OHMS}"]
+    for bit in range(2):
+        level = "{vdd}" if margin_code >> bit & 1 else "0"
+        lines += [f"VMC{bit} SMC{bit} 0 {level}", f"RMC{bit} SMC{bit} MC{bit} {SOURCE_OHMS}"]
+    lines.append(f".param stop_time={rising_edge(len(cycles)) * 1e9:g}n")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- expected reads
+
+def expected_reads(cycles, memory=None):
+    """(sample time, address, expected word) for each read; a word never written is None.
+
+    Q is sampled 1 ns before the next rising edge, long after the access time
+    and before the next read can move it."""
+    memory, found = dict(memory or {}), []
+    for index, cycle in enumerate(cycles):
+        if cycle.operation == "write":
+            memory[cycle.address] = cycle.data
+        elif cycle.operation == "read":
+            found.append((rising_edge(index + 1) - 1e-9, cycle.address, memory.get(cycle.address)))
+    return found
+
+
+# ---------------------------------------------------------------- initial array
+
+CELL = "xdut.xcol{column}.xc{row}"
+REFERENCE = "xdut.xcol{column}.xr{half}"
+
+
+def initial_conditions(name, memory, discharged=False, columns=range(WIDTH), top="xdut"):
+    """.ic lines that store memory in the array, and optionally start every bitline at 0 V."""
+    lines = [f"* {name} array contents at time 0",
+             "* Generated by nerve_split/sequence.py; edit the generator, not this file."]
+    if discharged:
+        lines += [f".ic v({top}.blt{column})=0 v({top}.blb{column})=0" for column in columns]
+    for address, word in sorted(memory.items()):
+        for column in columns:
+            cell = CELL.format(column=column, row=address).replace("xdut", top, 1)
+            one = word >> column & 1
+            lines.append(f".ic v({cell}.q)={'{vdd}' if one else '0'} v({cell}.qb)={'0' if one else '{vdd}'}")
+    return "\n".join(lines) + "\n"
+
+
+def probes(name):
+    """The disturb bench's .save list and control block: every cell, reference cell and output."""
+    nodes = ["v(vdd)", *[f"v(q{bit})" for bit in range(WIDTH)]]
+    nodes += [f"v({CELL.format(column=column, row=row)}.q)" for row in range(WORDS) for column in range(WIDTH)]
+    nodes += [f"v({REFERENCE.format(column=column, half=half)}.q)" for column in range(WIDTH) for half in "tb"]
+    lines = [f"* {name} probes", "* Generated by nerve_split/sequence.py; edit the generator, not this file."]
+    lines += [".save " + " ".join(nodes[start:start + 6]) for start in range(0, len(nodes), 6)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "run"]
+    lines += [f"wrdata {name}.txt " + " ".join(nodes)]
+    lines += ["rusage totiter traniter tranpoints totcputime", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else "benches/stimulus")
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, (make, memory) in SEQUENCES.items():
+        (folder / f"{name}.sp").write_text(stimulus(name, make()))
+        if memory is not None:
+            (folder / f"{name}_array.sp").write_text(
+                initial_conditions(name, memory, name == "disturb", COLUMNS.get(name, range(WIDTH))))
+    (folder / "disturb_probes.sp").write_text(probes("disturb"))
+    leakage = [initial_conditions("leakage", dict.fromkeys(range(WORDS), word), top=top) for top, word in (("xzero", 0x00), ("xone", 0xFF))]
+    (folder / "leakage_array.sp").write_text(leakage[0] + "".join(leakage[1].splitlines(keepends=True)[2:]))
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,201 @@
+# ---------------------------------------------------------------------------
+# tests/test_cellmargin.py  cell bench figures on synthetic tables
+# ---------------------------------------------------------------------------
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nerve_split import cellmargin
+from nerve_split.waveform import WaveformError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+VDD = 1.2
+
+
+# ---------------------------------------------------------------- synthetic tables
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(f"{name:>14}" for name in names)]
+    lines += [" ".join(f"{value:14.7e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def ramp(scale, start, end, vdd=VDD):
+    return np.clip((scale - start) / (end - start), 0.0, 1.0) * vdd
+
+
+def step(scale, moment, before, after, width=1e-3):
+    """A straight edge centred on moment."""
+    return before + (after - before) * np.clip((scale - moment) / width + 0.5, 0.0, 1.0)
+
+
+def sweep_columns(reset_flip, write_flip, vdd=VDD):
+    """The deck's phase sweep: WLR up to VDD, then WL; the cell flips at the given line levels."""
+    phase = np.linspace(0.0, 2 * vdd, 2401)
+    wlr = np.where(phase <= vdd, phase, 0.0)
+    wl = np.where(phase > vdd, phase - vdd, 0.0)
+    q = np.zeros_like(phase)
+    if reset_flip is not None:
+        q = step(phase, reset_flip, 0.0, vdd)
+    if write_flip is not None:
+        q = np.minimum(q, step(phase, vdd + write_flip, vdd, 0.0))
+    return {"v-sweep": phase, "v(wl)": wl, "v(wlr)": wlr, "v(xcell.q)": q, "v(xcell.qb)": vdd - q,
+            "v(vdd)": np.full_like(phase, vdd)}
+
+
+def butterfly_columns(right_start, left_start, vdd=VDD):
+    sweep = np.linspace(0.0, vdd, 601)
+    return {"v-sweep": sweep,
+            "v(q_left)": np.clip(vdd - 50 * (sweep - left_start), 0, vdd),
+            "v(qb_right)": np.clip(vdd - 50 * (sweep - right_start), 0, vdd),
+            "v(vdd)": np.full_like(sweep, vdd)}
+
+
+@pytest.fixture
+def run(tmp_path):
+    def make(reset_flip=0.9, write_flip=0.7, right_start=0.4, left_start=0.7):
+        write_table(tmp_path / "sweeps.txt", sweep_columns(reset_flip, write_flip))
+        write_table(tmp_path / "butterfly.txt", butterfly_columns(right_start, left_start))
+        return tmp_path
+    return make
+
+
+# ---------------------------------------------------------------- flip detection
+
+def test_reset_and_write_flip_levels(run):
+    values = cellmargin.figures(run(reset_flip=0.9, write_flip=0.7))
+    assert values["wm_reset_mv"] == pytest.approx(300.0, abs=1.0)
+    assert values["wm_write_mv"] == pytest.approx(500.0, abs=1.0)
+
+
+def test_weaker_phase_is_picked_in_both_orders(run):
+    first = cellmargin.figures(run(reset_flip=1.0, write_flip=0.6))
+    assert first["wm_mv"] == pytest.approx(first["wm_reset_mv"])
+    assert first["wm_mv"] == pytest.approx(200.0, abs=1.0)
+    second = cellmargin.figures(run(reset_flip=0.6, write_flip=1.0))
+    assert second["wm_mv"] == pytest.approx(second["wm_write_mv"])
+    assert second["wm_mv"] == pytest.approx(200.0, abs=1.0)
+
+
+def test_reset_that_never_flips_is_an_error(run):
+    with pytest.raises(WaveformError, match="reset phase"):
+        cellmargin.figures(run(reset_flip=None, write_flip=0.7))
+
+
+def test_write_that_never_flips_is_an_error(run):
+    folder = run()
+    columns = sweep_columns(0.9, None)
+    write_table(folder / "sweeps.txt", columns)
+    with pytest.raises(WaveformError, match="write phase"):
+        cellmargin.figures(folder)
+
+
+def test_flip_after_the_line_tops_out_is_an_error():
+    scale = np.linspace(0.0, 2.0, 2001)
+    line = ramp(scale, 0.2, 1.2)
+    q = step(scale, 1.5, 0.0, VDD)
+    with pytest.raises(WaveformError, match="with the line at VDD"):
+        cellmargin.flip_margin(scale, line, q, VDD - q, VDD, writes=1, name="late")
+
+
+def test_flip_the_wrong_way_is_an_error():
+    # A cell that starts at '1' and is pushed to '0' is no reset.
+    scale = np.linspace(0.0, 2.0, 2001)
+    line = ramp(scale, 0.2, 1.2)
+    q = step(scale, 0.8, VDD, 0.0)
+    with pytest.raises(WaveformError, match="does not hold '0' when the line leaves 0"):
+        cellmargin.flip_margin(scale, line, q, VDD - q, VDD, writes=1, name="swapped")
+    assert cellmargin.flip_margin(scale, line, q, VDD - q, VDD, writes=0, name="write") == pytest.approx(0.48, abs=0.002)
+
+
+# ---------------------------------------------------------------- read SNM
+
+def test_read_snm_is_the_smaller_lobe(run):
+    # Right half switching at 0.4 V and left at 0.7 V give lobes of 401.5 mV
+    # (Q low) and 701.5 mV (Q high); swapping the halves swaps the lobes.
+    assert cellmargin.figures(run(right_start=0.4, left_start=0.7))["rsnm_mv"] == pytest.approx(401.5, abs=1)
+    assert cellmargin.figures(run(right_start=0.7, left_start=0.4))["rsnm_mv"] == pytest.approx(401.5, abs=1)
+
+
+def test_sweep_short_of_the_supply_is_an_error(run):
+    folder = run()
+    columns = butterfly_columns(0.4, 0.7)
+    keep = columns["v-sweep"] <= 0.8
+    write_table(folder / "butterfly.txt", {name: values[keep] for name, values in columns.items()})
+    with pytest.raises(WaveformError, match="sweep covers"):
+        cellmargin.figures(folder)
+
+
+def test_moving_supply_is_an_error(run):
+    folder = run()
+    columns = butterfly_columns(0.4, 0.7)
+    columns["v(vdd)"] = np.linspace(1.0, 1.2, len(columns["v(vdd)"]))
+    write_table(folder / "butterfly.txt", columns)
+    with pytest.raises(WaveformError, match="steady supply"):
+        cellmargin.figures(folder)
+
+
+# ---------------------------------------------------------------- bad files
+
+def test_missing_table_fails_without_figures(run, capsys, monkeypatch):
+    folder = run()
+    (folder / "sweeps.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert cellmargin.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "sweeps.txt: no such table" in captured.err
+
+
+def test_missing_column_is_an_error(run):
+    folder = run()
+    columns = sweep_columns(0.9, 0.7)
+    del columns["v(wlr)"]
+    write_table(folder / "sweeps.txt", columns)
+    with pytest.raises(WaveformError, match="no column v\\(wlr\\)"):
+        cellmargin.figures(folder)
+
+
+def test_truncated_table_is_an_error(run):
+    folder = run()
+    shutil.copy(CASES / "cell_sweeps_truncated.txt", folder / "sweeps.txt")
+    with pytest.raises(WaveformError, match="columns where the header has"):
+        cellmargin.figures(folder)
+
+
+def test_garbled_table_is_an_error(run):
+    folder = run()
+    shutil.copy(CASES / "cell_butterfly_garbled.txt", folder / "butterfly.txt")
+    with pytest.raises(WaveformError, match="not a finite number"):
+        cellmargin.figures(folder)
+
+
+def test_main_prints_the_four_figures(run, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run(reset_flip=0.9, write_flip=0.7)))
+    assert cellmargin.main() == 0
+    names = re.findall(r"^(\w+) = -?\d+\.\d+$", capsys.readouterr().out, re.M)
+    assert names == ["rsnm_mv", "wm_reset_mv", "wm_write_mv", "wm_mv"]
+
+
+# ---------------------------------------------------------------- reference cell sizes
+
+def device_sizes(path):
+    sizes = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"(XP1|XN1|XNA|XP2|XN2|XNR)\s.*?\bw=(\S+)\s+l=(\S+)", line)
+        if match:
+            sizes[match[1]] = (match[2], match[3])
+    return sizes
+
+
+def test_reference_cell_repeats_the_cell_devices():
+    cell = device_sizes(ROOT / "spice" / "ns_cell.sp")
+    reference = device_sizes(ROOT / "spice" / "ns_refcell.sp")
+    assert len(cell) == 6
+    assert reference == cell
