@@ -54,7 +54,7 @@ XMF FOOT FOOT VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.
 * ---------------------------------------------------------------- tap reservoirs
 * Shares of (VDD - FOOT): 16/30 weakest (10), 18/30 nominal (00),
 * 20/30 stronger (01), 22/30 strongest (11)
-XC10 L16 VSS cap_cmim w=30u l=30u $ 1.35 pF typ: with XT10P, a read dips VREF under 18 mV at every corner
+XC10 L16 VSS cap_cmim w=30u l=30u $ 1.35 pF typ: with XT10P, a read dips VREF under 18 mV at the five corners
 XC00 L18 VSS cap_cmim w=30u l=30u $ as XC10
 XC01 L20 VSS cap_cmim w=30u l=30u $ as XC10
 XC11 L22 VSS cap_cmim w=30u l=30u $ as XC10
@@ -68,9 +68,9 @@ XI1N MC1B MC1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 
 * Break before make
 * SBxx is low while code xx is selected. Each NAND rises fast and falls
-* slowly into the switch gate, and each SBxx inverter falls fast, so the
-* old switch opens before the new one closes. An overlap would short two
-* reservoirs and disturb both by tens of mV.
+* slowly into the switch gate, and each Sxx inverter falls fast, so the
+* old switch opens before the new one closes; an overlap would let two
+* reservoirs share charge through both switches.
 XN10PA SB10 MC1  VDD  VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.51p  as=0.51p  pd=3.68u ps=3.68u $ fast rise opens the switch first
 XN10PB SB10 MC0B VDD  VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.51p  as=0.51p  pd=3.68u ps=3.68u $ as XN10PA
 XN10NA SB10 MC1  X10  VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.057p pd=1.28u ps=0.98u $ weak stack closes the switch late
