@@ -68,11 +68,10 @@ XONE  VDDONE  0 array
 .tran 1n 200n
 
 * Standby from 150 ns on, the array set by .ic
-.meas tran izero avg i(vzero) from=150n to=200n
-.meas tran ione  avg i(vone)  from=150n to=200n
-
 .control
 run
+meas tran izero avg i(vzero) from=150n to=200n
+meas tran ione  avg i(vone)  from=150n to=200n
 let na_per_bit = -(izero + ione) / 2 / 128 * 1e9
 let na_zero = -izero / 128 * 1e9
 let na_one = -ione / 128 * 1e9

@@ -4,6 +4,7 @@ nerve-split pattern bench, checkerboard and inverse at every address
 * ---------------------------------------------------------------------------
 .include ../spice/ns_macro.sp
 .include stimulus/pattern.sp
+.include stimulus/pattern_array.sp
 
 VDD VDD 0 {vdd}
 XDUT CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 MC0 MC1

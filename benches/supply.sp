@@ -24,10 +24,9 @@ CQ7 Q7 0 20f
 .tran 0.1n {stop_time} 0 0.5n
 
 * Eight cycles after two settling ones, read and write alternating
-.meas tran iavg avg i(vdd) from=45n to=205n
-
 .control
 run
+meas tran iavg avg i(vdd) from=45n to=205n
 let idd_ua = -iavg * 1e6
 print idd_ua
 .endc

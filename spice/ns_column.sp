@@ -39,8 +39,8 @@ XPE  BLT PCHB BLB VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 * Bitline loads
 * Added capacitance keeps the read window wide at the fast corner and the
 * lower sense input above Vtn at the slow corner.
-XCT  BLT VSS cap_cmim w=4u l=4u $ 24 fF, about twice the bare half bitline
-XCB  BLB VSS cap_cmim w=4u l=4u $ matched to XCT
+XCT  BLT VSS cap_cmim w=6.5u l=6.5u $ 64 fF, six times the bare half bitline: a cell sinks 90 uA at typical
+XCB  BLB VSS cap_cmim w=6.5u l=6.5u $ matched to XCT
 
 * Sense amplifier
 XSA  BLT BLB SAE OUTT OUTB VDD VSS ns_sense

@@ -125,7 +125,7 @@ XPC2 PCH0   PCH1       VDD VSS ns_inv wn=0.4u wp=0.6u
 XPC3 PCH1   PCHB       VDD VSS ns_inv wn=1.2u wp=1.8u $ eighteen precharge gates
 
 * ---------------------------------------------------------------- replica bitline
-* Two replica cells discharge a copy of the half bitline, so SAE fires
+* Three replica cells discharge a copy of the half bitline, so SAE fires
 * at a fixed fraction of a data cell's swing at every corner.
 * The replica word line passes the same gates as a data word line.
 XRL1 RDWL  VSS  RL1  VDD VSS ns_nor2
@@ -138,7 +138,7 @@ XRL5 RL4   VDD  RL5  VDD VSS ns_nand2
 XRL6 RL5   RWL       VDD VSS ns_inv
 XRC0 RBL VDD  RWL VDD VSS ns_refcell
 XRC1 RBL VDD  RWL VDD VSS ns_refcell
-XRC2 RBL VDD  VSS VDD VSS ns_refcell
+XRC2 RBL VDD  RWL VDD VSS ns_refcell
 XRC3 RBL VDD  VSS VDD VSS ns_refcell
 XRC4 RBL VDD  VSS VDD VSS ns_refcell
 XRC5 RBL VDD  VSS VDD VSS ns_refcell
@@ -146,13 +146,13 @@ XRC6 RBL VDD  VSS VDD VSS ns_refcell
 XRC7 RBL VDD  VSS VDD VSS ns_refcell
 XRC8 RBL VDD  VSS VDD VSS ns_refcell
 XRP  RBL  PCHB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as a column's precharge
-XRCP RBL  VSS cap_cmim w=4u l=4u $ as a column's bitline load
+XRCP RBL  VSS cap_cmim w=6.5u l=6.5u $ as a column's bitline load
 XRWB RBL  VSS cparasitic c=3.5f
 XRSI VSS  RBL VSS VSS sg13_lv_nmos w=1.6u l=0.2u ad=0.544p as=0.544p pd=3.88u ps=3.88u $ sense input gate load
 XRWD RBL  VSS VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ write driver drain load
 
 * Sense enable
-XSE1 RBL  SE1  VDD VSS ns_inv wn=0.3u wp=0.45u
+XSE1 RBL  SE1  VDD VSS ns_inv wn=0.15u wp=0.9u $ trips high, so SAE fires before the lower input nears Vtn
 XSE2 SE1  SE2  VDD VSS ns_inv wn=0.6u wp=0.9u
 XSE3 SE2  SAE  VDD VSS ns_inv wn=1.2u wp=2.4u $ eight sense amplifier tails
 
