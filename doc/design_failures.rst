@@ -38,14 +38,25 @@ restarted before it had closed. A freshly written '0' rose to 0.08 V before
 it recovered. Precharge now waits six more gates after the pulse, about
 0.6 ns at typical.
 
-4. A cell flipped by a large integration step
-=============================================
+4. Cells flipped by the integration, not by the circuit
+=======================================================
 
-Seen in the column run with trapezoidal integration at reltol 1e-3: ngspice
-took one 0.42 ns step across the end of the write pulse, and a cell holding
-'1' came out of it at '0'. Gear integration at reltol 1e-3 and at 1e-4 both
-kept the '1'. Every run uses gear integration; the whole-macro benches set
-reltol 1e-3 and the others keep 1e-4.
+Seen three times. In the column run with trapezoidal integration at reltol 1e-3,
+ngspice took one 0.42 ns step across the end of the write pulse, and a cell
+holding '1' came out of it at '0'. In the whole macro at typical and 85 C
+with gear integration at reltol 1e-3, all eight cells of row 4 flipped in
+the second half of a write to row 2, while neither of row 4's word lines
+rose above 16 mV. The same four cycles at reltol 1e-4 kept every cell.
+
+A third case came from an attempt to shorten the runs with chgtol = 1e-13,
+which loosens the step control on small charges such as a cell's nodes. In
+the pattern bench at typical, two cells on a bitline that a write pulled to
+0 V flipped from '1' to '0' while their word lines stayed at -10 mV, and the
+disturb bench lost whole rows at fast, 0 C and at sf, 85 C. Every run now
+uses gear integration at reltol 1e-4 with the default chgtol, and the KLU
+solver. Against the default solver, KLU moved the differentials of the
+bitline bench by 0.3 mV at most and the access time by less than 1 ps, both
+at typical.
 
 5. No operating point at the slow corner
 ========================================
@@ -65,5 +76,9 @@ finish.
 With the final cell sizes a cell sinks about 90 uA at typical, and with a
 24 fF load capacitor the data bitline fell 2.5 mV/ps. SAE fired with the
 lower sense input at 0.54 V at typical (bitline bench, typ). Each half
-bitline and the replica bitline now carry 64 fF, and the lower input at SAE
-is 0.68 V at typical and 0.58 V or more at the other corners run.
+bitline and the replica bitline now carry 64 fF, the replica discharges
+through three cells instead of two, and the first gate of the SAE chain
+trips high (0.9 um PMOS over 0.15 um NMOS), so SAE fires earlier in the
+swing. In the bitline bench without mismatch the lower input at SAE is then
+0.74 V at slow, 0.85 V at typical and 0.95 V at fast, and the smaller
+differential 131 mV (fast, read '0').
