@@ -85,9 +85,8 @@ case or run that covers it. Rows, benches and figures are those of
 2. Findings on the design
 ========================
 
-A second reading of the plan found the cases below. Each was simulated on
-the block that it concerns, or put into the description of a part that is
-not built yet.
+A second reading of the plan found the cases below. Each held for the plan
+as written, and each is covered by a bench case of the design.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +124,9 @@ not built yet.
      - The vref bench checks that the settled levels rise in the order 10,
        00, 01, 11 and that each lies on its intended tap.
      - project rows vref_order (order_step_mv) and vref_taps
-       (tap_error_mv).
+       (tap_error_mv). In a hand run at typical of a copy with the PMOS of
+       the code 01 and 10 switches exchanged, vref_settling still passed
+       (10.0 ns) while order_step_mv was -45.6 mV and tap_error_mv 91.6 mV.
    * - S4
      - Taking the weaker write phase in each sample before the statistic
        hides a phase whose own mean minus 3 sigma misses 150 mV.

@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from . import readback, sequence
-from .waveform import WaveformError, first_crossing, read_table, value_at
+from .waveform import WaveformError, first_crossing, print_figures, read_table, value_at
 
 
 def access_times(table, cycles, memory):
@@ -38,16 +38,14 @@ def access_times(table, cycles, memory):
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     make, memory = sequence.SEQUENCES["access"]
-    try:
+
+    def compute():
         table = read_table(folder / "access.txt", ["v(vdd)", "v(clk)", *readback.OUTPUTS])
         times = access_times(table, make(), memory)
-    except WaveformError as error:
-        print(f"access: {error}", file=sys.stderr)
-        return 1
-    print(f"tcq1_ns = {max(times['rise']) * 1e9:.4f}")
-    print(f"tcq0_ns = {max(times['fall']) * 1e9:.4f}")
-    print(f"tcq_ns = {max(times['rise'] + times['fall']) * 1e9:.4f}")
-    return 0
+        return {"tcq1_ns": max(times["rise"]) * 1e9, "tcq0_ns": max(times["fall"]) * 1e9,
+                "tcq_ns": max(times["rise"] + times["fall"]) * 1e9}
+
+    return print_figures("access", compute, "{:.4f}")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from . import sequence
-from .waveform import WaveformError, first_crossing, read_table, value_at
+from .waveform import WaveformError, first_crossing, print_figures, read_table, value_at
 
 BIT = 0
 
@@ -49,15 +49,12 @@ def figures(points):
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     make, memory = sequence.SEQUENCES["bitline"]
-    try:
+
+    def compute():
         table = read_table(folder / "bitline.txt", ["v(vdd)", "v(q0)", "v(xdut.sae)", "v(xdut.blt0)", "v(xdut.blb0)"])
-        found = figures(sense_points(table, make(), memory))
-    except WaveformError as error:
-        print(f"bitline: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+        return figures(sense_points(table, make(), memory))
+
+    return print_figures("bitline", compute)
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from nerve_split import snm
-from nerve_split.waveform import WaveformError, first_crossing, read_table, value_at
+from nerve_split.waveform import WaveformError, first_crossing, print_figures, read_table, value_at
 
 BUTTERFLY = "butterfly.txt"
 SWEEPS = "sweeps.txt"
@@ -102,14 +102,7 @@ def figures(folder):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        values = figures(folder)
-    except WaveformError as error:
-        print(f"cellmargin: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.2f}")
-    return 0
+    return print_figures("cellmargin", lambda: figures(folder), "{:.2f}")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from . import readback, sequence
-from .waveform import WaveformError, read_table, value_at
+from .waveform import WaveformError, print_figures, read_table, value_at
 
 SETTLED = 0.3e-9
 
@@ -72,21 +72,18 @@ def main(argv):
     cycles = make()
     nodes = [cell_node(column, row) for row in range(sequence.WORDS) for column in range(sequence.WIDTH)]
     nodes += [reference_node(column, half) for column in range(sequence.WIDTH) for half in ("t", "b")]
-    try:
+
+    def compute():
         table = read_table(folder / "disturb.txt", ["v(vdd)", *readback.OUTPUTS, *nodes])
         reads = sequence.expected_reads(cycles, memory)
-        figures = {
+        return {
             "unselected_flips": unselected_flips(table, cycles, memory),
             "reference_flips": reference_flips(table, cycles),
             "read_errors": read_errors(table, reads),
             "first_read_errors": read_errors(table, reads[:1]),
         }
-    except WaveformError as error:
-        print(f"disturb: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+
+    return print_figures("disturb", compute)
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from . import sequence
-from .waveform import WaveformError, read_table, value_at
+from .waveform import WaveformError, print_figures, read_table, value_at
 
 OUTPUTS = [f"v(q{bit})" for bit in range(sequence.WIDTH)]
 
@@ -41,14 +41,13 @@ def correct_bits(table, reads):
 def main(argv):
     name = argv[1] if len(argv) > 1 else "pattern"
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
+    make, memory = sequence.SEQUENCES[name]
+
+    def compute():
         table = read_table(folder / f"{name}.txt", ["v(vdd)", *OUTPUTS])
-        make, memory = sequence.SEQUENCES[name]
-        print(f"correct_bits = {correct_bits(table, sequence.expected_reads(make(), memory))}")
-    except WaveformError as error:
-        print(f"readback: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return {"correct_bits": correct_bits(table, sequence.expected_reads(make(), memory))}
+
+    return print_figures("readback", compute)
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nerve_split.waveform import WaveformError, crossings, read_table, value_at
+from nerve_split.waveform import WaveformError, crossings, print_figures, read_table, value_at
 
 # ---------------------------------------------------------------- ladder
 # spice/ns_vref.sp chains UNITS identical rhigh units from the foot (unit
@@ -225,14 +225,7 @@ def main(argv=None):
     if not folder:
         print("vrefsettle: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
-    try:
-        values = figures(Path(folder) / TABLE)
-    except WaveformError as error:
-        print(f"vrefsettle: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+    return print_figures("vrefsettle", lambda: figures(Path(folder) / TABLE), "{:.3f}")
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ and one row of numbers for each point.
 """
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -88,3 +89,17 @@ def value_at(time, value, moment):
     if not time[0] <= moment <= time[-1]:
         raise WaveformError(f"{moment:g} lies outside the trace ({time[0]:g} to {time[-1]:g})")
     return float(np.interp(moment, time, value))
+
+
+# Post scripts
+
+def print_figures(tool, compute, number="{:.4g}"):
+    """Print compute()'s figures as 'name = value' lines; a bad input prints none and returns 1."""
+    try:
+        figures = compute()
+    except WaveformError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {number.format(value)}")
+    return 0
