@@ -231,21 +231,17 @@ def test_missing_ngspice_is_an_error(tmp_path):
         tables.run_deck(tmp_path, "deck.sp", ngspice=str(tmp_path / "no-ngspice"))
 
 
-def test_failing_ngspice_is_an_error(tmp_path):
+@pytest.mark.parametrize("message, code, expected", [
+    ("Error: unknown subckt", 1, "exited with 1"),
+    ("Error: no such vector s2", 0, "no such vector"),
+])
+def test_failing_ngspice_is_an_error(tmp_path, message, code, expected):
+    # A non-zero exit, and an error printed despite a zero exit, both fail.
     fake = tmp_path / "ngspice"
-    fake.write_text("#!/bin/sh\necho 'Error: unknown subckt'\nexit 1\n")
+    fake.write_text(f"#!/bin/sh\necho '{message}'\nexit {code}\n")
     fake.chmod(0o755)
     (tmp_path / "deck.sp").write_text("* deck\n.end\n")
-    with pytest.raises(TablesError, match="exited with 1"):
-        tables.run_deck(tmp_path, "deck.sp", ngspice=str(fake))
-
-
-def test_error_despite_zero_exit_is_caught(tmp_path):
-    fake = tmp_path / "ngspice"
-    fake.write_text("#!/bin/sh\necho 'Error: no such vector s2'\nexit 0\n")
-    fake.chmod(0o755)
-    (tmp_path / "deck.sp").write_text("* deck\n.end\n")
-    with pytest.raises(TablesError, match="no such vector"):
+    with pytest.raises(TablesError, match=expected):
         tables.run_deck(tmp_path, "deck.sp", ngspice=str(fake))
 
 
