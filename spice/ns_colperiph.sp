@@ -9,14 +9,14 @@
 * Write driver
 * The half select rides on WT and WB, so only the addressed half's bitline
 * is pulled low, and only for a '0'.
-XWT1 BLT  WT  WTS  VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.152p pd=2.28u ps=1.98u $ beats the cell's P1 in 0.1 ns
+XWT1 BLT  WT  WTS  VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.152p pd=2.28u ps=1.98u $ pulls a 75 fF bitline to 0 V well within the pulse
 XWT2 WTS  DB  VSS  VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.152p as=0.272p pd=1.98u ps=2.28u $ stacked with XWT1
 XWB1 BLB  WB  WBS  VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.152p pd=2.28u ps=1.98u $ matched to XWT1
 XWB2 WBS  DB  VSS  VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.152p as=0.272p pd=1.98u ps=2.28u $ matched to XWT2
 
 * Reset source driver
 XBP  BLR  BLRC VDD VDD sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ restores BLR within the next cycle
-XBN  BLR  BLRC VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ sinks the reset current of eight NR
+XBN  BLR  BLRC VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ sinks the selected NR's reset current, holds sixteen drains low
 
 * Output polarity
 * A bottom-half read swaps the latch's set and reset inputs.

@@ -32,7 +32,7 @@ XC15 BLB BLR WL15 WLR15 VDD VSS ns_cell
 XRB  BLB BLR RWLB VDD VSS ns_refcell
 
 * Precharge and equaliser
-XPT  BLT PCHB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ restores a full 0 V bitline in 1 ns at slow
+XPT  BLT PCHB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ restores a bitline from 0 V well within the half cycle
 XPB  BLB PCHB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ matched to XPT
 XPE  BLT PCHB BLB VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ cancels the precharge devices' mismatch
 

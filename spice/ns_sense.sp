@@ -7,10 +7,10 @@
 .subckt ns_sense INT INB SAE OUTT OUTB VDD VSS
 
 * Tail
-XMT   TAIL SAE VSS  VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ resolves 60 mV in 0.3 ns at slow
+XMT   TAIL SAE VSS  VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ sets the regeneration current
 
 * Input pair
-XMI1  X1   INT TAIL VSS sg13_lv_nmos w=1.6u l=0.2u  ad=0.544p as=0.304p pd=3.88u ps=3.58u $ 2 um2 keeps offset sigma near 8 mV
+XMI1  X1   INT TAIL VSS sg13_lv_nmos w=1.6u l=0.2u  ad=0.544p as=0.304p pd=3.88u ps=3.58u $ 0.32 um2: 6.9 mV Vt sigma each by the kit's mismatch
 XMI2  X2   INB TAIL VSS sg13_lv_nmos w=1.6u l=0.2u  ad=0.544p as=0.304p pd=3.88u ps=3.58u $ matched to XMI1
 
 * Cross-coupled latch
@@ -20,7 +20,7 @@ XMP1  OUTT OUTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u
 XMP2  OUTB OUTT VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ matched to XMP1
 
 * Reset
-XMR1  OUTT SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ resets the output within 0.3 ns
+XMR1  OUTT SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ resets the output between reads
 XMR2  OUTB SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ matched to XMR1
 XMR3  X1   SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ clears memory of the last decision
 XMR4  X2   SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ matched to XMR3

@@ -10,7 +10,7 @@
 
 * ---------------------------------------------------------------- clock
 XCK1 CLK  CK1  VDD VSS ns_inv wn=0.4u wp=0.6u
-XCK2 CK1  CKP  VDD VSS ns_inv wn=1.2u wp=1.8u $ fifteen flip-flops and the dummy
+XCK2 CK1  CKP  VDD VSS ns_inv wn=1.2u wp=1.8u $ fourteen flip-flops and the dummy
 XCK3 CKP  CKN  VDD VSS ns_inv wn=1.2u wp=1.8u
 XWCP CKP  VSS  cparasitic c=10f $ clock spine past the registers
 XWCN CKN  VSS  cparasitic c=10f
@@ -83,7 +83,7 @@ XWD1 CKN  W1  VDD VSS ns_inv wn=0.2u wp=0.3u l=0.3u $ waits for WLR to close
 XWD2 W1   W2  VDD VSS ns_inv wn=0.2u wp=0.3u l=0.3u
 XWD3 W2   W3  VDD VSS ns_inv wn=0.2u wp=0.3u l=0.3u
 XWD4 W3   X1  VDD VSS ns_inv wn=0.2u wp=0.3u l=0.3u
-XWP1 X1   P1  VDD VSS ns_inv wn=0.15u wp=0.15u l=0.8u $ pulse width, 1.5 ns at typical
+XWP1 X1   P1  VDD VSS ns_inv wn=0.15u wp=0.15u l=0.8u $ pulse width, about 2.2 ns at typical
 XWP2 P1   P2  VDD VSS ns_inv wn=0.15u wp=0.15u l=0.8u
 XWP3 P2   P3  VDD VSS ns_inv wn=0.15u wp=0.15u l=0.8u
 XWP4 P3   P4  VDD VSS ns_inv wn=0.15u wp=0.15u l=0.8u
@@ -111,7 +111,7 @@ XRE2 WREB WRE      VDD VSS ns_inv wn=0.6u wp=0.9u
 
 * Half-selected write strobes
 XWT1 WP   AQB3 WTB VDD VSS ns_nand2
-XWT2 WTB  WT       VDD VSS ns_inv wn=0.8u wp=1.2u $ sixteen stacked write devices
+XWT2 WTB  WT       VDD VSS ns_inv wn=0.8u wp=1.2u $ eight stacked write devices
 XWB1 WP   AQ3  WBB VDD VSS ns_nand2
 XWB2 WBB  WB       VDD VSS ns_inv wn=0.8u wp=1.2u
 
@@ -122,7 +122,7 @@ XWE2 WLEB WLE      VDD VSS ns_inv wn=0.6u wp=0.9u
 * Precharge control
 XPC1 RDPCHB WPCHB PCH0 VDD VSS ns_nand2
 XPC2 PCH0   PCH1       VDD VSS ns_inv wn=0.4u wp=0.6u
-XPC3 PCH1   PCHB       VDD VSS ns_inv wn=1.2u wp=1.8u $ eighteen precharge gates
+XPC3 PCH1   PCHB       VDD VSS ns_inv wn=1.2u wp=1.8u $ twenty-five precharge gates
 
 * ---------------------------------------------------------------- replica bitline
 * Three replica cells discharge a copy of the half bitline, so SAE fires
