@@ -106,8 +106,9 @@ The run that filled the table took 56 minutes of wall time on eight cores
 seconds: the pattern bench (64 cycles) took 1,492 CPU seconds in a hand run
 of its deck at typical, and 25.5 minutes of wall time inside the whole run.
 Each whole-macro bench allows twice its measured run time (`minutes` in
-`signoff/nerve_split.toml`). The CI wall time is printed by `.ci/run` as its
-last line before the verdict.
+`signoff/nerve_split.toml`). A run of `.ci/run` on a clean clone with an
+empty HOME took 2,992 s (50 minutes) of wall time, over the plan's 45-minute
+budget; `.ci/run` prints its wall time at the end.
 
 Every run uses gear integration at reltol 1e-4, the KLU solver, and
 rshunt = 1e12 (1 pA at 1 V on each node) so that the operating point is found
