@@ -1,6 +1,6 @@
-nerve-split cell margins: read butterfly, reset and write word-line sweeps
+nerve-split cell margins: asymmetric and conventional cells, read and write
 * ---------------------------------------------------------------------------
-* benches/cell.sp  read SNM and write margins of one cell
+* benches/cell.sp  read SNM and write margins, both cells
 * ---------------------------------------------------------------------------
 
 Vvdd vdd 0 {vdd}
@@ -33,17 +33,44 @@ Vblr   blr   0 0
 
 .nodeset v(xcell.q)=0 v(xcell.qb)={vdd}
 
+* ---------------------------------------------------------------- conventional cell
+* The same conditions on the iso-area conventional 6T. Its butterfly comes
+* from its two halves, each with its access device on. Its own sweep writes
+* '0' into Q with BL low, closes WL and swaps the bitlines over a gap, then
+* writes '1' with BLB low. A bitline swap under an open word line upsets
+* Newton in a single step, hence the gap.
+Xconv_left  sweep qc_left  bl_read wl_read vdd vss ns_conv6t_half
+Xconv_right sweep qc_right bl_read wl_read vdd vss ns_conv6t_half
+
+Xconv blc blbc wlc vdd vss ns_conv6t
+
+.param gap = 0.2
+Vconv  conv  0 0
+Bwlc   wlc   0 v = v(conv) <= v(vdd) ? v(conv) : v(conv) <= v(vdd) + gap/2 ? v(vdd) * (1 - 2*(v(conv) - v(vdd))/gap)
++                : v(conv) <= v(vdd) + gap ? 0 : v(conv) - v(vdd) - gap
+Bblc   blc   0 v = v(conv) <= v(vdd) + gap/2 ? 0 : v(conv) <= v(vdd) + gap ? v(vdd) * 2*(v(conv) - v(vdd) - gap/2)/gap : v(vdd)
+Bblbc  blbc  0 v = v(vdd) - v(blc)
+Bwla   wla   0 v = v(conv) <= v(vdd) ? v(conv) : 0
+Bwlb   wlb   0 v = v(conv) > v(vdd) + gap ? v(conv) - v(vdd) - gap : 0
+
+.nodeset v(xconv.q)={vdd} v(xconv.qb)=0
+
 .csparam sweep_end = {vdd}
 .csparam phase_end = {2*vdd}
+.csparam conv_end = {2*vdd+gap}
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(q_left) v(qb_right) v(wl) v(wlr) v(xcell.q) v(xcell.qb) v(vdd)
+save v(q_left) v(qb_right) v(qc_left) v(qc_right) v(wl) v(wlr) v(xcell.q) v(xcell.qb)
++ v(wla) v(wlb) v(xconv.q) v(xconv.qb) v(vdd)
 dc vsweep 0 $&sweep_end 2m
 wrdata butterfly.txt v(q_left) v(qb_right) v(vdd)
+wrdata conv_butterfly.txt v(qc_left) v(qc_right) v(vdd)
 dc vphase 0 $&phase_end 1m
 wrdata sweeps.txt v(wl) v(wlr) v(xcell.q) v(xcell.qb) v(vdd)
+dc vconv 0 $&conv_end 1m
+wrdata conv_sweeps.txt v(wla) v(wlb) v(xconv.q) v(xconv.qb) v(vdd)
 .endc
 .end

@@ -3,6 +3,9 @@
 # ---------------------------------------------------------------------------
 """Figures of the cell bench, from the tables that benches/cell.sp writes.
 
+The asymmetric cell's figures come first, then those of the iso-area
+conventional 6T under the same conditions, prefixed conv_.
+
 Run from the project's root as ``python3 -m nerve_split.cellmargin`` after the deck;
 the tables are read from $SIGNOFF_DIR, or from the current folder without it.
 """
@@ -18,6 +21,8 @@ from nerve_split.waveform import WaveformError, first_crossing, print_figures, r
 
 BUTTERFLY = "butterfly.txt"
 SWEEPS = "sweeps.txt"
+CONV_BUTTERFLY = "conv_butterfly.txt"
+CONV_SWEEPS = "conv_sweeps.txt"
 
 # Least |Q - QB| of a held state, as a share of VDD
 HELD = 0.5
@@ -35,13 +40,16 @@ def supply(table, name):
 
 # ---------------------------------------------------------------- read SNM
 
-def read_margin(table, name=BUTTERFLY):
-    """Read SNM in volts, from the halves' curves over one input sweep."""
+def read_margin(table, name=BUTTERFLY, right="v(qb_right)", left="v(q_left)"):
+    """Read SNM in volts, from the halves' curves over one input sweep.
+
+    right is the half that drives QB from Q, left the half that drives Q from QB.
+    """
     vdd = supply(table, name)
     sweep = table["scale"]
     if sweep[0] > 0.01 * vdd or sweep[-1] < 0.99 * vdd:
         raise WaveformError(f"{name}: the sweep covers {sweep[0]:g} to {sweep[-1]:g} V, not 0 to {vdd:g} V")
-    return snm.read_snm(sweep, table["v(qb_right)"], sweep, table["v(q_left)"])
+    return snm.read_snm(sweep, table[right], sweep, table[left])
 
 
 # ---------------------------------------------------------------- write margins
@@ -83,6 +91,15 @@ def write_margins(table, name=SWEEPS):
     return reset, write
 
 
+def conv_write_margins(table, name=CONV_SWEEPS):
+    """Write-'0' and write-'1' margins of the conventional cell in volts, from its WL sweep."""
+    vdd = supply(table, name)
+    scale, q, qb = table["scale"], table["v(xconv.q)"], table["v(xconv.qb)"]
+    zero = flip_margin(scale, table["v(wla)"], q, qb, vdd, writes=0, name=f"{name} write '0' (BL low)")
+    one = flip_margin(scale, table["v(wlb)"], q, qb, vdd, writes=1, name=f"{name} write '1' (BLB low)")
+    return zero, one
+
+
 # ---------------------------------------------------------------- figures
 
 def figures(folder):
@@ -90,13 +107,21 @@ def figures(folder):
     folder = Path(folder)
     butterfly = read_table(folder / BUTTERFLY, ("v(q_left)", "v(qb_right)", "v(vdd)"))
     sweeps = read_table(folder / SWEEPS, ("v(wl)", "v(wlr)", "v(xcell.q)", "v(xcell.qb)", "v(vdd)"))
+    conv_butterfly = read_table(folder / CONV_BUTTERFLY, ("v(qc_left)", "v(qc_right)", "v(vdd)"))
+    conv_sweeps = read_table(folder / CONV_SWEEPS, ("v(wla)", "v(wlb)", "v(xconv.q)", "v(xconv.qb)", "v(vdd)"))
     rsnm = read_margin(butterfly, str(folder / BUTTERFLY))
     reset, write = write_margins(sweeps, str(folder / SWEEPS))
+    conv_rsnm = read_margin(conv_butterfly, str(folder / CONV_BUTTERFLY), "v(qc_right)", "v(qc_left)")
+    zero, one = conv_write_margins(conv_sweeps, str(folder / CONV_SWEEPS))
     return {
         "rsnm_mv": 1e3 * rsnm,
         "wm_reset_mv": 1e3 * reset,
         "wm_write_mv": 1e3 * write,
         "wm_mv": 1e3 * min(reset, write),
+        "conv_rsnm_mv": 1e3 * conv_rsnm,
+        "conv_wm0_mv": 1e3 * zero,
+        "conv_wm1_mv": 1e3 * one,
+        "conv_wm_mv": 1e3 * min(zero, one),
     }
 
 

@@ -6,16 +6,24 @@
 Every cell is sampled before the first edge and at the end of each cycle.
 A cell flips when its state changes, or becomes undecided, in a cycle that
 does not write its word; a reference cell flips when it leaves '0'. The
-figures count distinct cells, and wrong bits over every read."""
+figures count distinct cells, and wrong bits over every read.
+
+The bench holds every bitline at 0 V until the first rising edge. Unless
+each of them is below 0.1 V there, the first read has not met discharged
+bitlines and the run is an error. The lowest bitline at the moment the
+first word line crosses half the supply is printed beside the counts."""
 
 import os
 import sys
 from pathlib import Path
 
 from . import readback, sequence
-from .waveform import WaveformError, print_figures, read_table, value_at
+from .waveform import WaveformError, first_crossing, print_figures, read_table, value_at
 
 SETTLED = 0.3e-9
+DISCHARGED = 0.1
+BITLINES = [f"v(xdut.{side}{column})" for column in range(sequence.WIDTH) for side in ("blt", "blb")]
+FIRST_LINE = f"v(xdut.wl{sequence.FIRST_READ})"
 
 
 def cell_node(column, row):
@@ -66,6 +74,20 @@ def read_errors(table, reads):
     return wrong
 
 
+def first_read_bitline(table):
+    """Lowest bitline, in volts, as the first read's word line opens.
+
+    Every bitline must lie below DISCHARGED at the first rising edge, where
+    the bench lets them go."""
+    scale, edge = table["scale"], sequence.rising_edge(0)
+    high = [name for name in BITLINES if value_at(scale, table[name], edge) >= DISCHARGED]
+    if high:
+        raise WaveformError(f"{', '.join(high)} not below {DISCHARGED} V at the first edge; the bitlines were not held low")
+    supply = value_at(scale, table["v(vdd)"], edge)
+    opens = first_crossing(scale, table[FIRST_LINE], supply / 2, "rise", edge, sequence.rising_edge(1), FIRST_LINE)
+    return min(value_at(scale, table[name], opens) for name in BITLINES)
+
+
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     make, memory = sequence.SEQUENCES["disturb"]
@@ -74,13 +96,14 @@ def main(argv):
     nodes += [reference_node(column, half) for column in range(sequence.WIDTH) for half in ("t", "b")]
 
     def compute():
-        table = read_table(folder / "disturb.txt", ["v(vdd)", *readback.OUTPUTS, *nodes])
+        table = read_table(folder / "disturb.txt", ["v(vdd)", *readback.OUTPUTS, *BITLINES, FIRST_LINE, *nodes])
         reads = sequence.expected_reads(cycles, memory)
         return {
             "unselected_flips": unselected_flips(table, cycles, memory),
             "reference_flips": reference_flips(table, cycles),
             "read_errors": read_errors(table, reads),
             "first_read_errors": read_errors(table, reads[:1]),
+            "first_read_bitline_mv": 1e3 * first_read_bitline(table),
         }
 
     return print_figures("disturb", compute)

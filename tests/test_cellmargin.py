@@ -49,19 +49,37 @@ def sweep_columns(reset_flip, write_flip, vdd=VDD):
             "v(vdd)": np.full_like(phase, vdd)}
 
 
-def butterfly_columns(right_start, left_start, vdd=VDD):
+def conv_sweep_columns(zero_flip, one_flip, vdd=VDD, gap=0.2):
+    """The conventional cell's sweep: WL writes '0' with BL low, a gap, then '1' with BLB low."""
+    conv = np.linspace(0.0, 2 * vdd + gap, 2601)
+    wla = np.where(conv <= vdd, conv, 0.0)
+    wlb = np.where(conv > vdd + gap, conv - vdd - gap, 0.0)
+    q = np.full_like(conv, vdd)
+    if zero_flip is not None:
+        q = step(conv, zero_flip, vdd, 0.0)
+    if one_flip is not None:
+        q = np.maximum(q, step(conv, vdd + gap + one_flip, 0.0, vdd))
+    return {"v-sweep": conv, "v(wla)": wla, "v(wlb)": wlb, "v(xconv.q)": q, "v(xconv.qb)": vdd - q,
+            "v(vdd)": np.full_like(conv, vdd)}
+
+
+def butterfly_columns(right_start, left_start, vdd=VDD, names=("v(q_left)", "v(qb_right)")):
     sweep = np.linspace(0.0, vdd, 601)
     return {"v-sweep": sweep,
-            "v(q_left)": np.clip(vdd - 50 * (sweep - left_start), 0, vdd),
-            "v(qb_right)": np.clip(vdd - 50 * (sweep - right_start), 0, vdd),
+            names[0]: np.clip(vdd - 50 * (sweep - left_start), 0, vdd),
+            names[1]: np.clip(vdd - 50 * (sweep - right_start), 0, vdd),
             "v(vdd)": np.full_like(sweep, vdd)}
 
 
 @pytest.fixture
 def run(tmp_path):
-    def make(reset_flip=0.9, write_flip=0.7, right_start=0.4, left_start=0.7):
+    def make(reset_flip=0.9, write_flip=0.7, right_start=0.4, left_start=0.7,
+             zero_flip=0.8, one_flip=0.75, conv_right=0.5, conv_left=0.55):
         write_table(tmp_path / "sweeps.txt", sweep_columns(reset_flip, write_flip))
         write_table(tmp_path / "butterfly.txt", butterfly_columns(right_start, left_start))
+        write_table(tmp_path / "conv_sweeps.txt", conv_sweep_columns(zero_flip, one_flip))
+        write_table(tmp_path / "conv_butterfly.txt",
+                    butterfly_columns(conv_right, conv_left, names=("v(qc_left)", "v(qc_right)")))
         return tmp_path
     return make
 
@@ -176,11 +194,50 @@ def test_garbled_table_is_an_error(run):
         cellmargin.figures(folder)
 
 
-def test_main_prints_the_four_figures(run, capsys, monkeypatch):
+def test_main_prints_both_cells_figures(run, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(run(reset_flip=0.9, write_flip=0.7)))
     assert cellmargin.main() == 0
     names = re.findall(r"^(\w+) = -?\d+\.\d+$", capsys.readouterr().out, re.M)
-    assert names == ["rsnm_mv", "wm_reset_mv", "wm_write_mv", "wm_mv"]
+    assert names == ["rsnm_mv", "wm_reset_mv", "wm_write_mv", "wm_mv",
+                     "conv_rsnm_mv", "conv_wm0_mv", "conv_wm1_mv", "conv_wm_mv"]
+
+
+# ---------------------------------------------------------------- conventional cell
+
+def test_conventional_write_levels(run):
+    values = cellmargin.figures(run(zero_flip=0.8, one_flip=0.75))
+    assert values["conv_wm0_mv"] == pytest.approx(400.0, abs=1.0)
+    assert values["conv_wm1_mv"] == pytest.approx(450.0, abs=1.0)
+
+
+def test_conventional_weaker_write_is_picked_in_both_orders(run):
+    first = cellmargin.figures(run(zero_flip=1.0, one_flip=0.6))
+    assert first["conv_wm_mv"] == pytest.approx(first["conv_wm0_mv"])
+    assert first["conv_wm_mv"] == pytest.approx(200.0, abs=1.0)
+    second = cellmargin.figures(run(zero_flip=0.6, one_flip=1.0))
+    assert second["conv_wm_mv"] == pytest.approx(second["conv_wm1_mv"])
+    assert second["conv_wm_mv"] == pytest.approx(200.0, abs=1.0)
+
+
+def test_conventional_read_snm_is_its_own_smaller_lobe(run):
+    # Halves switching at 0.5 V and 0.55 V leave the asymmetric cell's figure alone.
+    values = cellmargin.figures(run(conv_right=0.5, conv_left=0.55, right_start=0.4, left_start=0.7))
+    assert values["conv_rsnm_mv"] == pytest.approx(501.5, abs=1)
+    assert values["rsnm_mv"] == pytest.approx(401.5, abs=1)
+    swapped = cellmargin.figures(run(conv_right=0.55, conv_left=0.5))
+    assert swapped["conv_rsnm_mv"] == pytest.approx(501.5, abs=1)
+
+
+def test_conventional_write_that_never_flips_is_an_error(run):
+    with pytest.raises(WaveformError, match="write '1'"):
+        cellmargin.figures(run(one_flip=None))
+
+
+def test_missing_conventional_table_is_an_error(run):
+    folder = run()
+    (folder / "conv_butterfly.txt").unlink()
+    with pytest.raises(WaveformError, match="conv_butterfly.txt: no such table"):
+        cellmargin.figures(folder)
 
 
 # ---------------------------------------------------------------- reference cell sizes

@@ -28,6 +28,12 @@ def ideal_table():
     for column in range(sequence.WIDTH):
         for half in "tb":
             table[disturb.reference_node(column, half)] = np.zeros_like(time)
+    # Bitlines held at 0 V to the first edge, then restored over 1 ns; the
+    # first word line opens 0.5 ns after that edge.
+    edge = sequence.rising_edge(0)
+    for name in disturb.BITLINES:
+        table[name] = 1.2 * np.clip((time - edge - 0.1e-9) / 1e-9, 0, 1)
+    table[disturb.FIRST_LINE] = 1.2 * np.clip((time - edge - 0.4e-9) / 0.2e-9, 0, 1) * (time < edge + 3e-9)
     return table
 
 
@@ -88,3 +94,34 @@ def test_array_not_set_at_start_fails():
 def test_missing_table_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert disturb.main(["disturb"]) == 1
+
+
+# ---------------------------------------------------------------- first read
+
+def test_first_read_bitline_level_at_the_word_line():
+    # The word line crosses half the supply 0.5 ns after the edge, where the
+    # bitlines have risen for 0.4 ns of their 1 ns ramp.
+    assert disturb.first_read_bitline(ideal_table()) == pytest.approx(0.48, abs=0.01)
+
+
+def test_first_read_picks_the_lowest_bitline():
+    table = ideal_table()
+    table["v(xdut.blb5)"] = table["v(xdut.blb5)"] * 0.25
+    assert disturb.first_read_bitline(table) == pytest.approx(0.12, abs=0.01)
+    table = ideal_table()
+    table["v(xdut.blt0)"] = table["v(xdut.blt0)"] * 0.5
+    assert disturb.first_read_bitline(table) == pytest.approx(0.24, abs=0.01)
+
+
+def test_bitlines_not_held_low_fail():
+    table = ideal_table()
+    table["v(xdut.blt3)"] = np.full_like(table["scale"], 1.2)
+    with pytest.raises(WaveformError, match="blt3.*not below 0.1 V"):
+        disturb.first_read_bitline(table)
+
+
+def test_first_word_line_that_never_opens_fails():
+    table = ideal_table()
+    table[disturb.FIRST_LINE] = np.zeros_like(table["scale"])
+    with pytest.raises(WaveformError, match="no rise edge"):
+        disturb.first_read_bitline(table)
