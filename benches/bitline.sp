@@ -21,11 +21,11 @@ nerve-split bitline bench, differential at sense enable in one column
 .subckt slice CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 MC0 MC1 Q0 VDD VSS
 XTIM CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7
 + AQ0 AQ1 AQ2 AQ3 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7
-+ WLE WRE REFE PCHB SAE WT WB BLRC SEL SELB VDD VSS ns_timing
-XDEC AQ0 AQ1 AQ2 AQ3 WLE WRE REFE
++ WLE WLED WRE REFE DWL PCHB SAE WT WB BLRC SEL SELB VDD VSS ns_timing
+XDEC AQ0 AQ1 AQ2 AQ3 WLE WLED WRE REFE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLR0 WLR1 WLR2 WLR3 WLR4 WLR5 WLR6 WLR7 WLR8 WLR9 WLR10 WLR11 WLR12 WLR13 WLR14 WLR15
-+ RWLT RWLB VREF VDD VSS ns_rowdec
++ RWLT RWLB DWL VREF VDD VSS ns_rowdec
 XREF MC0 MC1 VREF VDD VSS ns_vref
 XCOL0 BLT0 BLB0 BLR0
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
@@ -60,13 +60,14 @@ VDD VDD 0 {vdd}
 XDUT CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 MC0 MC1 Q0 VDD 0 slice
 CQ0 Q0 0 20f
 
-.save v(vdd) v(q0) v(xdut.sae) v(xdut.blt0) v(xdut.blb0)
+.save v(vdd) v(q0) v(xdut.sae) v(xdut.blt0) v(xdut.blb0) v(xdut.pchb)
++ v(xdut.wl3) v(xdut.wl4) v(xdut.wl6) v(xdut.wl11) v(xdut.wl12)
 .tran 0.1n {stop_time} 0 0.5n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata bitline.txt v(vdd) v(q0) v(xdut.sae) v(xdut.blt0) v(xdut.blb0)
+wrdata bitline.txt v(vdd) v(q0) v(xdut.sae) v(xdut.blt0) v(xdut.blb0) v(xdut.pchb) v(xdut.wl3) v(xdut.wl4) v(xdut.wl6) v(xdut.wl11) v(xdut.wl12)
 .endc
 .end

@@ -44,6 +44,7 @@ RWRE wre_in  wre_inb 1k
 
 * Enable drivers, the size of the timing block's output stages
 XDWL wle_inb  wle  vdd 0 ns_inv wn=0.6u wp=0.9u
+XDWD wle_inb  wled vdd 0 ns_inv wn=0.15u wp=0.225u
 XDRE refe_inb refe vdd 0 ns_inv wn=0.6u wp=0.9u
 XDWR wre_inb  wre  vdd 0 ns_inv wn=0.6u wp=0.9u
 
@@ -51,10 +52,10 @@ XDWR wre_inb  wre  vdd 0 ns_inv wn=0.6u wp=0.9u
 * Decoder
 * ---------------------------------------------------------------------------
 
-XDEC a0 a1 a2 a3 wle wre refe
+XDEC a0 a1 a2 a3 wle wled wre refe
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wlr0 wlr1 wlr2 wlr3 wlr4 wlr5 wlr6 wlr7 wlr8 wlr9 wlr10 wlr11 wlr12 wlr13 wlr14 wlr15
-+ rwlt rwlb vref vdd 0 ns_rowdec
++ rwlt rwlb dwl vref vdd 0 ns_rowdec
 
 * ---------------------------------------------------------------------------
 * Loads
@@ -86,6 +87,9 @@ XB4  vdd 0 rwlb vdd 0 ns_refcell
 XB5  vdd 0 rwlb vdd 0 ns_refcell
 XB6  vdd 0 rwlb vdd 0 ns_refcell
 XB7  vdd 0 rwlb vdd 0 ns_refcell
+
+* Dummy row detector, as in the timing block
+XDDW dwl dwl_out vdd 0 ns_inv wn=0.6u wp=0.15u
 
 * Row wire
 XCW0 wl0  0 cparasitic c=5f

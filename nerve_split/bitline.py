@@ -6,7 +6,12 @@
 At the rising 50 % point of SAE in each read, the differential is the data
 bitline less the reference bitline for a '1' and the reverse for a '0', so
 a differential of the wrong sign is negative. The lower of the two sense
-inputs is printed beside it, and every read's latched output is checked."""
+inputs is printed beside it, and every read's latched output is checked.
+
+Precharge must wait for the word line to close. In every cycle that opens
+a word line, the margin runs from that line's last fall through 10 % of the
+supply to PCHB's first fall through 90 %, where the precharge devices begin
+to conduct; a precharge that starts first gives a negative margin."""
 
 import os
 import sys
@@ -36,6 +41,28 @@ def sense_points(table, cycles, memory):
     return found
 
 
+def word_line(address):
+    return f"v(xdut.wl{address})"
+
+
+def precharge_margins(table, cycles):
+    """Seconds from each open word line's close to the restart of precharge."""
+    scale, margins = table["scale"], []
+    for index, cycle in enumerate(cycles):
+        if cycle.operation == "idle":
+            continue
+        start, end = sequence.rising_edge(index), sequence.rising_edge(index + 1)
+        supply = value_at(scale, table["v(vdd)"], start)
+        line = word_line(cycle.address)
+        opens = first_crossing(scale, table[line], supply / 2, "rise", start, end, line)
+        closes = first_crossing(scale, table[line], 0.1 * supply, "fall", opens, end, line)
+        restart = first_crossing(scale, table["v(xdut.pchb)"], 0.9 * supply, "fall", opens, end, "PCHB")
+        margins.append(restart - closes)
+    if not margins:
+        raise WaveformError("the sequence opens no word line")
+    return margins
+
+
 def figures(points):
     zeros = [difference for bit, difference, _low, _out in points if bit == 0]
     ones = [difference for bit, difference, _low, _out in points if bit == 1]
@@ -51,8 +78,13 @@ def main(argv):
     make, memory = sequence.SEQUENCES["bitline"]
 
     def compute():
-        table = read_table(folder / "bitline.txt", ["v(vdd)", "v(q0)", "v(xdut.sae)", "v(xdut.blt0)", "v(xdut.blb0)"])
-        return figures(sense_points(table, make(), memory))
+        cycles = make()
+        lines = sorted({word_line(cycle.address) for cycle in cycles if cycle.operation != "idle"})
+        table = read_table(folder / "bitline.txt",
+                           ["v(vdd)", "v(q0)", "v(xdut.sae)", "v(xdut.blt0)", "v(xdut.blb0)", "v(xdut.pchb)", *lines])
+        found = figures(sense_points(table, cycles, memory))
+        found["pch_margin_ps"] = min(precharge_margins(table, cycles)) * 1e12
+        return found
 
     return print_figures("bitline", compute)
 

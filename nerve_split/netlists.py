@@ -39,11 +39,11 @@ def macro():
         "* Control",
         "XTIM CLK CE WE " + " ".join(bus("A", 4)) + " " + " ".join(bus("D", COLUMNS)),
         "+ " + " ".join(bus("AQ", 4)) + " " + " ".join(bus("DB", COLUMNS)),
-        "+ WLE WRE REFE PCHB SAE WT WB BLRC SEL SELB VDD VSS ns_timing",
-        "XDEC " + " ".join(bus("AQ", 4)) + " WLE WRE REFE",
+        "+ WLE WLED WRE REFE DWL PCHB SAE WT WB BLRC SEL SELB VDD VSS ns_timing",
+        "XDEC " + " ".join(bus("AQ", 4)) + " WLE WLED WRE REFE",
         f"+ {word_lines}",
         f"+ {reset_lines}",
-        "+ RWLT RWLB VREF VDD VSS ns_rowdec",
+        "+ RWLT RWLB DWL VREF VDD VSS ns_rowdec",
         "XREF MC0 MC1 VREF VDD VSS ns_vref",
         "",
     ]
@@ -61,7 +61,7 @@ def macro():
     lines.append("* Wire loads")
     for net in ["PCHB", "SAE", "WT", "WB", "BLRC", "SEL", "SELB"]:
         lines.append(f"XW{net:<5} {net:<5} VSS cparasitic c={ACROSS_ARRAY:g}f")
-    for net in [*bus("AQ", 4), "WLE", "WRE", "REFE", *bus("DB", COLUMNS)]:
+    for net in [*bus("AQ", 4), "WLE", "WLED", "WRE", "REFE", "DWL", *bus("DB", COLUMNS)]:
         lines.append(f"XW{net:<5} {net:<5} VSS cparasitic c={TO_DECODER:g}f")
     lines += ["", ".ends ns_macro", ""]
     return "\n".join(lines)

@@ -99,8 +99,8 @@ def supply():
 SUPPLY_MEMORY = {address: checkerboard_word(address) for address in range(WORDS)}
 
 def bitline():
-    """Read '0' and read '1' in each half of column 0."""
-    return [Cycle("read", 3), Cycle("read", 4), Cycle("read", 11), Cycle("read", 12)]
+    """Read '0' and read '1' in each half of column 0, then a write of '0'."""
+    return [Cycle("read", 3), Cycle("read", 4), Cycle("read", 11), Cycle("read", 12), Cycle("write", 6, 0x00)]
 
 
 BITLINE_MEMORY = {address: 0xFF if address % 4 == 0 else 0x00 for address in range(WORDS)}

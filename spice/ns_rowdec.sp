@@ -42,10 +42,10 @@ XI LINEB LINE     VDD VSS ns_inv   wn=0.60u wp=2.00u $ 8 cell gates and 5 fF; la
 * Decoder
 * ---------------------------------------------------------------------------
 
-.subckt ns_rowdec A0 A1 A2 A3 WLE WRE REFE
+.subckt ns_rowdec A0 A1 A2 A3 WLE WLED WRE REFE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLR0 WLR1 WLR2 WLR3 WLR4 WLR5 WLR6 WLR7 WLR8 WLR9 WLR10 WLR11 WLR12 WLR13 WLR14 WLR15
-+ RWLT RWLB VREF VDD VSS
++ RWLT RWLB DWL VREF VDD VSS
 
 * Address complements
 XA0 A0 A0B VDD VSS ns_inv $ shared gate size; the address settles before any enable
@@ -132,6 +132,37 @@ XR12 PH3 PR0 WLR12 VDD VSS ns_rowdriver
 XR13 PH3 PR1 WLR13 VDD VSS ns_rowdriver
 XR14 PH3 PR2 WLR14 VDD VSS ns_rowdriver
 XR15 PH3 PR3 WLR15 VDD VSS ns_rowdriver
+
+* Dummy row
+* A copy of the word-line path that every read and write opens, with the
+* loads of a real row, so DWL closes with the slowest word line. Precharge
+* waits for it, so it never restarts under an open row.
+XPWD WLED      VDD PWD VDD VSS ns_predecode_low
+XPHD WLED VSS  VDD PHD VDD VSS ns_predecode_high
+XWD  PHD PWD DWL VDD VSS ns_rowdriver
+XLW1 PWD VSS LW1 VDD VSS ns_nand2 wn=0.70u wp=0.50u $ three more row NANDs on the low line
+XLW2 PWD VSS LW2 VDD VSS ns_nand2 wn=0.70u wp=0.50u
+XLW3 PWD VSS LW3 VDD VSS ns_nand2 wn=0.70u wp=0.50u
+XLH1 PHD VSS LH1 VDD VSS ns_nand2 wn=0.70u wp=0.50u $ seven more on the high line
+XLH2 PHD VSS LH2 VDD VSS ns_nand2 wn=0.70u wp=0.50u
+XLH3 PHD VSS LH3 VDD VSS ns_nand2 wn=0.70u wp=0.50u
+XLH4 PHD VSS LH4 VDD VSS ns_nand2 wn=0.70u wp=0.50u
+XLH5 PHD VSS LH5 VDD VSS ns_nand2 wn=0.70u wp=0.50u
+XLH6 PHD VSS LH6 VDD VSS ns_nand2 wn=0.70u wp=0.50u
+XLH7 PHD VSS LH7 VDD VSS ns_nand2 wn=0.70u wp=0.50u
+XCPWD PWD VSS cparasitic c=8f
+XCPHD PHD VSS cparasitic c=8f
+
+* Dummy row load: eight access gates and the row wire
+XDA0 VSS DWL VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u $ as a cell's NA
+XDA1 VSS DWL VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XDA2 VSS DWL VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XDA3 VSS DWL VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XDA4 VSS DWL VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XDA5 VSS DWL VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XDA6 VSS DWL VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XDA7 VSS DWL VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XCDW DWL VSS cparasitic c=5f
 
 * Reference word lines
 * The PMOS source is VREF with its bulk on VDD, so the line swings 0 to

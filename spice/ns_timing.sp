@@ -6,7 +6,7 @@
 
 .subckt ns_timing CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7
 + AQ0 AQ1 AQ2 AQ3 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7
-+ WLE WRE REFE PCHB SAE WT WB BLRC SEL SELB VDD VSS
++ WLE WLED WRE REFE DWL PCHB SAE WT WB BLRC SEL SELB VDD VSS
 
 * ---------------------------------------------------------------- clock
 XCK1 CLK  CK1  VDD VSS ns_inv wn=0.4u wp=0.6u
@@ -118,10 +118,20 @@ XWB2 WBB  WB       VDD VSS ns_inv wn=0.8u wp=1.2u
 * Word-line enable
 XWE1 RDWL WP  WLEB VDD VSS ns_nor2
 XWE2 WLEB WLE      VDD VSS ns_inv wn=0.6u wp=0.9u
+XWE3 WLEB WLED     VDD VSS ns_inv wn=0.15u wp=0.225u $ a quarter of XWE2 for the dummy row's two predecoders, so both rise alike
 
 * Precharge control
+* Precharge also waits for the decoder's dummy row to close. The first
+* inverter trips low, so the row is near 0 V before the restart begins,
+* and three more stages give the stated margin at the fast corner. The
+* dummy row joins at the NOR, so the edge that ends precharge at the start
+* of a read passes the same gates as before.
+XDW1 DWL    DWC1  VDD VSS ns_inv wn=0.6u wp=0.15u $ trips near a quarter of the supply
+XDW2 DWC1   DWC2  VDD VSS ns_inv
+XDW3 DWC2   DWC3  VDD VSS ns_inv
+XDW4 DWC3   DWLD  VDD VSS ns_inv
 XPC1 RDPCHB WPCHB PCH0 VDD VSS ns_nand2
-XPC2 PCH0   PCH1       VDD VSS ns_inv wn=0.4u wp=0.6u
+XPC2 PCH0   DWLD  PCH1 VDD VSS ns_nor2 wn=0.4u wp=0.9u $ parallel NMOS keep the falling edge of a lone inverter
 XPC3 PCH1   PCHB       VDD VSS ns_inv wn=1.2u wp=1.8u $ twenty-five precharge gates
 
 * ---------------------------------------------------------------- replica bitline
