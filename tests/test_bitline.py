@@ -70,3 +70,52 @@ def test_missing_sense_enable_fails():
 def test_missing_table_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bitline.main(["bitline"]) == 1
+
+
+# ---------------------------------------------------------------- precharge margin
+
+def timing_table(closes, restarts):
+    """Each cycle's word line opens 1 ns after its edge and falls through 10 % at
+    closes[k] after the edge; PCHB falls through 90 % at restarts[k]."""
+    time = grid(CYCLES)
+    table = {"scale": time, "v(vdd)": np.full_like(time, 1.2), "v(xdut.pchb)": np.zeros_like(time)}
+    for index, cycle in enumerate(CYCLES):
+        edge = sequence.rising_edge(index)
+        line = table.setdefault(bitline.word_line(cycle.address), np.zeros_like(time))
+        # A 100 ps ramp from 100 % to 0 % passes 10 % 90 ps after it starts.
+        fall = edge + closes[index] - 90e-12
+        line += 1.2 * np.clip((time - edge - 1e-9) / 100e-12, 0, 1) * np.clip(1 - (time - fall) / 100e-12, 0, 1)
+        start = edge + restarts[index] - 10e-12
+        on = (time > edge + 0.8e-9) & (time < edge + 15e-9)
+        table["v(xdut.pchb)"][on] = 1.2 * np.clip(1 - (time[on] - start) / 100e-12, 0, 1)
+    return table
+
+
+def test_margin_from_word_line_close_to_precharge():
+    closes = [3e-9, 3e-9, 3e-9, 3e-9, 14e-9]
+    margins = bitline.precharge_margins(timing_table(closes, [c + 200e-12 for c in closes]), CYCLES)
+    assert margins == pytest.approx([200e-12] * len(CYCLES), abs=3e-12)
+
+
+def test_precharge_before_the_close_is_negative():
+    closes = [3e-9, 3e-9, 3e-9, 3e-9, 14e-9]
+    restarts = [3.2e-9, 2.9e-9, 3.2e-9, 3.2e-9, 14.2e-9]
+    assert min(bitline.precharge_margins(timing_table(closes, restarts), CYCLES)) == pytest.approx(-100e-12, abs=3e-12)
+
+
+@pytest.mark.parametrize("slow_cycle", [1, 4])
+def test_tightest_cycle_in_both_orders(slow_cycle):
+    closes = [3e-9, 3e-9, 3e-9, 3e-9, 14e-9]
+    restarts = [c + 300e-12 for c in closes]
+    restarts[slow_cycle] = closes[slow_cycle] + 120e-12
+    margins = bitline.precharge_margins(timing_table(closes, restarts), CYCLES)
+    assert min(margins) == pytest.approx(120e-12, abs=10e-12)
+    assert margins.index(min(margins)) == slow_cycle
+
+
+def test_word_line_that_never_closes_fails():
+    closes = [3e-9, 3e-9, 3e-9, 3e-9, 14e-9]
+    table = timing_table(closes, [c + 200e-12 for c in closes])
+    table[bitline.word_line(CYCLES[4].address)][grid(CYCLES) > sequence.rising_edge(4) + 1e-9] = 1.2
+    with pytest.raises(WaveformError, match=r"wl6\) has no fall edge"):
+        bitline.precharge_margins(table, CYCLES)
