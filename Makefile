@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/nerve_split.toml
 
-.PHONY: all netlists test pattern tables signoff clean
+.PHONY: all netlists layout plots-layout test pattern tables signoff clean
 
 all: netlists test
 
@@ -12,6 +12,13 @@ all: netlists test
 netlists:
 	$(PYTHON) -m nerve_split.netlists spice/ns_macro.sp
 	$(PYTHON) -m nerve_split.sequence benches/stimulus
+
+# ---------------------------------------------------------------- layout
+layout:
+	$(PYTHON) layout/ns_layout.py build/gds
+
+plots-layout: layout
+	$(PYTHON_EXE) layout/plot.py build/gds doc
 
 # ---------------------------------------------------------------- checks
 test:
