@@ -8,6 +8,7 @@ Run as ``python3 layout/ns_layout.py [FOLDER]``. Every coordinate is in um.
 
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import gdstk
 
@@ -18,8 +19,13 @@ import gdstk
 WIDTHS = {
     "ns_cell":   {"N1": 0.48, "NA": 0.42, "P1": 0.15, "P2": 0.20, "N2": 0.15, "NR": 0.37},
     "ns_conv6t": {"PD": 0.45, "PG": 0.30, "PU": 0.15},
+    "ns_sense":  {"MT": 1.2, "MI1": 1.6, "MI2": 1.6, "MN1": 0.6, "MN2": 0.6, "MP1": 0.6, "MP2": 0.6,
+                  "MR1": 0.3, "MR2": 0.3, "MR3": 0.3, "MR4": 0.3},
+    "ns_column": {"PT": 0.6, "PB": 0.6, "PE": 0.3},
 }
+BITLINE_CAP = {"w": 3.14, "l": 13.40}
 LENGTH = 0.13
+LENGTHS = {"MI1": 0.2, "MI2": 0.2}
 
 # ---------------------------------------------------------------------------
 # Layers (sg13g2.lyp)
@@ -28,7 +34,7 @@ LENGTH = 0.13
 ACTIV, GATPOLY, NWELL, PSD, CONT = (1, 0), (5, 0), (31, 0), (14, 0), (6, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
-MIM, VMIM, TOPMETAL1 = (36, 0), (129, 0), (126, 0)
+MIM, VMIM, TOPVIA1, TOPMETAL1 = (36, 0), (129, 0), (125, 0), (126, 0)
 BOUNDARY = (189, 0)
 TEXT = {METAL1: 25, METAL2: 25, METAL3: 25, METAL4: 25, TOPMETAL1: 25}
 
@@ -44,6 +50,7 @@ CNT_POLY = 0.07      # Cnt.d
 PCNT_ACT = 0.14      # Cnt.e
 CNT_GATE = 0.11      # Cnt.f
 ACT_SPACE = 0.21     # Act.b
+ACT_EXTENSION = 0.23 # Act.c
 GATE_END = 0.18      # Gat.c
 POLY_SPACE = 0.18    # Gat.b
 POLY_ACT = 0.07      # Gat.d
@@ -64,9 +71,17 @@ VIA_END = 0.05       # V1.c1, M2.c1
 MN_WIDTH = 0.20      # Mn.a
 MN_SPACE = 0.21      # Mn.b
 MN_AREA = 0.144      # M2.d
+MIM_SPACE = 0.60     # MIM.b
+MIM_METAL = 0.60     # MIM.c
+MIM_VIA = 0.36       # MIM.d
+TOP_VIA = 0.42       # TV1.a
+TOP_VIA_M5 = 0.10    # TV1.c
+TOP_VIA_TM1 = 0.42   # TV1.d
+TM1_SPACE = 1.64     # TM1.b
+MN_WIDE_SPACE = 0.24 # Mn.e
 
-PAD = CNT + 2 * CNT_POLY
-REGION = CNT + 2 * CNT_ACT
+PAD = round(CNT + 2 * CNT_POLY, 4)
+REGION = round(CNT + 2 * CNT_ACT, 4)
 HALF = CNT / 2
 
 
@@ -326,6 +341,414 @@ def label_bitcell(sheet, nets):
 
 
 # ---------------------------------------------------------------------------
+# Device stacks
+# ---------------------------------------------------------------------------
+
+class G(NamedTuple):
+    net: str
+    width: float
+    length: float = LENGTH
+
+
+class D(NamedTuple):
+    net: str
+    below: float = 0.0
+    above: float = 0.0
+
+
+def flipped(items):
+    """The same stack read from the other end."""
+    return [D(item.net, item.above, item.below) if isinstance(item, D) else item for item in items[::-1]]
+
+
+class Stack:
+    """A vertical Activ stripe crossed by horizontal gates, centred on x.
+
+    items run from bottom to top and alternate diffusions D and gates G,
+    whose widths lie along x. A diffusion between a wide and a narrow gate
+    keeps the wide width only for the drain extension (Act.c), and its
+    contacts stay inside the narrow width. below and above add space between
+    a diffusion's contacts and its gates.
+    """
+
+    def __init__(self, sheet, x, items, anchor, y):
+        self.x, self.diffusions, self.gates = x, [], []
+        items = [D(item) if isinstance(item, str) else item for item in items]
+        if min(item.width for item in items if isinstance(item, G)) < REGION - 1e-9:
+            raise ValueError("a stack device narrower than a contact region")
+        places, at = [], 0.0
+        for index, item in enumerate(items):
+            if isinstance(item, G):
+                places.append((at, at + item.length))
+                at += item.length
+                continue
+            start = CNT_ACT if index == 0 else CNT_GATE + item.below
+            places.append(at + start + HALF)
+            at += start + CNT + (CNT_ACT if index == len(items) - 1 else CNT_GATE + item.above)
+        middle = places[anchor]
+        shift = y - (sum(middle) / 2 if isinstance(middle, tuple) else middle)
+        self.bottom, self.top = snap(shift), snap(shift + at)
+        for index, item in enumerate(items):
+            if isinstance(item, G):
+                y0, y1 = (value + shift for value in places[index])
+                half = item.width / 2
+                sheet.box(GATPOLY, x - half - GATE_END, y0, x + half + GATE_END, y1)
+                sheet.box(ACTIV, x - half, y0, x + half, y1)
+                self.gates.append((item.net, snap(y0), snap(y1), snap(x - half), snap(x + half)))
+                continue
+            centre = places[index] + shift
+            below = items[index - 1] if index > 0 else None
+            above = items[index + 1] if index < len(items) - 1 else None
+            narrow = min(gate.width for gate in (below, above) if gate)
+            y0 = self.bottom if below is None else places[index - 1][1] + shift
+            y1 = self.top if above is None else places[index + 1][0] + shift
+            sheet.box(ACTIV, x - narrow / 2, y0, x + narrow / 2, y1)
+            if below and below.width > narrow:
+                sheet.box(ACTIV, x - below.width / 2, y0, x + below.width / 2, y0 + ACT_EXTENSION)
+            if above and above.width > narrow:
+                sheet.box(ACTIV, x - above.width / 2, y1 - ACT_EXTENSION, x + above.width / 2, y1)
+            count = max(1, int((narrow - 2 * CNT_ACT + CNT_SPACE) / (CNT + CNT_SPACE) + 1e-6))
+            pitch = CNT + CNT_SPACE
+            xs = [snap(x + (k - (count - 1) / 2) * pitch) for k in range(count)]
+            for cx in xs:
+                sheet.contact(cx, centre)
+            self.diffusions.append((item.net, snap(centre), xs))
+
+    def at(self, net, which=0):
+        """Centre y and contact xs of the which-th diffusion on net."""
+        found = [entry for entry in self.diffusions if entry[0] == net]
+        return found[which][1], found[which][2]
+
+    def gate(self, net, which=0):
+        """y0, y1, x0, x1 of the which-th gate on net."""
+        return [entry for entry in self.gates if entry[0] == net][which][1:]
+
+
+def pad(sheet, xs, y, left=M1_END, right=M1_END):
+    """Metal1 over a row of contacts, with end caps along x."""
+    sheet.box(METAL1, min(xs) - HALF - left, y - HALF, max(xs) + HALF + right, y + HALF)
+
+
+# ---------------------------------------------------------------------------
+# Sense amplifier, precharge and equaliser
+# ---------------------------------------------------------------------------
+# The two halves mirror each other about the axis: the BLT side above, the
+# BLB side below. Left, under the bitline track, a PMOS stripe holds XPB, XPE
+# and XPT, and beyond it each half's latch PMOS and resets. Right, an NMOS
+# stripe holds the tail (one finger each side) and the input pair (two
+# fingers each side), and beyond it each half's latch NMOS, whose gate poly
+# it shares with the latch PMOS. Only the cross-coupling lines break the
+# mirror: they run on neighbouring Metal2 tracks.
+
+class Mirror:
+    """Drawing in a half's own y, measured from the axis towards its array."""
+
+    def __init__(self, sheet, axis, sign):
+        self.sheet, self.axis, self.sign = sheet, axis, sign
+
+    def y(self, value):
+        return self.axis + self.sign * value
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.sheet.box(layer, x0, self.y(y0), x1, self.y(y1))
+
+    def contact(self, x, y):
+        self.sheet.contact(x, self.y(y))
+
+    def via(self, layer, x, y):
+        self.sheet.via(layer, x, self.y(y))
+
+
+def periphery(sheet, axis, width):
+    """Precharge, equaliser and sense amplifier between the two array halves."""
+    sense, column = WIDTHS["ns_sense"], WIDTHS["ns_column"]
+    finger = sense["MI1"] / 2
+    x_p = 0.57
+    x_n = width - POLY_SPACE / 2 - GATE_END - finger / 2
+    x_bl, x_sae, x_cross = 0.46, 1.09, {1: 1.98, -1: 1.57}
+    x_tail, x_node, x_in = x_n, 2.45, 2.41
+    via_end = VIA / 2 + VIA_END
+    wide = VIA / 2 + VIA_M1
+
+    pre = Stack(sheet, x_p, ["VDD", G("PCHB", column["PB"]), "BLB", G("PCHB", column["PE"]), "BLT",
+                             G("PCHB", column["PT"]), "VDD"], 3, axis)
+    nmos = Stack(sheet, x_n, ["TAIL", G("INB", finger, LENGTHS["MI2"]), "X2", G("INB", finger, LENGTHS["MI2"]),
+                              "TAIL", G("SAE", sense["MT"] / 2), "VSS", G("SAE", sense["MT"] / 2), "TAIL",
+                              G("INT", finger, LENGTHS["MI1"]), "X1", G("INT", finger, LENGTHS["MI1"]),
+                              "TAIL"], 6, axis)
+
+    # Precharge gates joined beside the stripe, one contact on the axis
+    comb = x_p + column["PT"] / 2 + POLY_ACT
+    sheet.box(GATPOLY, x_p, axis - LENGTH / 2, comb, axis + LENGTH / 2)
+    sheet.box(GATPOLY, comb, pre.gate("PCHB", 0)[0], comb + LENGTH, pre.gate("PCHB", 2)[1])
+    sheet.box(GATPOLY, comb, axis - PAD / 2, comb + PAD, axis + PAD / 2)
+    sheet.contact(x_sae, axis)
+    sheet.box(METAL1, x_sae - HALF - M1_END, axis - 0.175, x_sae + HALF + M1_END, axis + 0.175)
+    sheet.via(VIA1, x_sae, axis)
+    sheet.box(METAL2, x_sae - MN_WIDTH / 2, axis - 0.41 - via_end, x_sae + MN_WIDTH / 2, axis + 0.41 + via_end)
+
+    # Tail gates joined on the left, one contact on the axis
+    tail_gate = nmos.gate("SAE", 1)
+    strip = tail_gate[2] - GATE_END - LENGTH
+    sheet.box(GATPOLY, strip, axis - tail_gate[1] + axis, strip + LENGTH, tail_gate[1])
+    sheet.box(GATPOLY, strip + LENGTH - PAD, axis - PAD / 2, strip + LENGTH, axis + PAD / 2)
+    x_tail_gate = strip + LENGTH - PAD / 2
+    sheet.contact(x_tail_gate, axis)
+    sheet.box(METAL1, x_tail_gate - HALF - M1_END, axis - 0.175, x_tail_gate + HALF + M1_END, axis + 0.175)
+    sheet.via(VIA1, x_tail_gate, axis)
+    sheet.via(VIA2, x_tail_gate, axis)
+    sheet.box(METAL2, x_tail_gate - 0.15, axis - 0.29, x_tail_gate + 0.10, axis + 0.29)
+
+    # Tail node on Metal2 over the stripe, ground out to the right edge
+    sheet.box(METAL2, x_tail - MN_WIDTH / 2, nmos.at("TAIL", 0)[0] - via_end, x_tail + MN_WIDTH / 2,
+              nmos.at("TAIL", 3)[0] + via_end)
+    for k in range(4):
+        y, xs = nmos.at("TAIL", k)
+        sheet.box(METAL1, min(min(xs) - HALF - M1_END, x_tail - 0.215), y - wide,
+                  max(max(xs) + HALF + M1_END, x_tail + 0.215), y + wide)
+        sheet.via(VIA1, x_tail, y)
+    pad(sheet, [x_n], axis, right=width + 0.145 - x_n - HALF)
+    sheet.box(METAL1, width - wide, axis - via_end, width + wide, axis + via_end)
+    sheet.via(VIA1, width, axis)
+
+    # Enable lines: SAE on the axis, PCHB either side of it
+    sheet.box(METAL3, -via_end, axis - MN_WIDTH / 2, width + via_end, axis + MN_WIDTH / 2)
+    sheet.via(VIA3, x_sae, axis)
+    for sign in (1, -1):
+        sheet.box(METAL3, -via_end, axis + sign * 0.41 - MN_WIDTH / 2, width + via_end, axis + sign * 0.41 + MN_WIDTH / 2)
+        sheet.via(VIA2, x_sae, axis + sign * 0.41)
+
+    reach = 0.0
+    for sign, ends in ((1, ("X1", "INT", "OUTT", "OUTB", "MR3", "MP1", "MR1", "MN1", "BLT")),
+                       (-1, ("X2", "INB", "OUTB", "OUTT", "MR4", "MP2", "MR2", "MN2", "BLB"))):
+        half = Mirror(sheet, axis, sign)
+        node, gate_in, out, out_bar = ends[:4]
+
+        def local(value):
+            return round(sign * (value - axis), 4)
+
+        # Latch and resets, the latch gate shared by its PMOS and NMOS
+        start = max(local(pre.top if sign > 0 else pre.bottom) + ACT_SPACE, 1.38)
+        items = [D(node, above=0.14), G("SAE", sense[ends[4]]), "VDD", G(out_bar, sense[ends[5]]), out,
+                 G("SAE", sense[ends[6]]), "VDD"]
+        upper = Stack(sheet, x_p, items if sign > 0 else flipped(items), 0 if sign > 0 else 6,
+                      half.y(start + CNT_ACT + HALF))
+        latch = sorted(local(value) for value in upper.gate(out_bar)[:2])
+        lower_start = latch[0] - CNT_ACT - CNT - CNT_GATE
+        items = [node, G(out_bar, sense[ends[7]]), out]
+        lower = Stack(sheet, x_n, items if sign > 0 else flipped(items), 0 if sign > 0 else 2,
+                      half.y(lower_start + CNT_ACT + HALF))
+        reach = max(reach, local(upper.top if sign > 0 else upper.bottom))
+        half.box(GATPOLY, x_p - sense[ends[5]] / 2 - GATE_END, latch[0], x_n + sense[ends[7]] / 2 + GATE_END, latch[1])
+
+        # Bitline
+        y_bl = local(pre.at(ends[8])[0])
+        half.box(METAL1, x_bl - wide - M1_END + VIA_M1, y_bl - 0.12, x_p + HALF + M1_END, y_bl + 0.12)
+        half.via(VIA1, x_bl, y_bl)
+        half.box(METAL2, x_bl - MN_WIDTH / 2, y_bl - via_end, x_bl + MN_WIDTH / 2, reach + 1.0)
+
+        # Supplies: VDD out to the left edge
+        for y in [local(pre.at("VDD", 1 if sign > 0 else 0)[0])] + [local(y) for net, y, _ in upper.diffusions if net == "VDD"]:
+            half.box(METAL1, -via_end, y - wide, x_p + HALF + M1_END, y + wide)
+            half.via(VIA1, 0, y)
+
+        # Internal node: the reset stripe, both input fingers' middle and the latch NMOS
+        y_p = local(upper.at(node)[0])
+        y_a = local(nmos.at(node)[0])
+        y_b = local(lower.at(node)[0])
+        half.box(METAL1, x_p - HALF - M1_END, y_p - HALF, x_node + HALF, y_p + HALF)
+        pad(sheet, nmos.at(node)[1], nmos.at(node)[0])
+        half.box(METAL1, x_node - HALF, y_a - HALF, x_n + HALF, y_a + HALF)
+        half.box(METAL1, x_node - HALF, y_b - HALF, x_n + HALF + M1_END, y_b + HALF)
+        half.box(METAL1, x_node - HALF, y_a - HALF, x_node + HALF, y_b + HALF)
+
+        # Output: latch drains and the output reset
+        y_out = local(upper.at(out)[0])
+        half.box(METAL1, x_p - HALF - M1_END, y_out - HALF, x_n + HALF + M1_END, y_out + HALF)
+
+        # Input gate: both fingers joined on the left, tapped from the bitline on Metal3
+        fingers = sorted(tuple(sorted((local(a), local(b)))) for a, b in [nmos.gate(gate_in, 0)[:2], nmos.gate(gate_in, 1)[:2]])
+        left = nmos.gate(gate_in)[2] - GATE_END
+        half.box(GATPOLY, left - LENGTH, fingers[0][0], left, fingers[1][1])
+        x_pad = left - PAD / 2
+        y_pad = fingers[0][1] - 0.25
+        half.box(GATPOLY, left - PAD, y_pad - 0.15, left, fingers[0][1])
+        half.contact(x_pad, y_pad)
+        half.box(METAL1, x_pad - HALF - M1_END - 0.02, y_pad - via_end, x_in + wide, y_pad + via_end)
+        half.via(VIA1, x_in, y_pad)
+        half.box(METAL2, x_in - MN_WIDTH / 2, y_pad - via_end, x_in + MN_WIDTH / 2, y_pad - via_end + 0.72)
+        half.via(VIA2, x_in, 0.82)
+        half.box(METAL3, x_bl - via_end, 0.72, x_in + via_end, 0.92)
+        half.via(VIA2, x_bl, 0.82)
+
+        # Reset gates to the SAE line on Metal4
+        for which, lift in ((0, -1), (1, 1)):
+            gate = sorted(local(value) for value in upper.gate("SAE", which if sign > 0 else 1 - which)[:2])
+            half.box(GATPOLY, x_p, gate[0], x_sae + PAD / 2, gate[1])
+            y0 = gate[0] - 0.02 if lift < 0 else gate[0]
+            half.box(GATPOLY, x_sae - PAD / 2, y0, x_sae + PAD / 2, y0 + PAD)
+            yc = y0 + PAD / 2
+            half.contact(x_sae, yc)
+            yv = yc if lift < 0 else yc + 0.10
+            if lift < 0:
+                half.box(METAL1, x_sae - HALF - M1_END, yc - 0.175, x_sae + HALF + M1_END, yc + 0.175)
+            else:
+                half.box(METAL1, x_sae - HALF - M1_END, yc - HALF, x_sae + HALF + M1_END, yv + via_end + 0.025)
+            half.via(VIA1, x_sae, yv)
+            half.via(VIA2, x_sae, yv)
+            half.via(VIA3, x_sae, yv)
+            half.box(METAL2, x_sae - MN_WIDTH / 2, yv - 0.36, x_sae + MN_WIDTH / 2, yv + 0.36)
+            half.box(METAL3, x_sae - MN_WIDTH / 2, yv - 0.36, x_sae + MN_WIDTH / 2, yv + 0.36)
+        half.box(METAL4, x_sae - MN_WIDTH / 2, -via_end, x_sae + MN_WIDTH / 2, yv + via_end)
+
+        # Latch gate contact and the cross-coupling line to the other half
+        x_gate = x_cross[sign]
+        half.box(GATPOLY, x_gate - PAD / 2, latch[1] - PAD, x_gate + PAD / 2, latch[1])
+        y_gate = latch[1] - PAD / 2
+        half.contact(x_gate, y_gate)
+        half.box(METAL1, x_gate - 0.155, y_gate - 0.215, x_gate + 0.155, y_gate + HALF)
+        half.via(VIA1, x_gate, y_gate - 0.07)
+        tap = y_out + 0.10
+        half.box(METAL1, x_cross[-sign] - wide - M1_END + VIA_M1, y_out - HALF, x_cross[-sign] + wide + M1_END - VIA_M1,
+                 tap + via_end)
+        half.via(VIA1, x_cross[-sign], tap)
+        half.box(METAL2, x_gate - MN_WIDTH / 2, -(tap + via_end), x_gate + MN_WIDTH / 2, y_gate - 0.07 + via_end)
+    return {"pre": pre, "nmos": nmos, "reach": reach, "x_p": x_p, "x_n": x_n}
+
+
+# ---------------------------------------------------------------------------
+# Reference cell and column slice
+# ---------------------------------------------------------------------------
+
+def refcell(cell):
+    """The data cell with QB strapped to VDD and the reset gate tied to VSS."""
+    sheet = Sheet("ns_refcell")
+    sheet.place(cell)
+    nodes, tracks = cell.nodes, cell.tracks
+    sheet.via(VIA1, tracks["vdd"], nodes["mid"])
+    sheet.via(VIA2, tracks["vss_right"], nodes["up"])
+    sheet.frame, sheet.tracks, sheet.nodes = cell.frame, tracks, nodes
+    return sheet
+
+
+def column(cell, reference):
+    """Two halves of eight cells and a reference cell around the sense amplifier."""
+    sheet = Sheet("ns_column")
+    frame, tracks, nodes = cell.frame, cell.tracks, cell.nodes
+    width, height = frame["width"], frame["height"]
+    rows = 9
+    edge = 4.40
+    axis = rows * height + edge
+    top = 2 * axis
+    via_end = VIA / 2 + VIA_END
+
+    # Arrays: reference cell outermost, rows mirrored in turn
+    labels = []
+    for r in range(rows):
+        mirrored = r % 2 == 1
+        origin = (r + 1) * height if mirrored else r * height
+        sign = -1 if mirrored else 1
+        for half, base, flip in (("B", origin, mirrored), ("T", 2 * axis - origin, not mirrored)):
+            placed = reference if r == 0 else cell
+            sheet.place(placed, 0, base, flip)
+            word = sign if half == "B" else -sign
+            if r == 0:
+                labels.append(("RWL" + half, base + word * nodes["low"]))
+            else:
+                index = 16 - r if half == "B" else 8 - r
+                labels.append((f"WL{index}", base + word * nodes["low"]))
+                labels.append((f"WLR{index}", base + word * nodes["up"]))
+    for text, y in labels:
+        sheet.label(METAL3, text, width / 2, y)
+
+    # Periphery between the halves
+    core = periphery(sheet, axis, width)
+
+    # Wells of the periphery meet the arrays' NWell column
+    well_reach = edge - frame["edge"] - WELL_ACT
+    psd_reach = edge - frame["edge"] - PSD_ACT
+    sheet.box(NWELL, -0.15, axis - well_reach, 1.90, axis + well_reach)
+    sheet.box(PSD, -0.15, axis - psd_reach, 1.90, axis + psd_reach)
+
+    # Supply lines of the periphery and their rails next to each array
+    for sign in (1, -1):
+        half = Mirror(sheet, axis, sign)
+        rail_vss, rail_vdd = edge - 0.55, edge - 0.14
+        for y in (rail_vss, rail_vdd):
+            half.box(METAL3, -via_end, y - MN_WIDTH / 2, width + via_end, y + MN_WIDTH / 2)
+        for x in (tracks["vss_left"], tracks["vss_right"]):
+            half.box(METAL2, x - MN_WIDTH / 2, rail_vss - via_end, x + MN_WIDTH / 2, edge)
+            half.via(VIA2, x, rail_vss)
+        half.box(METAL2, tracks["vdd"] - MN_WIDTH / 2, rail_vdd - via_end, tracks["vdd"] + MN_WIDTH / 2, edge)
+        half.via(VIA2, tracks["vdd"], rail_vdd)
+        half.box(METAL2, -MN_WIDTH / 2, 0, MN_WIDTH / 2, rail_vdd + via_end)
+        half.via(VIA2, 0, rail_vdd)
+        half.box(METAL2, width - MN_WIDTH / 2, 0, width + MN_WIDTH / 2, rail_vss + via_end)
+        half.via(VIA2, width, rail_vss)
+
+        # Bitline on to the array
+        half.box(METAL2, 0.46 - MN_WIDTH / 2, 1.0, 0.46 + MN_WIDTH / 2, edge)
+
+        # BLR over the periphery on Metal4
+        low = core["reach"]
+        half.box(METAL2, tracks["br"] - MN_WIDTH / 2, low - via_end, tracks["br"] + MN_WIDTH / 2, edge)
+        half.via(VIA2, tracks["br"], low)
+        half.via(VIA3, tracks["br"], low)
+        half.box(METAL3, tracks["br"] - 0.19, low - 0.19, tracks["br"] + 0.19, low + 0.19)
+    sheet.box(METAL4, tracks["br"] - MN_WIDTH / 2, axis - core["reach"] - via_end,
+              tracks["br"] + MN_WIDTH / 2, axis + core["reach"] + via_end)
+
+    # Bitline capacitors over each half: MIM on a Metal5 ground plate, the
+    # top plate on TopMetal1 taken down to the bitline beyond the array's end
+    cap_w, cap_l = BITLINE_CAP["w"], BITLINE_CAP["l"]
+    x_cap = (width - cap_w) / 2
+    plate = MIM_SPACE / 2 + cap_l + MIM_METAL
+    sheet.box(METAL5, x_cap - MIM_METAL, axis - plate, x_cap + cap_w + MIM_METAL, axis + plate)
+    top_width = min(2.0, width - TM1_SPACE)
+    x_top = (width - top_width) / 2
+    for sign in (1, -1):
+        half = Mirror(sheet, axis, sign)
+        near = MIM_SPACE / 2
+        half.box(MIM, x_cap, near, x_cap + cap_w, near + cap_l)
+        start = TM1_SPACE / 2
+        y = start + TOP_VIA_TM1 + TOP_VIA / 2
+        while y + TOP_VIA / 2 + MIM_VIA <= near + cap_l + 1e-6:
+            half.sheet.square(VMIM, width / 2, half.y(y), TOP_VIA)
+            y += TOP_VIA + 0.84
+        island = plate + MN_WIDE_SPACE + TOP_VIA / 2 + TOP_VIA_M5
+        x_island = x_top + TOP_VIA_TM1 + TOP_VIA / 2
+        half.box(TOPMETAL1, x_top, start, x_top + top_width, island + TOP_VIA / 2 + TOP_VIA_TM1)
+        half.box(METAL5, x_island - TOP_VIA / 2 - TOP_VIA_M5, island - TOP_VIA / 2 - TOP_VIA_M5,
+                 x_island + TOP_VIA / 2 + TOP_VIA_M5, island + TOP_VIA / 2 + TOP_VIA_M5)
+        half.sheet.square(TOPVIA1, x_island, half.y(island), TOP_VIA)
+        half.via(VIA4, x_island, island)
+        half.box(METAL4, 0.46 - via_end, island - MN_WIDTH / 2, x_island + via_end, island + MN_WIDTH / 2)
+        half.via(VIA3, 0.46, island)
+        half.via(VIA2, 0.46, island)
+        half.box(METAL3, 0.46 - MN_WIDTH / 2, island - via_end, 0.46 + MN_WIDTH / 2, island - via_end + 0.72)
+        half.box(METAL2, 0.46 - MN_WIDTH / 2, edge + rows * height, 0.46 + MN_WIDTH / 2, island + via_end)
+
+        # Ground plate down to the VSS rail
+        x_ground = 2.5
+        half.via(VIA3, x_ground, edge - 0.55)
+        half.via(VIA4, x_ground, edge - 0.55)
+        half.box(METAL4, x_ground - 0.19, edge - 0.55 - 0.19, x_ground + 0.19, edge - 0.55 + 0.19)
+
+    # Ports
+    sheet.label(METAL2, "BLT", 0.46, axis + edge + 4.5 * height)
+    sheet.label(METAL2, "BLB", 0.46, axis - edge - 4.5 * height)
+    sheet.label(METAL2, "BLR", tracks["br"], axis + edge + 4.5 * height)
+    sheet.label(METAL3, "SAE", width / 2, axis)
+    sheet.label(METAL3, "PCHB", width / 2, axis + 0.41)
+    sheet.label(METAL2, "OUTT", 1.57, axis)
+    sheet.label(METAL2, "OUTB", 1.98, axis)
+    sheet.label(METAL3, "VDD", width / 2, axis + edge - 0.14)
+    sheet.label(METAL3, "VSS", width / 2, axis + edge - 0.55)
+    sheet.box((189, 4), 0, 0, width, top)
+    return sheet
+
+
+# ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
 
@@ -346,6 +769,7 @@ def main(argv):
     label_bitcell(conv, conv_nets)
     write(cell, folder)
     write(conv, folder)
+    write(column(cell, refcell(cell)), folder)
 
 
 if __name__ == "__main__":

@@ -39,49 +39,10 @@ XPE  BLT PCHB BLB VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 * Bitline loads
 * Added capacitance keeps the read window wide at the fast corner and the
 * lower sense input above Vtn at the slow corner.
-XCT  BLT VSS cap_cmim w=6.5u l=6.5u $ 64 fF, six times the bare half bitline: a cell sinks 90 uA at typical
-XCB  BLB VSS cap_cmim w=6.5u l=6.5u $ matched to XCT
+XCT  BLT VSS cap_cmim w=3.14u l=13.4u $ 64 fF, six times the bare half bitline; long and narrow to lie over its half
+XCB  BLB VSS cap_cmim w=3.14u l=13.4u $ matched to XCT
 
 * Sense amplifier
 XSA  BLT BLB SAE OUTT OUTB VDD VSS ns_sense
-
-* Wire loads
-XWT  BLT  VSS cparasitic c=3.5f $ nine cells of 2 um and the run to the sense amplifier
-XWB  BLB  VSS cparasitic c=3.5f
-XWS  BLR  VSS cparasitic c=6.5f $ eighteen cells
-XWW0  WL0  VSS cparasitic c=0.5f $ one cell width of word line
-XWW1  WL1  VSS cparasitic c=0.5f
-XWW2  WL2  VSS cparasitic c=0.5f
-XWW3  WL3  VSS cparasitic c=0.5f
-XWW4  WL4  VSS cparasitic c=0.5f
-XWW5  WL5  VSS cparasitic c=0.5f
-XWW6  WL6  VSS cparasitic c=0.5f
-XWW7  WL7  VSS cparasitic c=0.5f
-XWW8  WL8  VSS cparasitic c=0.5f
-XWW9  WL9  VSS cparasitic c=0.5f
-XWW10 WL10 VSS cparasitic c=0.5f
-XWW11 WL11 VSS cparasitic c=0.5f
-XWW12 WL12 VSS cparasitic c=0.5f
-XWW13 WL13 VSS cparasitic c=0.5f
-XWW14 WL14 VSS cparasitic c=0.5f
-XWW15 WL15 VSS cparasitic c=0.5f
-XWR0  WLR0  VSS cparasitic c=0.5f
-XWR1  WLR1  VSS cparasitic c=0.5f
-XWR2  WLR2  VSS cparasitic c=0.5f
-XWR3  WLR3  VSS cparasitic c=0.5f
-XWR4  WLR4  VSS cparasitic c=0.5f
-XWR5  WLR5  VSS cparasitic c=0.5f
-XWR6  WLR6  VSS cparasitic c=0.5f
-XWR7  WLR7  VSS cparasitic c=0.5f
-XWR8  WLR8  VSS cparasitic c=0.5f
-XWR9  WLR9  VSS cparasitic c=0.5f
-XWR10 WLR10 VSS cparasitic c=0.5f
-XWR11 WLR11 VSS cparasitic c=0.5f
-XWR12 WLR12 VSS cparasitic c=0.5f
-XWR13 WLR13 VSS cparasitic c=0.5f
-XWR14 WLR14 VSS cparasitic c=0.5f
-XWR15 WLR15 VSS cparasitic c=0.5f
-XWRT  RWLT  VSS cparasitic c=0.5f
-XWRB  RWLB  VSS cparasitic c=0.5f
 
 .ends ns_column
