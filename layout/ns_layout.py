@@ -35,7 +35,7 @@ ACTIV, GATPOLY, NWELL, PSD, CONT = (1, 0), (5, 0), (31, 0), (14, 0), (6, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 MIM, VMIM, TOPVIA1, TOPMETAL1 = (36, 0), (129, 0), (125, 0), (126, 0)
-BOUNDARY = (189, 0)
+BOUNDARY = (189, 4)
 TEXT = {METAL1: 25, METAL2: 25, METAL3: 25, METAL4: 25, TOPMETAL1: 25}
 
 # ---------------------------------------------------------------------------
@@ -59,9 +59,9 @@ WELL_TIE = 0.24      # NW.e, NW.f
 PSD_GATE = 0.30      # pSD.i, pSD.j
 PSD_ACT = 0.18       # pSD.c, pSD.d
 PSD_TIE = 0.03       # pSD.c1, pSD.d1
-CNT_PSD = 0.09       # Cnt.g1, Cnt.g2
 PSD_AREA = 0.25      # pSD.k
 ACT_AREA = 0.122     # Act.d
+CNT_PSD = 0.09       # Cnt.g1, Cnt.g2
 M1_END = 0.05        # M1.c1
 M1_SPACE = 0.18      # M1.b
 VIA = 0.19           # V1.a, Vn.a
@@ -87,6 +87,10 @@ HALF = CNT / 2
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
+
+
+def snap_up(value):
+    return round(-(-round(value, 6) // GRID) * GRID, 4)
 
 
 # ---------------------------------------------------------------------------
@@ -173,17 +177,17 @@ def cell_frame(roles):
 
     # Right edge: word-line pad, end caps, substrate tie at the corner
     mid_right = max(roles["DR"], roles["AR"], REGION)
-    tie = (REGION / 2, 0.25)
-    tie_psd = (tie[0] + PSD_TIE, 0.35)
+    tie = (REGION / 2, snap_up(ACT_AREA / REGION / 2))
+    tie_psd = (tie[0] + PSD_TIE, snap_up(PSD_AREA / (2 * (tie[0] + PSD_TIE)) / 2))
     below = frame["mid_span"][0]
     width = max(right + max(region(roles["AR"]), mid_right) + clear,
                 right + roles["DR"] + GATE_END + POLY_SPACE / 2,
                 right + region(roles["DR"]) + ACT_SPACE + tie[0],
                 right + roles["DR"] + GATE_END + POLY_ACT + tie[0],
-                right + mid_right + (ACT_SPACE ** 2 - (below - tie[1]) ** 2) ** 0.5 + tie[0],
+                right + mid_right + max(0.0, ACT_SPACE ** 2 - (below - tie[1]) ** 2) ** 0.5 + tie[0],
                 right + roles["DR"] + PSD_GATE + tie_psd[0],
                 right + region(roles["DR"]) + PSD_ACT + tie_psd[0],
-                right + mid_right + (PSD_ACT ** 2 - (below - tie_psd[1]) ** 2) ** 0.5 + tie_psd[0])
+                right + mid_right + max(0.0, PSD_ACT ** 2 - (below - tie_psd[1]) ** 2) ** 0.5 + tie_psd[0])
     frame.update(left=snap(left), mid_left=mid_left, q_pad=snap(q_pad), up_left=snap(up_left),
                  up_right=snap(up_right), qb_pad=snap(qb_pad), right=snap(right), mid_right=mid_right,
                  tie=tie, tie_psd=tie_psd, width=round(-(-round(width, 4) // 0.01) * 0.01, 2))
@@ -192,15 +196,8 @@ def cell_frame(roles):
 
 def landing(sheet, x0, x1, y, half=HALF + M1_END):
     """Metal1 across x0..x1 at y, tall enough for the minimum area (M1.d)."""
-    half = max(half, 0.09 / (2 * (x1 - x0)))
+    half = snap_up(max(half, 0.09 / (2 * (snap(x1) - snap(x0)))))
     sheet.box(METAL1, x0, y - half, x1, y + half)
-
-
-def via_stack(sheet, x, y, top):
-    """Via1 (and Via2) at x, y with their metal landings, up to Metal2 or Metal3."""
-    sheet.via(VIA1, x, y)
-    if top == METAL3:
-        sheet.via(VIA2, x, y)
 
 
 def bitcell(name, nets):
@@ -321,7 +318,7 @@ def bitcell(name, nets):
     if nets["wl_left"] == nets["wl_right"]:
         sheet.box(METAL3, -MN_WIDTH / 2, low_centre - MN_WIDTH / 2, MN_WIDTH / 2, up_centre + MN_WIDTH / 2)
 
-    sheet.box((189, 4), 0, 0, width, height)
+    sheet.box(BOUNDARY, 0, 0, width, height)
     sheet.frame, sheet.tracks = frame, tracks
     sheet.nodes = {"mid": mid, "low": low_centre, "up": up_centre, "vdd_x": p_right_x}
     return sheet
@@ -463,10 +460,17 @@ def periphery(sheet, axis, width):
     """Precharge, equaliser and sense amplifier between the two array halves."""
     sense, column = WIDTHS["ns_sense"], WIDTHS["ns_column"]
     finger = sense["MI1"] / 2
-    x_p = 0.57
+    # Columns: PMOS stripe, reset-gate track, cross-coupling tracks, then the
+    # internal-node strap, input-gate via and NMOS stripe, which keep to the
+    # right edge
+    x_bl = 0.46
+    x_p = x_bl + 0.11
+    x_sae = x_p + column["PT"] / 2 + POLY_ACT + PAD / 2
+    x_cross = {-1: x_sae + 0.48, 1: x_sae + 0.48 + MN_WIDTH + MN_SPACE}
     x_n = width - POLY_SPACE / 2 - GATE_END - finger / 2
-    x_bl, x_sae, x_cross = 0.46, 1.09, {1: 1.98, -1: 1.57}
-    x_tail, x_node, x_in = x_n, 2.45, 2.41
+    x_tail, x_node, x_in = x_n, x_n - 0.62, x_n - finger / 2 - GATE_END - PAD / 2 + 0.10
+    if x_n - 1.04 < x_cross[1] - 1e-6:
+        raise ValueError(f"the sense amplifier needs a pitch of {x_cross[1] + 1.04 + width - x_n:.2f} um or more")
     via_end = VIA / 2 + VIA_END
     wide = VIA / 2 + VIA_M1
 
@@ -497,7 +501,7 @@ def periphery(sheet, axis, width):
     sheet.box(METAL1, x_tail_gate - HALF - M1_END, axis - 0.175, x_tail_gate + HALF + M1_END, axis + 0.175)
     sheet.via(VIA1, x_tail_gate, axis)
     sheet.via(VIA2, x_tail_gate, axis)
-    sheet.box(METAL2, x_tail_gate - 0.15, axis - 0.29, x_tail_gate + 0.10, axis + 0.29)
+    sheet.box(METAL2, x_tail_gate - 0.10, axis - 0.29, x_tail_gate + 0.15, axis + 0.29)
 
     # Tail node on Metal2 over the stripe, ground out to the right edge
     sheet.box(METAL2, x_tail - MN_WIDTH / 2, nmos.at("TAIL", 0)[0] - via_end, x_tail + MN_WIDTH / 2,
@@ -528,7 +532,12 @@ def periphery(sheet, axis, width):
             return round(sign * (value - axis), 4)
 
         # Latch and resets, the latch gate shared by its PMOS and NMOS
-        start = max(local(pre.top if sign > 0 else pre.bottom) + ACT_SPACE, 1.38)
+        # Latch rows start a dummy gate's room beyond the input pair
+        row_end = local(nmos.top if sign > 0 else nmos.bottom)
+        dummy = (row_end + POLY_ACT, row_end + POLY_ACT + LENGTHS["MI1"])
+        lower_start = dummy[1] + POLY_ACT
+        start = lower_start + CNT_ACT + CNT + CNT_GATE - (CNT_ACT + CNT + CNT_GATE + 0.14 + LENGTH + CNT_GATE + CNT + CNT_GATE)
+        start = max(local(pre.top if sign > 0 else pre.bottom) + ACT_SPACE, start)
         items = [D(node, above=0.14), G("SAE", sense[ends[4]]), "VDD", G(out_bar, sense[ends[5]]), out,
                  G("SAE", sense[ends[6]]), "VDD"]
         upper = Stack(sheet, x_p, items if sign > 0 else flipped(items), 0 if sign > 0 else 6,
@@ -536,10 +545,18 @@ def periphery(sheet, axis, width):
         latch = sorted(local(value) for value in upper.gate(out_bar)[:2])
         lower_start = latch[0] - CNT_ACT - CNT - CNT_GATE
         items = [node, G(out_bar, sense[ends[7]]), out]
+        if lower_start < dummy[1] + POLY_ACT - 1e-6:
+            raise ValueError("the latch row overlaps the input pair's dummy gate")
         lower = Stack(sheet, x_n, items if sign > 0 else flipped(items), 0 if sign > 0 else 2,
                       half.y(lower_start + CNT_ACT + HALF))
         reach = max(reach, local(upper.top if sign > 0 else upper.bottom))
         half.box(GATPOLY, x_p - sense[ends[5]] / 2 - GATE_END, latch[0], x_n + sense[ends[7]] / 2 + GATE_END, latch[1])
+
+        # Dummy gates at the row ends: beyond the input pair and the latch rows
+        half.box(GATPOLY, x_n - finger / 2 - GATE_END, dummy[0], x_n + finger / 2 + GATE_END, dummy[1])
+        for stack, size in ((lower, sense[ends[7]]), (upper, sense[ends[5]])):
+            end = local(stack.top if sign > 0 else stack.bottom) + POLY_ACT
+            half.box(GATPOLY, stack.x - size / 2 - GATE_END, end, stack.x + size / 2 + GATE_END, end + LENGTH)
 
         # Bitline
         y_bl = local(pre.at(ends[8])[0])
@@ -597,8 +614,12 @@ def periphery(sheet, axis, width):
             half.via(VIA1, x_sae, yv)
             half.via(VIA2, x_sae, yv)
             half.via(VIA3, x_sae, yv)
-            half.box(METAL2, x_sae - MN_WIDTH / 2, yv - 0.36, x_sae + MN_WIDTH / 2, yv + 0.36)
-            half.box(METAL3, x_sae - MN_WIDTH / 2, yv - 0.36, x_sae + MN_WIDTH / 2, yv + 0.36)
+            # The outer landing reaches inwards, clear of the supply rails
+            span = MN_AREA / MN_WIDTH
+            y0 = yv - span / 2 if lift < 0 else max(landing_top + MN_SPACE, yv + via_end - span)
+            landing_top = y0 + span
+            half.box(METAL2, x_sae - MN_WIDTH / 2, y0, x_sae + MN_WIDTH / 2, landing_top)
+            half.box(METAL3, x_sae - MN_WIDTH / 2, y0, x_sae + MN_WIDTH / 2, landing_top)
         half.box(METAL4, x_sae - MN_WIDTH / 2, -via_end, x_sae + MN_WIDTH / 2, yv + via_end)
 
         # Latch gate contact and the cross-coupling line to the other half
@@ -687,16 +708,16 @@ def column(cell, reference):
         half.via(VIA2, width, rail_vss)
 
         # Bitline on to the array
-        half.box(METAL2, 0.46 - MN_WIDTH / 2, 1.0, 0.46 + MN_WIDTH / 2, edge)
+        half.box(METAL2, tracks["bl"] - MN_WIDTH / 2, 1.0, tracks["bl"] + MN_WIDTH / 2, edge)
 
         # BLR over the periphery on Metal4
-        low = core["reach"]
+        low = edge - 0.55 - MN_WIDTH / 2 - MN_SPACE - 0.19
         half.box(METAL2, tracks["br"] - MN_WIDTH / 2, low - via_end, tracks["br"] + MN_WIDTH / 2, edge)
         half.via(VIA2, tracks["br"], low)
         half.via(VIA3, tracks["br"], low)
         half.box(METAL3, tracks["br"] - 0.19, low - 0.19, tracks["br"] + 0.19, low + 0.19)
-    sheet.box(METAL4, tracks["br"] - MN_WIDTH / 2, axis - core["reach"] - via_end,
-              tracks["br"] + MN_WIDTH / 2, axis + core["reach"] + via_end)
+    low = edge - 0.55 - MN_WIDTH / 2 - MN_SPACE - 0.19
+    sheet.box(METAL4, tracks["br"] - MN_WIDTH / 2, axis - low - via_end, tracks["br"] + MN_WIDTH / 2, axis + low + via_end)
 
     # Bitline capacitors over each half: MIM on a Metal5 ground plate, the
     # top plate on TopMetal1 taken down to the bitline beyond the array's end
@@ -722,11 +743,11 @@ def column(cell, reference):
                  x_island + TOP_VIA / 2 + TOP_VIA_M5, island + TOP_VIA / 2 + TOP_VIA_M5)
         half.sheet.square(TOPVIA1, x_island, half.y(island), TOP_VIA)
         half.via(VIA4, x_island, island)
-        half.box(METAL4, 0.46 - via_end, island - MN_WIDTH / 2, x_island + via_end, island + MN_WIDTH / 2)
-        half.via(VIA3, 0.46, island)
-        half.via(VIA2, 0.46, island)
-        half.box(METAL3, 0.46 - MN_WIDTH / 2, island - via_end, 0.46 + MN_WIDTH / 2, island - via_end + 0.72)
-        half.box(METAL2, 0.46 - MN_WIDTH / 2, edge + rows * height, 0.46 + MN_WIDTH / 2, island + via_end)
+        half.box(METAL4, tracks["bl"] - via_end, island - MN_WIDTH / 2, x_island + via_end, island + MN_WIDTH / 2)
+        half.via(VIA3, tracks["bl"], island)
+        half.via(VIA2, tracks["bl"], island)
+        half.box(METAL3, tracks["bl"] - MN_WIDTH / 2, island - via_end, tracks["bl"] + MN_WIDTH / 2, island - via_end + 0.72)
+        half.box(METAL2, tracks["bl"] - MN_WIDTH / 2, edge + rows * height, tracks["bl"] + MN_WIDTH / 2, island + via_end)
 
         # Ground plate down to the VSS rail
         x_ground = 2.5
@@ -735,8 +756,8 @@ def column(cell, reference):
         half.box(METAL4, x_ground - 0.19, edge - 0.55 - 0.19, x_ground + 0.19, edge - 0.55 + 0.19)
 
     # Ports
-    sheet.label(METAL2, "BLT", 0.46, axis + edge + 4.5 * height)
-    sheet.label(METAL2, "BLB", 0.46, axis - edge - 4.5 * height)
+    sheet.label(METAL2, "BLT", tracks["bl"], axis + edge + 4.5 * height)
+    sheet.label(METAL2, "BLB", tracks["bl"], axis - edge - 4.5 * height)
     sheet.label(METAL2, "BLR", tracks["br"], axis + edge + 4.5 * height)
     sheet.label(METAL3, "SAE", width / 2, axis)
     sheet.label(METAL3, "PCHB", width / 2, axis + 0.41)
@@ -744,7 +765,7 @@ def column(cell, reference):
     sheet.label(METAL2, "OUTB", 1.98, axis)
     sheet.label(METAL3, "VDD", width / 2, axis + edge - 0.14)
     sheet.label(METAL3, "VSS", width / 2, axis + edge - 0.55)
-    sheet.box((189, 4), 0, 0, width, top)
+    sheet.box(BOUNDARY, 0, 0, width, top)
     return sheet
 
 

@@ -9,9 +9,10 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-VIEWS = [("ns_cell", "layout_cell.png", 640), ("ns_conv6t", "layout_conv6t.png", 640),
-         ("ns_column", "layout_column.png", 1000)]
-HIDDEN = {(189, 4), (189, 0)}
+VIEWS = [("ns_cell", "layout_cell.png", 420), ("ns_conv6t", "layout_conv6t.png", 420),
+         ("ns_column", "layout_column.png", 1100)]
+CELL_LAYERS = {(1, 0), (5, 0), (6, 0), (31, 0), (8, 0), (10, 0), (189, 4)}
+COLUMN_LAYERS = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (36, 0), (189, 4)}
 
 
 def draw(gds, name, target, height):
@@ -21,9 +22,9 @@ def draw(gds, name, target, height):
     layout = view.cellview(0).layout()
     view.select_cell(layout.cell(name).cell_index(), 0)
     view.max_hier()
+    shown = COLUMN_LAYERS if name == "ns_column" else CELL_LAYERS
     for item in view.each_layer():
-        layer = (item.source_layer, item.source_datatype)
-        item.visible = layer not in HIDDEN
+        item.visible = (item.source_layer, item.source_datatype) in shown
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
