@@ -47,7 +47,6 @@ CNT = 0.16           # Cnt.a
 CNT_SPACE = 0.18     # Cnt.b
 CNT_ACT = 0.07       # Cnt.c
 CNT_POLY = 0.07      # Cnt.d
-PCNT_ACT = 0.14      # Cnt.e
 CNT_GATE = 0.11      # Cnt.f
 ACT_SPACE = 0.21     # Act.b
 ACT_EXTENSION = 0.23 # Act.c
@@ -55,7 +54,6 @@ GATE_END = 0.18      # Gat.c
 POLY_SPACE = 0.18    # Gat.b
 POLY_ACT = 0.07      # Gat.d
 WELL_ACT = 0.31      # NW.c, NW.d
-WELL_TIE = 0.24      # NW.e, NW.f
 PSD_GATE = 0.30      # pSD.i, pSD.j
 PSD_ACT = 0.18       # pSD.c, pSD.d
 PSD_TIE = 0.03       # pSD.c1, pSD.d1
@@ -63,10 +61,8 @@ PSD_AREA = 0.25      # pSD.k
 ACT_AREA = 0.122     # Act.d
 CNT_PSD = 0.09       # Cnt.g1, Cnt.g2
 M1_END = 0.05        # M1.c1
-M1_SPACE = 0.18      # M1.b
 VIA = 0.19           # V1.a, Vn.a
 VIA_M1 = 0.01        # V1.c
-VIA_MN = 0.005       # M2.c, Vn.c
 VIA_END = 0.05       # V1.c1, M2.c1
 MN_WIDTH = 0.20      # Mn.a
 MN_SPACE = 0.21      # Mn.b
@@ -494,7 +490,7 @@ def periphery(sheet, axis, width):
     # Tail gates joined on the left, one contact on the axis
     tail_gate = nmos.gate("SAE", 1)
     strip = tail_gate[2] - GATE_END - LENGTH
-    sheet.box(GATPOLY, strip, axis - tail_gate[1] + axis, strip + LENGTH, tail_gate[1])
+    sheet.box(GATPOLY, strip, 2 * axis - tail_gate[1], strip + LENGTH, tail_gate[1])
     sheet.box(GATPOLY, strip + LENGTH - PAD, axis - PAD / 2, strip + LENGTH, axis + PAD / 2)
     x_tail_gate = strip + LENGTH - PAD / 2
     sheet.contact(x_tail_gate, axis)
@@ -531,19 +527,22 @@ def periphery(sheet, axis, width):
         def local(value):
             return round(sign * (value - axis), 4)
 
-        # Latch and resets, the latch gate shared by its PMOS and NMOS
-        # Latch rows start a dummy gate's room beyond the input pair
+        # Latch and resets, a dummy gate's room beyond the input pair. The
+        # latch gate is one poly across both stripes, and the reset pad below
+        # it needs 0.14 um more than the internal node's contact gives.
         row_end = local(nmos.top if sign > 0 else nmos.bottom)
         dummy = (row_end + POLY_ACT, row_end + POLY_ACT + LENGTHS["MI1"])
-        lower_start = dummy[1] + POLY_ACT
-        start = lower_start + CNT_ACT + CNT + CNT_GATE - (CNT_ACT + CNT + CNT_GATE + 0.14 + LENGTH + CNT_GATE + CNT + CNT_GATE)
+        end_region = CNT_ACT + CNT + CNT_GATE
+        clear = 0.14
+        latch_at = dummy[1] + POLY_ACT + end_region
+        start = latch_at - (end_region + clear + LENGTH + CNT_GATE + CNT + CNT_GATE)
         start = max(local(pre.top if sign > 0 else pre.bottom) + ACT_SPACE, start)
-        items = [D(node, above=0.14), G("SAE", sense[ends[4]]), "VDD", G(out_bar, sense[ends[5]]), out,
+        items = [D(node, above=clear), G("SAE", sense[ends[4]]), "VDD", G(out_bar, sense[ends[5]]), out,
                  G("SAE", sense[ends[6]]), "VDD"]
         upper = Stack(sheet, x_p, items if sign > 0 else flipped(items), 0 if sign > 0 else 6,
                       half.y(start + CNT_ACT + HALF))
         latch = sorted(local(value) for value in upper.gate(out_bar)[:2])
-        lower_start = latch[0] - CNT_ACT - CNT - CNT_GATE
+        lower_start = latch[0] - end_region
         items = [node, G(out_bar, sense[ends[7]]), out]
         if lower_start < dummy[1] + POLY_ACT - 1e-6:
             raise ValueError("the latch row overlaps the input pair's dummy gate")
