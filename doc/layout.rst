@@ -24,6 +24,10 @@ the script, and ``tests/test_layout.py`` fails when that table differs from
 .. image:: layout_column.png
    :height: 550px
 
+The views in this document show Activ, GatPoly, NWell, Metal1, Metal2 and,
+for the column, MIM; ``make plots-layout`` draws them with KLayout from the
+GDS that ``make layout`` writes.
+
 The slice is stacked as follows, from the bottom edge up. Heights are the
 drawn pitch; the outermost cells' shared contacts, the wells and the
 capacitor top plates reach up to 0.82 um beyond it.
@@ -70,10 +74,11 @@ and the substrate tie sits on the bottom right corner, shared by four cells.
 A cell's two VSS stripes are joined by the column's rails, so lvs takes them
 as joined (``joined = ["VSS"]``).
 
-The cell areas are listed below. The sign-off figure ``CELL.area_um2`` is the
-bounding box of every drawn shape, which includes the halves of the shared
-contacts, the wells and the tie's pSD beyond the pitch; the pitch is what an
-array repeats.
+The cell areas are listed below. The sign-off figure ``CELL.area_um2``, from
+``signoff run signoff/column.toml``, is the bounding box of every drawn shape,
+which includes the halves of the shared contacts, the wells and the tie's pSD
+beyond the pitch. The pitch, from the script's cell frame, is what an array
+repeats.
 
 ===================  ==========  ===========  ===================  ==========
 Cell                 Width (um)  Height (um)  Pitch area (um2)     area_um2
