@@ -24,9 +24,10 @@ the script, and ``tests/test_layout.py`` fails when that table differs from
 .. image:: layout_column.png
    :height: 550px
 
-The views in this document show Activ, GatPoly, NWell, Metal1, Metal2 and,
-for the column, MIM; ``make plots-layout`` draws them with KLayout from the
-GDS that ``make layout`` writes.
+The column view shows Activ, GatPoly, NWell, Metal1, Metal2 and MIM, the
+cell views Activ, GatPoly, Cont, NWell, Metal1 and Metal2. ``make
+plots-layout`` draws them with KLayout from the GDS that ``make layout``
+writes.
 
 The slice is stacked as follows, from the bottom edge up. Heights are the
 drawn pitch; the outermost cells' shared contacts, the wells and the
