@@ -6,7 +6,7 @@ CONFIG  := signoff/nerve_split.toml
 
 .PHONY: all netlists layout plots-layout test pattern tables signoff clean
 
-all: netlists test
+all: netlists layout test
 
 # ---------------------------------------------------------------- generated files
 netlists:

@@ -27,11 +27,11 @@ FIRST_LINE = f"v(xdut.wl{sequence.FIRST_READ})"
 
 
 def cell_node(column, row):
-    return f"v({sequence.CELL.format(column=column, row=row)}.q)"
+    return f"v({sequence.CELL.format(column=column, row=row, node='q')})"
 
 
 def reference_node(column, half):
-    return f"v({sequence.REFERENCE.format(column=column, half=half)}.q)"
+    return f"v({sequence.REFERENCE.format(column=column, half=half, node='q')})"
 
 
 def state(table, node, moment):

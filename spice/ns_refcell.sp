@@ -8,9 +8,9 @@
 
 .subckt ns_refcell BL BLR WL VDD VSS
 XP1 Q   VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.0510p as=0.0510p pd=0.98u ps=0.98u $ as in ns_cell, held off by QB
-XN1 Q   VDD VSS VSS sg13_lv_nmos w=0.48u l=0.13u ad=0.1632p as=0.1632p pd=1.64u ps=1.64u $ as in ns_cell, the read pull-down
-XNA BL  WL  Q   VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u $ as in ns_cell, weakened by VREF on WL
-XP2 VDD Q   VDD VDD sg13_lv_pmos w=0.20u l=0.13u ad=0.0680p as=0.0680p pd=1.08u ps=1.08u $ as in ns_cell, drain on the strap
-XN2 VDD Q   VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0510p as=0.0510p pd=0.98u ps=0.98u $ as in ns_cell, drain on the strap
-XNR BLR VSS VDD VSS sg13_lv_nmos w=0.37u l=0.13u ad=0.1258p as=0.1258p pd=1.42u ps=1.42u $ as in ns_cell, gate tied off
+XN1 Q   VDD VSS VSS sg13_lv_nmos w=0.52u l=0.13u ad=0.1768p as=0.1768p pd=1.72u ps=1.72u $ as in ns_cell, the read pull-down
+XNA BL  WL  Q   VSS sg13_lv_nmos w=0.39u l=0.13u ad=0.1326p as=0.1326p pd=1.46u ps=1.46u $ as in ns_cell, weakened by VREF on WL
+XP2 VDD Q   VDD VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.0510p as=0.0510p pd=0.98u ps=0.98u $ as in ns_cell, drain on the strap
+XN2 VDD Q   VSS VSS sg13_lv_nmos w=0.22u l=0.13u ad=0.0748p as=0.0748p pd=1.12u ps=1.12u $ as in ns_cell, drain on the strap
+XNR BLR VSS VDD VSS sg13_lv_nmos w=0.38u l=0.13u ad=0.1292p as=0.1292p pd=1.44u ps=1.44u $ as in ns_cell, gate tied off
 .ends ns_refcell

@@ -154,14 +154,14 @@ XCPWD PWD VSS cparasitic c=8f
 XCPHD PHD VSS cparasitic c=8f
 
 * Dummy row load: eight access gates and the row wire
-XDA0 VSS DWL VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u $ as a cell's NA
-XDA1 VSS DWL VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XDA2 VSS DWL VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XDA3 VSS DWL VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XDA4 VSS DWL VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XDA5 VSS DWL VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XDA6 VSS DWL VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XDA7 VSS DWL VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
+XDA0 VSS DWL VSS VSS sg13_lv_nmos w=0.39u l=0.13u ad=0.1326p as=0.1326p pd=1.46u ps=1.46u $ as a cell's NA
+XDA1 VSS DWL VSS VSS sg13_lv_nmos w=0.39u l=0.13u ad=0.1326p as=0.1326p pd=1.46u ps=1.46u
+XDA2 VSS DWL VSS VSS sg13_lv_nmos w=0.39u l=0.13u ad=0.1326p as=0.1326p pd=1.46u ps=1.46u
+XDA3 VSS DWL VSS VSS sg13_lv_nmos w=0.39u l=0.13u ad=0.1326p as=0.1326p pd=1.46u ps=1.46u
+XDA4 VSS DWL VSS VSS sg13_lv_nmos w=0.39u l=0.13u ad=0.1326p as=0.1326p pd=1.46u ps=1.46u
+XDA5 VSS DWL VSS VSS sg13_lv_nmos w=0.39u l=0.13u ad=0.1326p as=0.1326p pd=1.46u ps=1.46u
+XDA6 VSS DWL VSS VSS sg13_lv_nmos w=0.39u l=0.13u ad=0.1326p as=0.1326p pd=1.46u ps=1.46u
+XDA7 VSS DWL VSS VSS sg13_lv_nmos w=0.39u l=0.13u ad=0.1326p as=0.1326p pd=1.46u ps=1.46u
 XCDW DWL VSS cparasitic c=5f
 
 * Reference word lines

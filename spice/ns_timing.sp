@@ -156,8 +156,9 @@ XRC6 RBL VDD  VSS VDD VSS ns_refcell
 XRC7 RBL VDD  VSS VDD VSS ns_refcell
 XRC8 RBL VDD  VSS VDD VSS ns_refcell
 XRP  RBL  PCHB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as a column's precharge
-XRCP RBL  VSS cap_cmim w=6.5u l=6.5u $ as a column's bitline load
-XRWB RBL  VSS cparasitic c=3.5f
+XRPE RBL  VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ equaliser drain load, held off
+XRCP RBL  VSS cap_cmim w=3.14u l=13.4u $ as a column's bitline load
+XRWB RBL  VSS cparasitic c=9.8f $ wiring of an extracted half bitline, BLT and BLB alike (doc/layout.rst)
 XRSI VSS  RBL VSS VSS sg13_lv_nmos w=1.6u l=0.2u ad=0.544p as=0.544p pd=3.88u ps=3.88u $ sense input gate load
 XRWD RBL  VSS VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ write driver drain load
 

@@ -49,7 +49,7 @@ def test_width_sums_are_equal():
 
 
 def test_changed_width_is_caught(tmp_path):
-    text = (ROOT / "spice" / "ns_cell.sp").read_text().replace("w=0.48u", "w=0.50u")
+    text = (ROOT / "spice" / "ns_cell.sp").read_text().replace("w=0.52u", "w=0.54u")
     (tmp_path / "ns_cell.sp").write_text(text)
     table = ns_layout.WIDTHS["ns_cell"]
     assert sizes(tmp_path / "ns_cell.sp", table) != expect(table, ns_layout.LENGTH)
