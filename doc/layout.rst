@@ -9,7 +9,7 @@ nerve-split column slice layout
 1. Design
 =========
 
-One column of the macro is drawn as the slice ``ns_column``, 3.74 um wide,
+One column of the macro is drawn as the slice ``ns_column``, 3.79 um wide,
 which tiles at the bit cell's pitch with every other column mirrored. It
 holds the top half (rows 0 to 7 and the reference cell XRT on BLT), the
 bottom half (rows 8 to 15 and XRB on BLB), and between them the precharge and
@@ -84,16 +84,15 @@ repeats.
 ===================  ==========  ===========  ===================  ==========
 Cell                 Width (um)  Height (um)  Pitch area (um2)     area_um2
 ===================  ==========  ===========  ===================  ==========
-ns_cell (asym.)      3.74        1.14         4.264                8.384
+ns_cell (asym.)      3.79        1.14         4.321                8.487
 ns_conv6t            3.92        1.14         4.469                8.755
 ===================  ==========  ===========  ===================  ==========
 
-The asymmetric cell is 4.6% smaller in pitch area and 4.2% smaller in
+The asymmetric cell is 3.3% smaller in pitch area and 3.1% smaller in
 ``area_um2``. Both cells have the same width sum (1.20 um) and the same height.
 The difference comes from the substrate tie: its pSD must keep 0.30 um from the
 pull-down gate on the bottom right corner, and there the asymmetric cell has
-its minimum N2 (0.15 um) where the conventional cell has PD2 (0.45 um). The
-script's frame, without the tie, gives widths of 3.61 um and 3.71 um.
+its narrower N2 (0.22 um) where the conventional cell has PD2 (0.45 um).
 
 The reference cell ``ns_refcell`` places ``ns_cell`` unchanged and adds two
 vias: Via1 from the VDD line onto the QB strap, and Via2 from the right VSS
@@ -157,22 +156,22 @@ netlist.
 =========  ==============  ============  ======================================
 Net        Wiring (fF)     To VSS (fF)   Note
 =========  ==============  ============  ======================================
-BLT        9.80            5.20          nine cells, precharge, sense input,
+BLT        9.84            5.22          nine cells, precharge, sense input,
                                          run to its capacitor's top plate
-BLB        9.79            5.20          within 0.02% of BLT
-BLR        11.28           7.43          eighteen cells and the Metal4 run
-WL0        1.52            0.21          one cell width; WL7 1.50
-WLR0       1.83            0.27          one cell width
-RWLT       1.15            0.80          reference row, WLR tied to VSS
+BLB        9.84            5.22          equal to BLT within 0.1%
+BLR        11.28           7.42          eighteen cells and the Metal4 run
+WL0        1.54            0.21          one cell width; WL7 1.52
+WLR0       1.84            0.27          one cell width
+RWLT       1.16            0.82          reference row, WLR tied to VSS
 SAE        5.64            1.32
-PCHB       3.96            0.26
-OUTT       3.07            0.25          OUTB 3.01
+PCHB       4.00            0.26
+OUTT       3.08            0.26          OUTB 2.94
 =========  ==============  ============  ======================================
 
-The bitline wiring of 9.8 fF replaces the 3.5 fF estimate for a half
-bitline. Of it, about 0.25 fF couples each bitline to the two outputs: BLT
-sees 0.097 fF to OUTT and 0.156 fF to OUTB, BLB 0.087 fF to OUTT and 0.164 fF
-to OUTB.
+The table is from the extraction of the resized cell (N1 0.52, NA 0.39, P1
+0.15, P2 0.15, N2 0.22, NR 0.38 um). The bitline wiring of 9.8 fF replaces
+the 3.5 fF estimate on the replica bitline of ``spice/ns_timing.sp``, whose
+load capacitor also takes the column's shape.
 
 Inner nets of the extracted column are named after the schematic's
 hierarchy with the dots made underscores (``xc0/q`` becomes ``xc0_q``). A deck
@@ -198,10 +197,10 @@ column, and ``signoff run signoff/column.toml`` met the row at every corner.
 ==============  ============  ===========  ====================================
 Figure          typ           slow         fast
 ==============  ============  ===========  ====================================
-diff0_mv        215.9         132.7        276.0
-diff1_mv        222.3         89.7         415.3
-diff_mv         215.9         89.7         276.0
-low_input_mv    779.9         875.1        639.7
+diff0_mv        219.7         135.3        280.3
+diff1_mv        217.5         86.8         409.4
+diff_mv         217.5         86.8         280.3
+low_input_mv    780.9         875.5        641.4
 wrong_reads     0             0            0
 ==============  ============  ===========  ====================================
 
