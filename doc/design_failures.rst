@@ -82,3 +82,38 @@ trips high (0.9 um PMOS over 0.15 um NMOS), so SAE fires earlier in the
 swing. In the bitline bench without mismatch the lower input at SAE is then
 0.74 V at slow, 0.85 V at typical and 0.95 V at fast, and the smaller
 differential 131 mV (fast, read '0').
+
+7. A flip in one dc sweep moved another cell's figure
+======================================================
+
+Seen when the conventional cell first joined the cell bench, its write
+sweep on the same dc analysis as the asymmetric cell's. The slow corner's
+wm_reset_mv read 283.6 mV instead of 252.7 mV. Swapping the conventional
+cell's bitlines under an open word line in a single step of the sweep made
+Newton fail, ngspice fell back to dynamic gmin stepping for the whole
+circuit, and the solution it returned had flipped the asymmetric cell
+early. Each write sweep now has its own dc analysis, the conventional
+cell's bitlines are swapped over a 0.2 V gap with the word line closed, and
+the asymmetric cell's figures equal those of the bench without the
+conventional cell (252.65 mV at slow, checked by hand on the deck at HEAD).
+
+8. The dummy row slowed the word lines
+======================================
+
+Seen in the bitline bench at typical, 0 C: with the precharge dummy row's
+two predecoders hanging on WLE, the data word line rose 12 ps later while
+SAE, timed by the replica, did not move, and the read '0' differential fell
+from 148 mV to 118 mV (136 mV after WLE's driver was widened by a quarter).
+The dummy row now has its own enable, WLED, from a quarter-size copy of
+WLE's driver, so WLE carries the same eight predecoders as before.
+
+9. Inner nets of the extracted column
+=====================================
+
+Seen on the first runs of the macro benches after the column's layout key
+was set: ngspice refused every .ic line on a cell's node, such as
+v(xdut.xcol0.xc3.q), and the runs were void. The extracted column is flat,
+so a cell's Q inside it is xc3_q, and signoff rewrites only paths that start
+at the column instance of the deck itself. The stimulus generator now
+writes the flat names (v(xdut.xcol0.xc3_q)), which serve only the extracted
+column, as every macro bench now simulates.

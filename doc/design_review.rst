@@ -47,7 +47,7 @@ case or run that covers it. Rows, benches and figures are those of
        lower input drops below the input pair's threshold at the slow corner,
        and the read window shrinks below the replica's delay at the fast one.
      - fatal at slow
-     - Each half bitline and the replica bitline carry a 24 fF cap_cmim.
+     - Each half bitline and the replica bitline carry a 64 fF cap_cmim.
      - bitline bench over 24 mismatch samples at every corner (rows
        bitline_read0 and bitline_read1, with low_input_mv printed beside
        them); pattern rows.
@@ -134,3 +134,124 @@ as written, and each is covered by a bench case of the design.
      - The cell bench prints both phases as well as their minimum.
      - project rows wm_reset and wm_write, on the same 40 samples and 3-sigma
        statistic as write_margin.
+
+3. Findings on the first cut
+============================
+
+The first cut as it landed was read netlist by netlist, with short benches
+and extra decks run in a copy, and the conventional cell was run by the cell
+bench's method. Each finding below names the case that failed, its
+severity, the fix that the design now carries and the bench, row or run that
+shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The vref bench drove the reference rows with a 1.5 um PMOS where the
+       decoder has 2.5 um. On the decoder's driver at the fast corner one
+       read dipped VREF by 23.1 mV and twelve reads at 50 MHz by 27.7 mV,
+       against the project's 20 mV.
+     - serious
+     - FILL_F1
+     - FILL_F1_COVER
+   * - F2
+     - The disturb bench set the bitlines to 0 V by .ic, released at t = 0,
+       and precharge restored them long before the first word line opened,
+       so the first read passed whatever the standby scheme did.
+     - serious
+     - The bench holds every bitline at 0 V with a kit NMOS (4 um, gate
+       through 1 kOhm) until the first rising edge, which is the last moment
+       a standby that let the bitlines float could hand them over; the
+       design's precharge then has only the edge-to-word-line delay to
+       restore them. The post script fails unless each of the 16 bitlines
+       is below 0.1 V at that edge, and prints the lowest bitline as the
+       first word line crosses half the supply (first_read_bitline_mv).
+       The check is made at the edge and not as the word line opens,
+       because a bitline below 0.1 V under an open word line is a write of
+       '0' through the very path that writes, which no cell of this kind
+       survives.
+     - disturb bench, first_read_errors and the rows unselected_flips and
+       adjacent_reads at every corner, 0 C and 85 C; FILL_F2
+   * - F3
+     - The disturb bench raised address bits only and never read the word
+       just written, with or without an idle cycle between.
+     - serious
+     - Added W(8) W(7) and R(8) R(7), where A3 falls and the rest rise, with
+       row 8 holding '0'; W(15) W(0) and R(15) R(0), where all four bits
+       fall, with row 15 holding '0'; W(12) R(12); and W(3), idle, R(3).
+     - rows unselected_flips, reference_flips and adjacent_reads at every
+       corner, 0 C and 85 C; FILL_F3
+   * - F4
+     - Precharge restarted as the word line closed: in the bitline bench on
+       the first cut, PCHB fell through 90 % of the supply 81 ps before the
+       word line fell through 10 % at typical, 37 ps at the fast corner cold
+       and 172 ps at the slow corner.
+     - serious
+     - The decoder drives a dummy row (its own predecoder pair fed by WLED,
+       a quarter-size copy of WLE's driver, a row driver and eight access
+       gates), and precharge waits for it through a low-trip inverter and
+       three more stages, joined at a NOR so the edge that ends precharge
+       at the start of a read passes the same gates as before. The
+       bitline bench now also writes, and measures the margin from the
+       word line at 10 % to PCHB at 90 % in every read and write.
+     - project row precharge_margin, at least 100 ps in each of 24 samples
+       at the slow corner and the fast corner at 0 C; without mismatch on
+       the extracted column 337 ps at slow, 132 ps at fast and 0 C, 196 ps
+       at typ and 0 C (signoff sim signoff/nerve_split.toml bitline
+       --corner typ,slow,fast --samples 0 --at temp=0)
+   * - F5
+     - The replica bitline carried a 3.5 fF wire estimate that would not
+       follow the drawn column.
+     - serious once drawn
+     - The replica's wire load is the extracted wiring of a half bitline,
+       9.8 fF (BLT and BLB alike, from signoff extract signoff/column.toml
+       ns_column, doc/layout.rst), its load capacitor takes the column's
+       shape (3.14 by 13.4 um), and it carries the equaliser's junction.
+     - bitline rows on the extracted column at every corner over 24
+       samples, and bitline_latched
+   * - F6
+     - The plan asked for a rule script of the project's own for LU.b and
+       the wide-metal spacing, which copies a check that signoff makes.
+     - plan error
+     - No rule script is written. signoff's drc runs the kit's decks, which
+       hold LU.a, LU.b and the wide-metal rules, and the pending row
+       rule_script says so.
+     - drc of signoff/column.toml on ns_cell, ns_conv6t and ns_column
+   * - F7
+     - The asymmetric cell was weaker than the iso-area conventional cell:
+       read SNM 115.1 mV against 139.2 mV and write margin 183.8 mV against
+       197.2 mV, mean less three sigma.
+     - serious
+     - The cell bench runs the conventional cell on the same samples and
+       prints its figures, per-corner stretch rows and goals compare the
+       two, and the cell was resized within the width sum over 23 trials
+       with mismatch (doc/cell.rst, Section 5). Both ratios at 1 proved out
+       of reach. The sizing kept reaches 0.968 in read SNM (146.7 against
+       151.5 mV at fs) and 0.956 in write margin (182.2 against 190.6 mV
+       at sf), from 0.760 and 0.970.
+     - stretch rows rsnm_CORNER, conv_rsnm_CORNER, wm_CORNER and
+       conv_wm_CORNER with the goals rsnm_lead_CORNER_mv and
+       wm_lead_CORNER_mv; the nine unmet goals stay in signoff/pending
+       with their figures
+   * - L1
+     - The ladder draws 14 uA at typical and 26 uA at the fast corner in
+       standby, far above the array's share, and no document said so.
+     - minor
+     - doc/vref.rst states the ladder's standby current; the datasheet will
+       state the macro's standby current with the ladder's share.
+     - doc/vref.rst; the datasheet is pending
+   * - L2
+     - R3 of this table quoted a 24 fF load where the netlist has 64 fF,
+       and the plan claimed one mismatch sample for both read SNM and write
+       margin.
+     - minor
+     - R3 now quotes 64 fF, and doc/cell.rst says that the butterfly and
+       the swept cell are separate instances with their own draws.
+     - reading of R3 and doc/cell.rst, Section 3
