@@ -1,0 +1,133 @@
+.. ---------------------------------------------------------------------------
+.. doc/corners.rst  block benches at the crossings of the ranges
+.. ---------------------------------------------------------------------------
+
+=================================
+nerve-split crossings of the ranges
+=================================
+
+1. Crossing corners
+===================
+
+The locked corners pair slow devices with a low supply, cold, and fast
+devices with a high supply, hot. Each block's shortest bench was also run
+once, outside CI, at the five crossings below, which the specification's
+ranges allow. They are defined in ``benches/crossings.toml``, which includes
+``signoff/nerve_split.toml`` and adds only these corners, so every bench,
+row and limit is the project's own. Passives are at the kit's typical values
+unless named.
+
+==============  =======  ======  ======  ============================
+Corner          Process  VDD     Temp    Passives (rhigh, MIM)
+==============  =======  ======  ======  ============================
+ss_cold_low     ss       1.08 V  0 C     typical
+ff_hot_low      ff       1.08 V  85 C    typical
+ff_cold_high    ff       1.32 V  0 C     typical
+ff_passive_wcs  ff       1.32 V  85 C    wcs
+ss_passive_bcs  ss       1.08 V  0 C     bcs
+==============  =======  ======  ======  ============================
+
+Every figure below is from the schematic blocks with the column extracted
+from its layout, on the resized cell and the timing with the dummy row.
+No block stopped working at a crossing and no row was missed, so no crossing
+became a corner of ``signoff/nerve_split.toml``.
+
+2. Cell
+=======
+
+The cell rows set 1.08 V at 0 C and 85 C themselves, so the first run gives
+the crossings' process at the rows' conditions, and a second run sets
+1.32 V, where the fast crossings sit::
+
+    signoff sim benches/crossings.toml cell --corner ss_cold_low,ff_hot_low,ff_cold_high,ff_passive_wcs,ss_passive_bcs --samples 40
+    signoff sim benches/crossings.toml cell --corner ff_cold_high,ff_passive_wcs --samples 40 --at vdd=1.32 --at temp=0,85
+
+The table gives the worst mean less three sigma of 40 samples in mV.
+
+=====================================  =========  ==========  =================
+Run                                    read_snm   write       where (worst)
+                                                  _margin
+=====================================  =========  ==========  =================
+all five at 1.08 V, 0 C and 85 C       156.5      205.2       ff_hot_low 85 C
+                                                              and ss_cold_low
+                                                              0 C
+ff_cold_high and ff_passive_wcs,       171.8      419.2       ff_cold_high
+1.32 V, 0 C and 85 C                                          85 C and 0 C
+=====================================  =========  ==========  =================
+
+The passives do not enter the cell bench, so the two passive crossings
+repeat their device corners' figures.
+
+3. Bitline
+==========
+
+Made by::
+
+    signoff sim benches/crossings.toml bitline --corner ss_cold_low,ff_hot_low,ff_cold_high,ff_passive_wcs,ss_passive_bcs --samples 24
+
+The table gives the least figure over 24 mismatch samples at each
+crossing's own temperature (the row limits are 60 mV for both
+differentials, 100 ps for the precharge margin and no wrong read).
+
+==============  ========  ========  ============  ===========  =======
+Corner          diff0     diff1     lower input   precharge    wrong
+                (mV)      (mV)      (mV)          margin (ps)  reads
+==============  ========  ========  ============  ===========  =======
+ss_cold_low     110.7     144.3     653.7         287.8        0
+ff_hot_low      84.6      148.2     734.2         159.4        0
+ff_cold_high    111.4     188.1     910.9         115.3        0
+ff_passive_wcs  105.9     183.6     932.3         118.2        0
+ss_passive_bcs  102.5     154.4     646.0         291.4        0
+==============  ========  ========  ============  ===========  =======
+
+The smallest read '0' differential, 84.6 mV, is at ff_hot_low, where fast
+devices at the low supply discharge the bitline fastest against the
+replica's fixed share of swing. The precharge margin is smallest at the
+fast devices and high supply, cold (115.3 ps). A second pass that the
+precharge row's 0 C setting started was stopped after 13 samples of
+ss_cold_low, which repeat the first pass exactly.
+
+4. Leakage
+==========
+
+Made by::
+
+    signoff sim benches/crossings.toml leakage --corner ss_cold_low,ff_hot_low,ff_cold_high,ff_passive_wcs,ss_passive_bcs
+
+==============  ============  ==========  ==========
+Corner          na_per_bit    na_zero     na_one
+==============  ============  ==========  ==========
+ss_cold_low     0.0067        0.0072      0.0062
+ff_hot_low      2.218         2.039       2.396
+ff_cold_high    0.145         0.169       0.121
+ff_passive_wcs  2.637         2.462       2.812
+ss_passive_bcs  0.0067        0.0072      0.0062
+==============  ============  ==========  ==========
+
+The limit is 8 nA per bit at the fast corner. The worst crossing,
+ff_passive_wcs, stays at a third of it.
+
+5. Access
+=========
+
+The access row sets 1.08 V at 0 C and 85 C itself, so every crossing runs
+at the rows' conditions with its own process and passives. Made by::
+
+    signoff sim benches/crossings.toml access --corner ss_cold_low,ff_hot_low,ff_cold_high,ff_passive_wcs,ss_passive_bcs
+
+The table gives the clock-to-output time in ns, the worse of read '0' and
+read '1', against the 6 ns limit.
+
+==============  ========  ========
+Corner          0 C       85 C
+==============  ========  ========
+ss_cold_low     2.993     2.953
+ff_hot_low      1.817     1.821
+ff_cold_high    1.817     1.821
+ff_passive_wcs  1.843     1.849
+ss_passive_bcs  2.952     2.910
+==============  ========  ========
+
+ff_cold_high repeats ff_hot_low, because the row sets the supply and both
+temperatures. The slowest, 2.993 ns at ss_cold_low and 0 C, leaves half the
+limit.
