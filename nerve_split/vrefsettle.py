@@ -25,19 +25,26 @@ from nerve_split.waveform import WaveformError, crossings, print_figures, read_t
 UNITS   = 30
 TAPS    = {"10": 16, "00": 18, "01": 20, "11": 22}
 ORDER   = ("10", "00", "01", "11")
-NOMINAL = "00"
+
+# The read train runs at 01. Its tap is high enough for a large charge per
+# read and central enough for a slow recovery, and over the corners its dip
+# is the largest of the four or within 0.3 mV of it (doc/vref.rst).
+TRAIN_CODE = "01"
 
 # ---------------------------------------------------------------- measurement
 TABLE   = "vref_wave.txt"
-COLUMNS = ("time", "v(mc0)", "v(mc1)", "v(vref)", "v(xdut.foot)", "v(vdd)", "i(vladder)", "v(rwla_in)")
+COLUMNS = ("time", "v(mc0)", "v(mc1)", "v(vref)", "v(xdut.foot)", "v(vdd)", "i(vladder)", "v(refe)", "v(rwla)", "v(rwlb)")
+LINES   = ("v(rwla)", "v(rwlb)")
 
-BAND           = 5e-3   # V, settled once VREF stays this close to its final value
-MERGE          = 5e-9   # s, MC0 and MC1 edges closer than this are one code change
-HOLD_GUARD     = 1e-9   # s, a hold ends this long before the next event
-SETTLED_GUARD  = 5e-9   # s, least time between settling and the end of a hold
-DRIFT_WINDOW   = 10e-9  # s, last stretch of a hold
-DRIFT          = 1e-3   # V, most that VREF may move in that stretch
-CURRENT_WINDOW = 10e-9  # s, static current averaged over this before the read
+BAND           = 5e-3     # V, settled once VREF stays this close to its final value
+MERGE          = 5e-9     # s, MC0 and MC1 edges closer than this are one code change
+HOLD_GUARD     = 1e-9     # s, a hold ends this long before the next event
+SETTLED_GUARD  = 5e-9     # s, least time between settling and the end of a hold
+DRIFT_WINDOW   = 10e-9    # s, last stretch of a hold
+DRIFT          = 1e-3     # V, most that VREF may move in that stretch
+CURRENT_WINDOW = 10e-9    # s, static current averaged over this before the train
+LEAST_READS    = 12       # reads in the train
+STILL_GROWING  = 0.25e-3  # V, most that the last dip may exceed the one two reads before
 
 
 @dataclass
@@ -165,24 +172,53 @@ def tap_error(levels):
                for code in ORDER for sample in levels[code])
 
 
-# ---------------------------------------------------------------- read
+# ---------------------------------------------------------------- read train
 
-def read_pulse(table):
-    """Start and end of the one read, from the driver input at half VDD."""
-    time, drive = table["time"], table["v(rwla_in)"]
+def read_pulses(table):
+    """Start and end of every read, from REFE at half VDD."""
+    time, enable = table["time"], table["v(refe)"]
     half = 0.5 * float(np.median(table["v(vdd)"]))
-    falls, rises = crossings(time, drive, half, "fall"), crossings(time, drive, half, "rise")
-    if len(falls) != 1 or len(rises) != 1 or not falls[0] < rises[0]:
-        raise WaveformError(f"the reference word line opens {len(falls)} and closes {len(rises)} times, not once each")
-    return falls[0], rises[0]
+    rises, falls = crossings(time, enable, half, "rise"), crossings(time, enable, half, "fall")
+    if len(rises) < LEAST_READS:
+        raise WaveformError(f"the train has {len(rises)} reads, fewer than {LEAST_READS}")
+    paired = all(rise < fall for rise, fall in zip(rises, falls)) and all(fall < rise for fall, rise in zip(falls, rises[1:]))
+    if len(falls) != len(rises) or not paired:
+        raise WaveformError(f"REFE rises {len(rises)} and falls {len(falls)} times, not once each a read")
+    return list(zip(rises, falls))
 
 
-def droop(table, start, end):
-    """VREF just before the read less its lowest value during the read."""
+def require_alternating(table, pulses):
+    """Each read opens exactly one reference line, and the two lines take turns."""
     time, vref = table["time"], table["v(vref)"]
-    inside = (time > start) & (time < end)
-    lowest = min(float(np.min(vref[inside], initial=np.inf)), value_at(time, vref, end))
-    return value_at(time, vref, start - HOLD_GUARD) - lowest
+    opened = []
+    for start, end in pulses:
+        inside = (time > start) & (time < end)
+        half = 0.5 * value_at(time, vref, start)
+        high = [name for name in LINES if float(np.max(table[name][inside], initial=-np.inf)) > half]
+        if len(high) != 1:
+            raise WaveformError(f"the read at {start * 1e9:.2f} ns opens {len(high)} reference lines, not one")
+        opened.append(high[0])
+    if any(first == second for first, second in zip(opened, opened[1:])):
+        raise WaveformError("the reads do not alternate between the two reference lines")
+
+
+def dips(table, pulses):
+    """VREF settled before the train less its lowest value during each read.
+
+    The reservoirs recover slowly through the ladder between reads, so the
+    dips are counted from the level before the first read, and the last two
+    must show that the train ran long enough for them to stop growing.
+    """
+    time, vref = table["time"], table["v(vref)"]
+    before = value_at(time, vref, pulses[0][0] - HOLD_GUARD)
+    found = []
+    for start, end in pulses:
+        inside = (time > start) & (time < end)
+        lowest = min(float(np.min(vref[inside], initial=np.inf)), value_at(time, vref, start), value_at(time, vref, end))
+        found.append(before - lowest)
+    if found[-1] - found[-3] > STILL_GROWING:
+        raise WaveformError(f"the dip still grows by {(found[-1] - found[-3]) * 1e3:.2f} mV over the last two reads")
+    return found
 
 
 def ladder_current(table, before):
@@ -190,7 +226,7 @@ def ladder_current(table, before):
     time = table["time"]
     start = before - CURRENT_WINDOW
     if start < time[0]:
-        raise WaveformError("the run has no quiet window for the static current before the read")
+        raise WaveformError("the run has no quiet window for the static current before the train")
     inside = (time > start) & (time < before)
     moments = np.concatenate(([start], time[inside], [before]))
     current = np.interp(moments, time, table["i(vladder)"])
@@ -202,20 +238,23 @@ def ladder_current(table, before):
 def figures(path):
     """Every figure of the bench, or a WaveformError."""
     table = read_table(path, COLUMNS)
-    start, end = read_pulse(table)
-    found = transitions(table, read_start=start)
+    pulses = read_pulses(table)
+    first = pulses[0][0]
+    found = transitions(table, read_start=first)
     require_every_change(found)
-    earlier = [step for step in found if step.edge < start]
-    if not earlier or earlier[-1].new != NOMINAL:
-        raise WaveformError(f"the read does not come at the nominal code {NOMINAL}")
+    if found[-1].edge > first or found[-1].new != TRAIN_CODE:
+        raise WaveformError(f"the read train does not run at the code {TRAIN_CODE} alone")
+    require_alternating(table, pulses)
     settle, _ = worst_settling(table, found)
     levels = settled_levels(table, found)
+    train = dips(table, pulses)
     return {
-        "settle_ns":     settle * 1e9,
-        "order_step_mv": order_step(levels) * 1e3,
-        "tap_error_mv":  tap_error(levels) * 1e3,
-        "droop_mv":      droop(table, start, end) * 1e3,
-        "ladder_ua":     ladder_current(table, start - HOLD_GUARD) * 1e6,
+        "settle_ns":      settle * 1e9,
+        "order_step_mv":  order_step(levels) * 1e3,
+        "tap_error_mv":   tap_error(levels) * 1e3,
+        "droop_mv":       max(train) * 1e3,
+        "droop_first_mv": train[0] * 1e3,
+        "ladder_ua":      ladder_current(table, first - HOLD_GUARD) * 1e6,
     }
 
 

@@ -39,6 +39,21 @@ XI LINEB LINE     VDD VSS ns_inv   wn=0.60u wp=2.00u $ 8 cell gates and 5 fF; la
 .ends ns_rowdriver
 
 * ---------------------------------------------------------------------------
+* Reference row driver
+* ---------------------------------------------------------------------------
+
+* The PMOS source is VREF with its bulk on VDD, so the line swings 0 to
+* VREF. All the charge it gives the line comes from a tap reservoir through
+* a tap switch, so the PMOS is kept small, because its peak current sets
+* most of a read's dip on VREF. benches/vref.sp instantiates this driver
+* as well.
+.subckt ns_refdriver ENABLE SELECT LINE VREF VDD VSS
+XG ENABLE SELECT LINEB VDD VSS ns_nand2 wn=0.60u wp=0.30u $ ENABLE is its only timed input
+XP LINE LINEB VREF VDD sg13_lv_pmos w=1.25u l=0.13u ad=0.425p as=0.425p pd=3.18u ps=3.18u $ small for a read's dip; the line rises in 0.59 ns at slow on 0.7 VDD
+XN LINE LINEB VSS  VSS sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ closing edge only
+.ends ns_refdriver
+
+* ---------------------------------------------------------------------------
 * Decoder
 * ---------------------------------------------------------------------------
 
@@ -134,13 +149,7 @@ XR14 PH3 PR2 WLR14 VDD VSS ns_rowdriver
 XR15 PH3 PR3 WLR15 VDD VSS ns_rowdriver
 
 * Reference word lines
-* The PMOS source is VREF with its bulk on VDD, so the line swings 0 to
-* VREF. That PMOS has only VREF of gate drive and reverse body bias.
-XGT REFE A3  RTB VDD VSS ns_nand2 wn=0.60u wp=0.30u $ one wide PMOS gate; REFE is its only timed input
-XGB REFE A3B RBB VDD VSS ns_nand2 wn=0.60u wp=0.30u $ as XGT
-XPT RWLT RTB VREF VDD sg13_lv_pmos w=2.50u l=0.13u ad=0.850p as=0.850p pd=5.68u ps=5.68u $ weak drive; keeps pace with a word line at a low tap
-XNT RWLT RTB VSS  VSS sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ closing edge only
-XPB RWLB RBB VREF VDD sg13_lv_pmos w=2.50u l=0.13u ad=0.850p as=0.850p pd=5.68u ps=5.68u $ as XPT
-XNB RWLB RBB VSS  VSS sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XNT
+XRT REFE A3  RWLT VREF VDD VSS ns_refdriver
+XRB REFE A3B RWLB VREF VDD VSS ns_refdriver
 
 .ends ns_rowdec

@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------------
 * Every tap carries its own cap_cmim, and the switches hand a charged tap to
 * VREF. One capacitor on VREF would be recharged through the ladder after
-* each code change, and within 30 uA of ladder current no size of it both
-* settles in 20 ns at the slow corner and holds a read's droop to 20 mV
+* each code change, and at this ladder current no size of it both settles
+* in 20 ns at the slow corner and holds a read's droop to 20 mV
 * (doc/vref.rst). With a reservoir per tap, a code change only shares the
 * charge of the VREF node itself, and a read draws from the selected
 * reservoir.
@@ -17,47 +17,47 @@
 
 * ---------------------------------------------------------------- ladder
 * Thirty identical units from the foot (unit node 0) to VDD (unit node 30)
-XR1  L1   FOOT VSS rhigh w=1u l=1u $ 1.7 kOhm typ; thirty draw 14 uA typ and 26 uA at the fast corner
-XR2  L2   L1   VSS rhigh w=1u l=1u
-XR3  L3   L2   VSS rhigh w=1u l=1u
-XR4  L4   L3   VSS rhigh w=1u l=1u
-XR5  L5   L4   VSS rhigh w=1u l=1u
-XR6  L6   L5   VSS rhigh w=1u l=1u
-XR7  L7   L6   VSS rhigh w=1u l=1u
-XR8  L8   L7   VSS rhigh w=1u l=1u
-XR9  L9   L8   VSS rhigh w=1u l=1u
-XR10 L10  L9   VSS rhigh w=1u l=1u
-XR11 L11  L10  VSS rhigh w=1u l=1u
-XR12 L12  L11  VSS rhigh w=1u l=1u
-XR13 L13  L12  VSS rhigh w=1u l=1u
-XR14 L14  L13  VSS rhigh w=1u l=1u
-XR15 L15  L14  VSS rhigh w=1u l=1u
-XR16 L16  L15  VSS rhigh w=1u l=1u
-XR17 L17  L16  VSS rhigh w=1u l=1u
-XR18 L18  L17  VSS rhigh w=1u l=1u
-XR19 L19  L18  VSS rhigh w=1u l=1u
-XR20 L20  L19  VSS rhigh w=1u l=1u
-XR21 L21  L20  VSS rhigh w=1u l=1u
-XR22 L22  L21  VSS rhigh w=1u l=1u
-XR23 L23  L22  VSS rhigh w=1u l=1u
-XR24 L24  L23  VSS rhigh w=1u l=1u
-XR25 L25  L24  VSS rhigh w=1u l=1u
-XR26 L26  L25  VSS rhigh w=1u l=1u
-XR27 L27  L26  VSS rhigh w=1u l=1u
-XR28 L28  L27  VSS rhigh w=1u l=1u
-XR29 L29  L28  VSS rhigh w=1u l=1u
-XR30 VDD  L29  VSS rhigh w=1u l=1u
+XR1  L1   FOOT VSS rhigh w=4u l=3u $ 1.08 kOhm typ; 12 um2 each for tap matching, thirty draw 21 uA typ and 40 uA at the fast corner
+XR2  L2   L1   VSS rhigh w=4u l=3u
+XR3  L3   L2   VSS rhigh w=4u l=3u
+XR4  L4   L3   VSS rhigh w=4u l=3u
+XR5  L5   L4   VSS rhigh w=4u l=3u
+XR6  L6   L5   VSS rhigh w=4u l=3u
+XR7  L7   L6   VSS rhigh w=4u l=3u
+XR8  L8   L7   VSS rhigh w=4u l=3u
+XR9  L9   L8   VSS rhigh w=4u l=3u
+XR10 L10  L9   VSS rhigh w=4u l=3u
+XR11 L11  L10  VSS rhigh w=4u l=3u
+XR12 L12  L11  VSS rhigh w=4u l=3u
+XR13 L13  L12  VSS rhigh w=4u l=3u
+XR14 L14  L13  VSS rhigh w=4u l=3u
+XR15 L15  L14  VSS rhigh w=4u l=3u
+XR16 L16  L15  VSS rhigh w=4u l=3u
+XR17 L17  L16  VSS rhigh w=4u l=3u
+XR18 L18  L17  VSS rhigh w=4u l=3u
+XR19 L19  L18  VSS rhigh w=4u l=3u
+XR20 L20  L19  VSS rhigh w=4u l=3u
+XR21 L21  L20  VSS rhigh w=4u l=3u
+XR22 L22  L21  VSS rhigh w=4u l=3u
+XR23 L23  L22  VSS rhigh w=4u l=3u
+XR24 L24  L23  VSS rhigh w=4u l=3u
+XR25 L25  L24  VSS rhigh w=4u l=3u
+XR26 L26  L25  VSS rhigh w=4u l=3u
+XR27 L27  L26  VSS rhigh w=4u l=3u
+XR28 L28  L27  VSS rhigh w=4u l=3u
+XR29 L29  L28  VSS rhigh w=4u l=3u
+XR30 VDD  L29  VSS rhigh w=4u l=3u
 
 * Diode foot
-XMF FOOT FOOT VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NA's length, so it shares NA's short-channel threshold; 0.51 V at typ
+XMF FOOT FOOT VSS VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ NA's length, so it shares NA's short-channel threshold; 7 uA/um puts it at 0.51 V typ
 
 * ---------------------------------------------------------------- tap reservoirs
 * Shares of (VDD - FOOT): 16/30 weakest (10), 18/30 nominal (00),
 * 20/30 stronger (01), 22/30 strongest (11)
-XC10 L16 VSS cap_cmim w=30u l=30u $ 1.35 pF typ: with XT10P, a read dips VREF under 18 mV at the five corners
-XC00 L18 VSS cap_cmim w=30u l=30u $ as XC10
-XC01 L20 VSS cap_cmim w=30u l=30u $ as XC10
-XC11 L22 VSS cap_cmim w=30u l=30u $ as XC10
+XC10 L16 VSS cap_cmim w=40u l=40u $ 2.4 pF typ; with XT10P, twenty reads at 50 MHz dip VREF at most 15.3 mV over the corners and samples
+XC00 L18 VSS cap_cmim w=40u l=40u $ as XC10
+XC01 L20 VSS cap_cmim w=40u l=40u $ as XC10
+XC11 L22 VSS cap_cmim w=40u l=40u $ as XC10
 
 * ---------------------------------------------------------------- code decoder
 * Input inverters
@@ -103,13 +103,13 @@ XS11N  S11  SB11 VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p  as=0.51p  pd=3.6
 * VREF lies above VDD - Vtn at most corners, so the PMOS carries the tap.
 * Junctions on VREF add to the charge that a code change shares with the
 * new reservoir, hence four fingers with the drains inside and a small NMOS.
-XT10P VREF SB10 L16 VDD sg13_lv_pmos w=32u l=0.13u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u $ carries the tap alone at the slow corner; width trims a read's dip
+XT10P VREF SB10 L16 VDD sg13_lv_pmos w=40u l=0.13u ng=4 ad=7.60p as=10.60p pd=41.52u ps=62.12u $ carries the tap alone at the slow corner; wider cuts the dip and slows settling
 XT10N VREF S10  L16 VSS sg13_lv_nmos w=4u  l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ conducts only at low VREF; small for its junction
-XT00P VREF SB00 L18 VDD sg13_lv_pmos w=32u l=0.13u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u $ as XT10P
+XT00P VREF SB00 L18 VDD sg13_lv_pmos w=40u l=0.13u ng=4 ad=7.60p as=10.60p pd=41.52u ps=62.12u $ as XT10P
 XT00N VREF S00  L18 VSS sg13_lv_nmos w=4u  l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XT10N
-XT01P VREF SB01 L20 VDD sg13_lv_pmos w=32u l=0.13u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u $ as XT10P
+XT01P VREF SB01 L20 VDD sg13_lv_pmos w=40u l=0.13u ng=4 ad=7.60p as=10.60p pd=41.52u ps=62.12u $ as XT10P
 XT01N VREF S01  L20 VSS sg13_lv_nmos w=4u  l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XT10N
-XT11P VREF SB11 L22 VDD sg13_lv_pmos w=32u l=0.13u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u $ as XT10P
+XT11P VREF SB11 L22 VDD sg13_lv_pmos w=40u l=0.13u ng=4 ad=7.60p as=10.60p pd=41.52u ps=62.12u $ as XT10P
 XT11N VREF S11  L22 VSS sg13_lv_nmos w=4u  l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XT10N
 
 .ends ns_vref
