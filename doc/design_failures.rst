@@ -95,7 +95,7 @@ circuit, and the solution it returned had flipped the asymmetric cell
 early. Each write sweep now has its own dc analysis, the conventional
 cell's bitlines are swapped over a 0.2 V gap with the word line closed, and
 the asymmetric cell's figures equal those of the bench without the
-conventional cell (252.65 mV at slow, checked by hand on the deck at HEAD).
+conventional cell (252.65 mV at slow on the first-cut sizes, from a hand run of the deck as it was before the change).
 
 8. The dummy row slowed the word lines
 ======================================
