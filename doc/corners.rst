@@ -164,6 +164,6 @@ ss_passive_bcs  6.14      33.91     0.12      11.75     19.51
 Over the samples the worst figures were 2.85 mV of tap error, a 32.7 mV
 step and a 17.8 mV dip, against 5 mV, 20 mV and 20 mV. The fast devices at
 the high supply with wcs passives dip more and settle more slowly than any
-locked corner, but stay within every limit. Hand runs with the reference
-cell's NA 30 % wider raised the dip by 0.6 to 0.7 mV (18.2 mV at
-ff_passive_wcs).
+locked corner, but stay within every limit. The resized reference cell's
+NA (0.39 um against 0.42 um) draws less charge from VREF than the cell these
+runs used.
