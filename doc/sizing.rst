@@ -118,8 +118,10 @@ A3A2 line                OAI21 1.0 (enables), 1.2    eight row NANDs, 8 fF
                          (match), inverter 0.6/3.0   wire
 Row                      NAND2 0.7/0.5, inverter     eight cell gates, 5 fF
                          0.6/2.0                     wire
-Reference row            NAND2 0.6/0.3, PMOS 2.5 on  eight reference cells,
-                         VREF, NMOS 0.3              5 fF wire
+Reference row            NAND2 0.6/0.3, PMOS 1.25    eight reference cells,
+                         on VREF, NMOS 0.3           5 fF wire
+Dummy row                predecoder pair and row     eight access gates,
+                         driver as above, from WLED  5 fF wire
 =======================  ==========================  ========================
 
 Four stages at typical FO4 give an estimate near 0.3 ns. Each stage came
@@ -128,24 +130,28 @@ enable to 90% of the line) is 0.25 ns at typical. The A3A2 line needs the
 OR of both enables. An OAI21 forms it in the same stage as the match, so
 that line rises with the A1A0 lines. The decoder has 324 transistors.
 
-The figures below come from ``benches/rowdec.sp``, run by hand with the
-kit's corner models (it is not yet a signoff row). The bench drives the
-address through 1 kOhm with 200 ps edges, drives each enable from an
-inverter the size of the timing block's output stage, and loads row 0 and
-both reference rows with cells. The reference supply is 0.7 VDD, a little
-under the ladder's lowest tap.
+The figures below come from ``benches/rowdec.sp``, now the signoff bench of
+the row ``rowdec_wrong_lines``, made by ``signoff sim
+signoff/nerve_split.toml rowdec --corner typ,slow,fast,sf,fs``. The bench
+drives the address through 1 kOhm with 200 ps edges, drives each enable
+from an inverter the size of the timing block's output stage, and loads
+row 0 and both reference rows with cells. The reference supply is 0.7 VDD,
+a little under the ladder's lowest tap.
 
-==========  ====  =====  ====  ====  ====  ====  ========  ========
-Figure      typ   slow   fast  sf    fs    ff    ff cold   ss hot
-                                           1.08  1.32 V    1.08 V
-                                           V     0 C       85 C
-==========  ====  =====  ====  ====  ====  ====  ========  ========
-wl_rise     0.25  0.40   0.17  0.31  0.32  0.24  0.17      0.40
-wl_fall     0.35  0.56   0.25  0.44  0.44  0.34  0.23      0.56
-wlr_rise    0.25  0.41   0.18  0.31  0.32  0.25  0.17      0.40
-rwl_rise    0.20  0.41   0.13  0.25  0.28  0.19  0.13      0.36
-==========  ====  =====  ====  ====  ====  ====  ========  ========
+==========  ====  =====  ====  ====  ====
+Figure      typ   slow   fast  sf    fs
+==========  ====  =====  ====  ====  ====
+wl_rise     0.25  0.40   0.17  0.31  0.32
+wl_fall     0.34  0.56   0.25  0.43  0.44
+wlr_rise    0.25  0.40   0.18  0.32  0.32
+rwl_rise    0.25  0.58   0.15  0.31  0.37
+==========  ====  =====  ====  ====  ====
 
-All delays are in ns. wrong_lines was 0 in every run. With the A3A2
-match of one line wired to A3 in place of A2B in a copy of the decoder, the
-bench counted 4 wrong lines at typical.
+The reference row rises more slowly than a word line since its PMOS was cut
+to 1.25 um to hold VREF's droop (``doc/vref.rst``), 0.58 ns against 0.40 ns
+at the slow corner.
+
+All delays are in ns. wrong_lines was 0 in every run. The planted fault
+``tests/faults/predecoder_drops_a2.patch``, whose first high-pair match
+takes A3 on both inputs, made the bench count 4 wrong lines at every
+corner.
