@@ -82,22 +82,22 @@ def flip_margin(scale, line, q, qb, vdd, writes, name):
     return vdd - value_at(scale, line, moment)
 
 
+def sweep_margins(table, name, cell, phases):
+    """Margins in volts of one swept cell, for each (line, bit written, label) phase."""
+    vdd = supply(table, name)
+    scale, q, qb = table["scale"], table[f"v({cell}.q)"], table[f"v({cell}.qb)"]
+    return tuple(flip_margin(scale, table[line], q, qb, vdd, writes=writes, name=f"{name} {label}")
+                 for line, writes, label in phases)
+
+
 def write_margins(table, name=SWEEPS):
     """Reset-phase and write-phase margins in volts, from the WLR and WL sweeps."""
-    vdd = supply(table, name)
-    scale, q, qb = table["scale"], table["v(xcell.q)"], table["v(xcell.qb)"]
-    reset = flip_margin(scale, table["v(wlr)"], q, qb, vdd, writes=1, name=f"{name} reset phase (WLR)")
-    write = flip_margin(scale, table["v(wl)"], q, qb, vdd, writes=0, name=f"{name} write phase (WL)")
-    return reset, write
+    return sweep_margins(table, name, "xcell", (("v(wlr)", 1, "reset phase (WLR)"), ("v(wl)", 0, "write phase (WL)")))
 
 
 def conv_write_margins(table, name=CONV_SWEEPS):
     """Write-'0' and write-'1' margins of the conventional cell in volts, from its WL sweep."""
-    vdd = supply(table, name)
-    scale, q, qb = table["scale"], table["v(xconv.q)"], table["v(xconv.qb)"]
-    zero = flip_margin(scale, table["v(wla)"], q, qb, vdd, writes=0, name=f"{name} write '0' (BL low)")
-    one = flip_margin(scale, table["v(wlb)"], q, qb, vdd, writes=1, name=f"{name} write '1' (BLB low)")
-    return zero, one
+    return sweep_margins(table, name, "xconv", (("v(wla)", 0, "write '0' (BL low)"), ("v(wlb)", 1, "write '1' (BLB low)")))
 
 
 # ---------------------------------------------------------------- figures

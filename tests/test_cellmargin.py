@@ -92,13 +92,17 @@ def test_reset_and_write_flip_levels(run):
     assert values["wm_write_mv"] == pytest.approx(500.0, abs=1.0)
 
 
-def test_weaker_phase_is_picked_in_both_orders(run):
-    first = cellmargin.figures(run(reset_flip=1.0, write_flip=0.6))
-    assert first["wm_mv"] == pytest.approx(first["wm_reset_mv"])
-    assert first["wm_mv"] == pytest.approx(200.0, abs=1.0)
-    second = cellmargin.figures(run(reset_flip=0.6, write_flip=1.0))
-    assert second["wm_mv"] == pytest.approx(second["wm_write_mv"])
-    assert second["wm_mv"] == pytest.approx(200.0, abs=1.0)
+@pytest.mark.parametrize("first, second, weaker, one, other", [
+    ("reset_flip", "write_flip", "wm_mv", "wm_reset_mv", "wm_write_mv"),
+    ("zero_flip", "one_flip", "conv_wm_mv", "conv_wm0_mv", "conv_wm1_mv"),
+])
+def test_weaker_write_is_picked_in_both_orders(run, first, second, weaker, one, other):
+    values = cellmargin.figures(run(**{first: 1.0, second: 0.6}))
+    assert values[weaker] == pytest.approx(values[one])
+    assert values[weaker] == pytest.approx(200.0, abs=1.0)
+    values = cellmargin.figures(run(**{first: 0.6, second: 1.0}))
+    assert values[weaker] == pytest.approx(values[other])
+    assert values[weaker] == pytest.approx(200.0, abs=1.0)
 
 
 def test_reset_that_never_flips_is_an_error(run):
@@ -208,15 +212,6 @@ def test_conventional_write_levels(run):
     values = cellmargin.figures(run(zero_flip=0.8, one_flip=0.75))
     assert values["conv_wm0_mv"] == pytest.approx(400.0, abs=1.0)
     assert values["conv_wm1_mv"] == pytest.approx(450.0, abs=1.0)
-
-
-def test_conventional_weaker_write_is_picked_in_both_orders(run):
-    first = cellmargin.figures(run(zero_flip=1.0, one_flip=0.6))
-    assert first["conv_wm_mv"] == pytest.approx(first["conv_wm0_mv"])
-    assert first["conv_wm_mv"] == pytest.approx(200.0, abs=1.0)
-    second = cellmargin.figures(run(zero_flip=0.6, one_flip=1.0))
-    assert second["conv_wm_mv"] == pytest.approx(second["conv_wm1_mv"])
-    assert second["conv_wm_mv"] == pytest.approx(200.0, abs=1.0)
 
 
 def test_conventional_read_snm_is_its_own_smaller_lobe(run):
