@@ -25,8 +25,8 @@ tester, and (not built yet) a March C- self-test. It runs from one supply of
         | reference rows       |
         +--+-------------------+
            |   8 x  +--------------------------------------+
-           +------->| ns_column: 8 + 1 cells per half,      |
-                    | precharge, 64 fF loads, StrongARM     |
+           +------->| ns_column (drawn): 8 + 1 cells per   |
+                    | half, precharge, MIM, StrongARM      |
                     +------------------+--------------------+
                                        | BLT BLB BLR OUTT OUTB
                     +------------------v--------------------+
@@ -90,14 +90,22 @@ models, the IHP SG13G2 kit under `PDK_ROOT`, GNU make and Python 3.11 or
 newer with the packages of `requirements.txt` are needed as well.
 
 ```
+make layout      # draws the cells and the column slice into build/gds
 make pattern     # checkerboard and inverse at typical, prints correct_bits
 make test        # unit tests of the measurement code and generated files
 ```
 
-`make tables` writes the gm/ID and delay tables used for sizing,
-`make netlists` rewrites the generated macro netlist and bench stimulus, and
-`make signoff` runs the whole sign-off. `.ci/run` does all of this from a
-clean clone.
+`make layout` must run before any sign-off, since the macro benches simulate
+the column extracted from build/gds/ns_column.gds. `make netlists` rewrites
+the generated macro netlist and bench stimulus, `make tables` writes the
+gm/ID and delay tables used for sizing, `make cellsizing` reruns the cell
+width trials of `doc/cell.rst`, `make plots-layout` redraws the layout PNGs
+under `doc/` (with `$PYTHON_EXE`, which has KLayout's module), and
+`make signoff` runs the macro's sign-off. `signoff/column.toml` signs off
+the drawn slice and both cells (drc, lvs, pex and a bitline row on the
+extracted column). `.ci/run` builds everything and runs both configurations
+whole from a clean clone. The crossing runs of `doc/corners.rst` use
+`benches/crossings.toml`, which CI does not run.
 
 ## Simulation cost
 
