@@ -38,49 +38,67 @@ tester, and (not built yet) a March C- self-test. It runs from one supply of
 ## Results
 
 The table lists every row of the specification and the project's own rows,
-as measured by one whole `signoff run signoff/nerve_split.toml`, whose
-verdict was SIGNOFF OPEN with only the rows of unbuilt parts open. Every
-figure is from the schematic: no block is drawn yet, so the access and
-bitline rows, which the specification asks for on the extracted column, run
-on the schematic column until it is drawn. Worst case over the corners,
-temperatures and samples of each row.
+as measured by the run of `.ci/run` on a clean clone of commit b0908b7
+(`signoff run` whole on both configurations). `signoff/nerve_split.toml`
+gave SIGNOFF OPEN, with only the rows of unbuilt parts and the goals that
+compare the cell with the conventional 6T open, and `signoff/column.toml`
+gave SIGNOFF PASS. The column slice is drawn, so every bench that holds it
+(pattern, disturb, access, bitline, supply, leakage) simulated its
+extracted netlist (Magic, capacitance only), with the decoders, timing,
+periphery and reference supply as schematics. The cell, vref and rowdec
+rows are on the schematic. Worst case over the corners, temperatures and
+samples of each row.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| pattern_typical, checkerboard and inverse | at least 256 bits | 256 bits | typ |
-| pattern, every corner | at least 256 bits | 256 bits | all five corners |
-| pattern_1v08, typ and fast at 1.08 V | at least 256 bits | 256 bits | typ and fast |
-| pattern_0v90 (stretch), typ at 0.9 V | at least 256 bits | 256 bits | typ |
-| unselected_flips | at most 0 cells | 0 | every corner, 0 C and 85 C |
-| reference_flips | at most 0 cells | 0 | every corner, 0 C and 85 C |
-| adjacent_reads | at most 0 bits | 0 | every corner, 0 C and 85 C |
-| access_time, clock to Q at 1.08 V | at most 6 ns | 2.785 ns | slow, 0 C |
-| bitline_read0, 24 mismatch samples | at least 60 mV | 89.6 mV | fast, sample 19 |
-| bitline_read1, 24 mismatch samples | at least 60 mV | 144.4 mV | sf, sample 24 |
-| read_snm, mean minus 3 sigma of 40 | at least 90 mV | 115.1 mV | fs, 85 C, 1.08 V |
-| write_margin, mean minus 3 sigma of 40 | at least 150 mV | 185.0 mV | sf, 0 C, 1.08 V |
-| standby_leakage, per bit | at most 8 nA | 2.85 nA | fast (ff, 1.32 V, 85 C) |
-| supply_current, 50 MHz read and write | at most 150 uA | 88.2 uA | typ |
-| vref_settling, every code change | at most 20 ns | 10.13 ns | slow |
-| model_agreement | at most 15 % | not built | |
-| selftest_typical | at least 1 | not built | |
-| logic_bench, logic_reset | at most 0 | not built | |
-| flow_setup, flow_hold, flow_violations | see limits | not built | |
-| wm_reset (project), reset phase alone | at least 150 mV | 183.8 mV | sf, 0 C, 1.08 V |
-| wm_write (project), write phase alone | at least 150 mV | 185.0 mV | sf, 0 C, 1.08 V |
-| vref_order (project), code order 10, 00, 01, 11 | at least 20 mV a step | 34.9 mV | slow |
-| vref_taps (project), distance from intended tap | at most 5 mV | 0.35 mV | slow |
-| vref_droop (project), read on VREF | at most 20 mV | 17.6 mV | fast |
-| bitline_latched (project), wrong latched reads | at most 0 | 0 | every corner, 24 samples |
+| Row | Limit | Worst figure | Where | Netlist |
+|---|---|---|---|---|
+| pattern_typical, checkerboard and inverse | at least 256 bits | 256 bits | typ | extracted column |
+| pattern, every corner | at least 256 bits | 256 bits | all five corners | extracted column |
+| pattern_1v08, typ and fast at 1.08 V | at least 256 bits | 256 bits | typ and fast | extracted column |
+| pattern_0v90 (stretch), typ at 0.9 V | at least 256 bits | 256 bits | typ | extracted column |
+| unselected_flips | at most 0 cells | 0 | every corner, 0 C and 85 C | extracted column |
+| reference_flips | at most 0 cells | 0 | every corner, 0 C and 85 C | extracted column |
+| adjacent_reads | at most 0 bits | 0 | every corner, 0 C and 85 C | extracted column |
+| access_time, clock to Q at 1.08 V | at most 6 ns | 3.030 ns | slow, 0 C | extracted column |
+| bitline_read0, 24 mismatch samples | at least 60 mV | 101.4 mV | fast, sample 8 | extracted column |
+| bitline_read1, 24 mismatch samples | at least 60 mV | 125.1 mV | slow, sample 12 | extracted column |
+| read_snm, mean minus 3 sigma of 40 | at least 90 mV | 146.7 mV | fs, 85 C, 1.08 V | schematic |
+| write_margin, mean minus 3 sigma of 40 | at least 150 mV | 182.2 mV | sf, 0 C, 1.08 V | schematic |
+| standby_leakage, per bit | at most 8 nA | 2.64 nA | fast (ff, 1.32 V, 85 C) | extracted column |
+| supply_current, 50 MHz read and write | at most 150 uA | 108.6 uA | typ | extracted column |
+| vref_settling, every code change | at most 20 ns | 8.56 ns | slow | schematic |
+| model_agreement | at most 15 % | not built | | |
+| selftest_typical | at least 1 | not built | | |
+| logic_bench, logic_reset | at most 0 | not built | | |
+| flow_setup, flow_hold, flow_violations | see limits | not built | | |
+| wm_reset (project), reset phase alone | at least 150 mV | 183.0 mV | sf, 0 C, 1.08 V | schematic |
+| wm_write (project), write phase alone | at least 150 mV | 173.8 mV | sf, 0 C, 1.08 V | schematic |
+| precharge_margin (project), word line shut to precharge | at least 100 ps | 116.9 ps | fast, 0 C, sample 16 | extracted column |
+| vref_order (project), code order 10, 00, 01, 11 | at least 20 mV a step | 34.2 mV | slow, sample 17 | schematic |
+| vref_taps (project), distance from intended tap | at most 5 mV | 2.58 mV | fast, sample 22 | schematic |
+| vref_droop (project), twenty reads at 50 MHz | at most 20 mV | 14.5 mV | fast | schematic |
+| bitline_latched (project), wrong latched reads | at most 0 | 0 | every corner, 24 samples | extracted column |
+| rowdec_wrong_lines (project) | at most 0 lines | 0 | every corner | schematic |
+| bitline_diff (project, column.toml) | at least 60 mV | 86.8 mV | slow, no mismatch | extracted column |
 
-Beside the rows, the bitline bench prints the lower sense-amplifier input at
-SAE; its lowest value over every corner and sample was 690 mV.
+The asymmetric cell is compared with the iso-area conventional 6T on the
+same 40 samples, corner by corner, in stretch rows and goals. It trails the
+conventional cell at every corner but the fast one for write margin: read
+SNM 146.7 against 151.5 mV at fs, write margin 182.2 against 190.6 mV at
+sf, mean less three sigma. Both ratios at 1 proved out of reach within the
+width sum after 23 recorded trials (`doc/cell.rst`, Section 5), and the nine
+unmet goals stay in `signoff/pending` with their figures. As drawn, the
+asymmetric cell is 8.487 um2 and the conventional cell 8.755 um2
+(`CELL.area_um2`, bounding boxes from `signoff/column.toml`).
 
-Rows still missed, and parts not built yet, are listed with their reasons in
-`signoff/pending`. The design review and its coverage are in
-`doc/design_review.rst`, failures met during design in
-`doc/design_failures.rst`, and the cell, reference supply and sizing tables
-in `doc/cell.rst`, `doc/vref.rst` and `doc/sizing.rst`.
+Both planted faults are caught: the predecoder that drops A2 fails
+rowdec_wrong_lines (4 wrong lines at every corner), and the column layout
+without one contact fails lvs. Rows still missed, and parts not built yet,
+are listed with their reasons in `signoff/pending`. The design review and
+its coverage are in `doc/design_review.rst`, failures met during design in
+`doc/design_failures.rst`, the crossing runs in `doc/corners.rst`, and the
+cell, layout, reference supply, sizing tables and simulation cost in
+`doc/cell.rst`, `doc/layout.rst`, `doc/vref.rst`, `doc/sizing.rst` and
+`doc/simcost.rst`.
 
 ## Running
 
@@ -109,14 +127,25 @@ whole from a clean clone. The crossing runs of `doc/corners.rst` use
 
 ## Simulation cost
 
-The run that filled the table took 56 minutes of wall time on eight cores
-(`signoff run -j 7`). One whole-macro clock cycle at typical costs about 23 CPU
-seconds: the pattern bench (64 cycles) took 1,492 CPU seconds in a hand run
-of its deck at typical, and 25.5 minutes of wall time inside the whole run.
-Each whole-macro bench allows twice its measured run time (`minutes` in
-`signoff/nerve_split.toml`). A run of `.ci/run` on a clean clone with an
-empty HOME took 2,992 s (50 minutes) of wall time, over the plan's 45-minute
-budget; `.ci/run` prints its wall time at the end.
+A whole-macro clock cycle at typical cost 23.4 CPU s on the schematic
+column before this revision (hand run of eight pattern cycles,
+`doc/simcost.rst`). Seventeen recorded attempts at the integration
+settings did not bring it to the 12 s target; the lowest, 14.3 s, loosens
+the truncation tolerance, and the best candidate that was taken further
+(trapezoidal integration, vntol 1e-5) cut the Newton iterations of the
+disturb bench by 26 % to 29 % with identical counts, but its pattern runs
+and the convergence run at reltol 1e-5 were not finished, so it is not in
+use. With the column extracted, the pattern bench at typical took 1,863
+Newton iterations a cycle and 2,081 s of wall time for 64 cycles in the
+CI run below, where ten simulations shared eight cores, so a cycle costs at
+most 32.5 s there.
+
+The run of `.ci/run` on a clean clone of commit b0908b7, with an empty HOME
+and `signoff run` at its default parallelism, took 5,487 s (91 minutes) of
+wall time, over the plan's 45-minute budget and under its 120-minute limit;
+the spec check of `signoff/nerve_split.toml` took 5,424 s of it. Each
+whole-macro bench allows twice its measured run time (`minutes` in
+`signoff/nerve_split.toml`). `.ci/run` prints its wall time at the end.
 
 Every run uses gear integration at reltol 1e-4, the KLU solver, and
 rshunt = 1e12 (1 pA at 1 V on each node) so that the operating point is found
