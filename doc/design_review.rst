@@ -159,8 +159,16 @@ shows it.
        read dipped VREF by 23.1 mV and twelve reads at 50 MHz by 27.7 mV,
        against the project's 20 mV.
      - serious
-     - FILL_F1
-     - FILL_F1_COVER
+     - The reference word-line driver is one subcircuit, ns_refdriver, that
+       the decoder and the vref bench both instantiate. The bench drives
+       twenty reads every 20 ns, alternating the two lines, at code 01, and
+       the worst dip over the train is held. The ladder units grew to 4 by
+       3 um (foot 3 um), the reservoirs to 40 um square, the tap switch
+       PMOS to 40 um, and the driver PMOS was cut to 1.25 um, because its
+       peak current sets most of the dip (doc/vref.rst).
+     - row vref_droop at every corner: 14.5 mV worst (fast), from the CI
+       run of the README; vref_taps and vref_order over 24 samples at
+       every corner
    * - F2
      - The disturb bench set the bitlines to 0 V by .ic, released at t = 0,
        and precharge restored them long before the first word line opened,
@@ -178,7 +186,10 @@ shows it.
        '0' through the very path that writes, which no cell of this kind
        survives.
      - disturb bench, first_read_errors and the rows unselected_flips and
-       adjacent_reads at every corner, 0 C and 85 C; FILL_F2
+       adjacent_reads at every corner, 0 C and 85 C, all met in the CI run
+       of the README; the lowest bitline as the word line opened was
+       789 mV at slow, 0 C and 947 mV at fast, 0 C (signoff sim
+       signoff/nerve_split.toml disturb --corner slow,fast --at temp=0)
    * - F3
      - The disturb bench raised address bits only and never read the word
        just written, with or without an idle cycle between.
@@ -187,7 +198,7 @@ shows it.
        row 8 holding '0'; W(15) W(0) and R(15) R(0), where all four bits
        fall, with row 15 holding '0'; W(12) R(12); and W(3), idle, R(3).
      - rows unselected_flips, reference_flips and adjacent_reads at every
-       corner, 0 C and 85 C; FILL_F3
+       corner, 0 C and 85 C, all 0 in the CI run of the README
    * - F4
      - Precharge restarted as the word line closed: in the bitline bench on
        the first cut, PCHB fell through 90 % of the supply 81 ps before the
