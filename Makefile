@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/nerve_split.toml
 
-.PHONY: all netlists layout plots-layout test pattern cellsizing tables signoff clean
+.PHONY: all netlists layout plots-layout test pattern logic cellsizing tables signoff clean
 
 all: netlists layout test
 
@@ -26,6 +26,9 @@ test:
 
 pattern:
 	signoff sim $(CONFIG) pattern --corner typ
+
+logic:
+	$(PYTHON) tb/run_logic.py
 
 cellsizing:
 	$(PYTHON) -m nerve_split.cellsizing
