@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/nerve_split.toml
 
-.PHONY: all netlists layout plots-layout test pattern cellsizing tables signoff clean
+.PHONY: all netlists layout plots-layout test pattern cellsizing tables flow signoff clean
 
 all: netlists layout test
 
@@ -32,6 +32,10 @@ cellsizing:
 
 tables:
 	$(PYTHON) -m nerve_split.tables build/tables
+
+# ---------------------------------------------------------------- self-test controller
+flow:
+	$(PYTHON) flow/run_flow.py
 
 signoff:
 	signoff run $(CONFIG)

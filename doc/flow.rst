@@ -1,0 +1,188 @@
+.. ---------------------------------------------------------------------------
+.. doc/flow.rst  self-test controller through the stock flow
+.. ---------------------------------------------------------------------------
+
+=====================================
+Self-test controller physical design
+=====================================
+
+1. Design
+=========
+
+The March C- controller and its input multiplexer (``rtl/ns_selftest.sv``,
+module ``ns_selftest``) are built with the stock OpenROAD-flow-scripts of
+this machine on the ihp-sg13g2 platform. ``flow/run_flow.py`` runs the flow
+from synthesis through detailed route and the final report, then times the
+routed database (``6_final.odb`` with the flow's ``6_final.spef``) in
+OpenROAD once with the kit's slow Liberty and once with its fast Liberty,
+each with a 5 % derate (early 0.95, late 1.05). It prints the worst setup
+and hold slack over both corners and the count of detailed-route markers
+plus antenna violations. The script exits non-zero and prints no figure
+when the flow fails or a figure is missing.
+
+The flow writes only below its work folder, which is ``$SIGNOFF_DIR/orfs``
+under signoff and ``build/flow`` for ``make flow``. Each run starts from an
+empty folder.
+
+The controller's registers launch on the rising edge of clk through the
+flow's clock tree, and ``start`` selects between them and the functional
+pins in the combinational multiplexer ahead of the macro.
+
+2. Constraints
+==============
+
+``flow/constraint.sdc`` holds one clock of 20 ns (50 MHz) on clk, with
+0.2 ns setup and 0.05 ns hold uncertainty, and the 5 % derate. Every input
+has 200 ps transitions, as the bench's 1 kOhm source gives. The port
+budgets, all against the clk port, are listed below.
+
+=====================================  ========  ========  =====================================
+Ports                                  max (ns)  min (ns)  Represents
+=====================================  ========  ========  =====================================
+ce, we, a, d (out)                     1.0       -0.3      macro input registers, setup and hold
+q (in)                                 6.0       0.5       macro read data, access-time limit
+start, ce_in, we_in, a_in, d_in (in)   5.0       1.0       tester drive
+pass, fail, fail_addr (out)            5.0       0.0       tester strobe
+=====================================  ========  ========  =====================================
+
+The macro's input registers sit behind its own clock buffer, which is not
+part of the controller's tree, so their budget counts from the clk port.
+The -0.3 ns output delay asks that a[0] and its neighbours hold for 0.3 ns
+after the edge. The macro-side outputs carry 10 fF, the tester outputs
+20 fF.
+
+3. Flow settings
+================
+
+``flow/config.mk`` sets the following beside the platform's defaults.
+
+============================  ============================  ========================================
+Setting                       Value                         Reason
+============================  ============================  ========================================
+CORNERS                       slow fast                     repair at both Liberty corners
+SLOW_LIB_FILES                kit's slow_1p08V_125C
+FAST_LIB_FILES                kit's fast_1p32V_m40C
+SYNTH_HDL_FRONTEND            slang                         SystemVerilog front end built into Yosys
+CORE_UTILIZATION              30 %                          short run, easy routing
+PLACE_DENSITY                 0.60
+CTS_CLUSTER_SIZE              8                             Liberty's fanout limit of 8
+CTS_BUF_DISTANCE              100 um                        buffers the root's wire
+SKIP_CTS_REPAIR_TIMING        1                             repair runs in POST_CTS_TCL instead
+POST_CTS_TCL                  flow/post_cts.tcl             SDC read again with the built tree
+HOLD_SLACK_MARGIN             0.1 ns
+SETUP_SLACK_MARGIN            0.1 ns
+MAKE_TRACKS                   flow/make_tracks.tcl          0.48 um by 0.42 um on Metal1 to Metal5
+FASTROUTE_TCL                 flow/fastroute.tcl            layer adjustment 0.3
+FILL_CELLS                    sg13g2_fill_1, sg13g2_fill_2  no decap cells
+USE_FILL                      0                             no metal fill
+MAX_REPAIR_ANTENNAS_ITER_DRT  5
+NUM_CORES                     2
+============================  ============================  ========================================
+
+The flow's ``make lvs`` fails as installed and is not used. The GDS is not
+streamed by the script, which stops at the final report.
+
+4. Routed results
+=================
+
+The figures below come from one run, ``signoff sim -j 2
+signoff/nerve_split.toml flow --out build/signoff/sim_flow``, which took
+64 s of wall time. A second run after the last change to the script took
+72 s and gave the same figures. They are taken from the routed layout and the flow's own
+extraction.
+
+==================================  =====================
+Item                                Value
+==================================  =====================
+die                                 143.6 um by 143.6 um
+core area                           11,431 um²
+standard-cell area                  4,204 um² (36.8 %)
+cells, without fill                 319
+flip-flops (sg13g2_dfrbpq_1)        36
+clock-tree buffers (sg13g2_buf_4)   9
+port and repair buffers             58
+fill cells                          2,047
+==================================  =====================
+
+The slack at each Liberty corner, with the 5 % derate, is given in the
+next table.
+
+======================  ==========  ==========  =====================================
+Corner                  setup (ns)  hold (ns)   Worst hold path
+======================  ==========  ==========  =====================================
+slow, 1.08 V, 125 C     12.348      0.320       check1_valid to check2_valid
+fast, 1.32 V, -40 C     13.174      0.087       test_we register to we
+======================  ==========  ==========  =====================================
+
+The worst setup path at both corners is the feed-through from start to ce
+through the multiplexer. Detailed route finished with 0 markers and
+check_antennas reported 0 violating nets, so the route count is 0.
+
+Synthesis merged test_a with check1_addr, because both registers load the
+same address, and built the multiplexer of a[0] from sg13g2_and2_1 and
+sg13g2_a21o_1 rather than a sg13g2_mux2_1. The slow Liberty of the kit is
+characterised at 125 C, above the specification's 85 C, so its setup slack
+is pessimistic.
+
+5. Hold margin at the macro
+===========================
+
+``benches/hold.sp`` races the controller's launch of a[0] against the
+macro's address register. The launch path is built from the kit's
+transistor netlists of the cells that the routed netlist uses between clk
+and a[0]: the root and leaf clock buffers (sg13g2_buf_4), the register
+check1_addr[0] (sg13g2_dfrbpq_1), sg13g2_and2_1 with start high,
+sg13g2_a21o_1 with the functional pin deselected and the output buffer
+(sg13g2_buf_1). Each net carries its wire capacitance from the flow's
+extraction, and the other sinks of each net their typical Liberty input
+capacitance. An inverter from Q to D makes the register toggle every
+cycle. a[0] drives 5 fF of estimated wire to the macro's A0 pin. The macro
+side is the schematic ``ns_timing`` block with its clock buffer and
+``ns_dff`` input registers, with AQ0 loaded by 5 fF for the predecoder.
+
+The bench clock is a 50 MHz pulse with 250 ps ramps (200 ps from 10 % to
+90 %) through 1 kOhm into the controller's clk. The macro's CLK gets the
+same pulse delayed by a skew s through its own 1 kOhm. A
+skew passes when the macro keeps the old a[0] at both the rising and the
+falling data edge. Both ends of the bracket from -0.5 ns to 1.5 ns are run
+first, where the low end must pass and the high end fail, then eight
+bisection steps find
+the largest passing skew to 8 ps. That skew is the margin the launch path
+can lose before the macro takes the new address in the old cycle.
+
+The margin at each corner and temperature is given below. All figures come
+from the schematic of the macro's timing block and the kit cells' netlists,
+from the run ``signoff sim -j 2 signoff/nerve_split.toml hold --out
+build/signoff/sim_hold``.
+
+=======  ======  ===========  ============
+Corner   VDD     0 C (ps)     85 C (ps)
+=======  ======  ===========  ============
+typ      1.20 V  492          508
+slow     1.08 V  820          820
+fast     1.32 V  328          344
+sf       1.08 V  641          633
+fs       1.08 V  633          625
+=======  ======  ===========  ============
+
+The specification's 200 ps is met at every corner, with the least margin
+at the fast corner cold, where the controller's clock tree and register are
+fastest against the macro's two-inverter clock buffer. Each run took about
+110 s of one core. Should a later change of the tree or the multiplexer
+take the margin below 200 ps, the fix belongs in the launch path or in the
+macro's input registers, not in the bench. In the launch path a larger
+output -min budget in the SDC makes the flow insert hold buffers ahead of
+the macro-side ports. In the macro a delay stage on each input register's D, or a clock buffer
+with less delay, widens the margin at the cost of setup time.
+
+6. Runs not made
+================
+
+The flow was run at its own two Liberty corners only, and its typical
+Liberty is not timed. The GDS was not streamed and checked by the flow's
+DRC or LVS. The hold bench holds one address bit, a[0]. The bits a[3:0] leave through
+registers, AND-OR pairs and output buffers of the same kinds. ce and we pass a single
+sg13g2_mux2_1 instead and are faster: in the fast-corner timing of Section
+4 their hold slack is 38 ps below that of a[0] (0.087 ns against 0.125 ns),
+so their margin is estimated at about 290 ps at the fast corner cold. The
+d bits leave through sg13g2_o21ai_1. Neither ce, we nor d was simulated.
