@@ -23,7 +23,7 @@ VRST reset_source 0 pwl(0 0 1.5n 0 1.75n {vdd})
 RRST reset_source reset_b 1k
 
 * ---------------------------------------------------------------- controller clock tree
-* Kit cells and nets of the routed controller (6_final.spef, fast run):
+* Kit cells and wire loads of the routed controller (its 6_final.spef):
 * clk port to clkbuf_0_clk, clknet_0_clk to the leaf clkbuf_3_3__f_clk,
 * and clknet_3_3__leaf_clk to the launch register. Other sinks of each
 * net are their typical Liberty input capacitance.
