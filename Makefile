@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/nerve_split.toml
 
-.PHONY: all netlists layout plots-layout test pattern logic cellsizing tables signoff clean
+.PHONY: all netlists layout plots-layout plots test pattern logic cellsizing tables signoff clean
 
 all: netlists layout test
 
@@ -19,6 +19,10 @@ layout:
 
 plots-layout: layout
 	$(PYTHON_EXE) layout/plot.py build/gds doc
+
+# ---------------------------------------------------------------- datasheet plots
+plots: plots-layout plots-model
+	$(PYTHON) -m nerve_split.plots doc
 
 # ---------------------------------------------------------------- checks
 test:

@@ -125,6 +125,12 @@ extracted column). `.ci/run` builds everything and runs both configurations
 whole from a clean clone. The crossing runs of `doc/corners.rst` use
 `benches/crossings.toml`, which CI does not run.
 
+`make plots` draws the datasheet plots `doc/plot_*.png` with
+`nerve_split/plots.py`. It makes its own cell, vref and access runs with
+`signoff sim` under build/plots (`--reuse` reads them again), and the
+bitline plot reads the values.csv that a whole `make signoff` leaves, so
+the sign-off must run first.
+
 ## Simulation cost
 
 A whole-macro clock cycle at typical cost 23.4 CPU s on the schematic
