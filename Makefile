@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/nerve_split.toml
 
-.PHONY: all netlists layout plots-layout test pattern cellsizing tables signoff clean
+.PHONY: all netlists layout plots-layout plots-model model-params test pattern cellsizing tables signoff clean
 
 all: netlists layout test
 
@@ -19,6 +19,19 @@ layout:
 
 plots-layout: layout
 	$(PYTHON_EXE) layout/plot.py build/gds doc
+
+# ---------------------------------------------------------------- read-failure model
+# The model bench at typical over the supply grid; each run leaves its fitted
+# parameters, and collect merges them into the committed table.
+MODEL_SUPPLIES := 0.7,0.8,0.9,1.0,1.08,1.2,1.32
+MODEL_RUNS     := build/model-params
+
+model-params:
+	signoff sim $(CONFIG) model --corner typ --at vdd=$(MODEL_SUPPLIES) -j 2 --out $(MODEL_RUNS)
+	$(PYTHON) -m nerve_split.model collect $(MODEL_RUNS) nerve_split/model_typ.toml
+
+plots-model:
+	$(PYTHON) -m nerve_split.modelplot doc/model_failure.png
 
 # ---------------------------------------------------------------- checks
 test:

@@ -1,0 +1,431 @@
+# ---------------------------------------------------------------------------
+# nerve_split/blockruns.py  block decks and measurements for the read model
+# ---------------------------------------------------------------------------
+"""Block decks of the read-failure model, their ngspice runs, and the
+measurements taken from the tables that they write.
+
+Every deck includes the corner's header and the cells' netlist that signoff
+hands to a command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), so the model is
+fitted to exactly the circuit and corner under test."""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import sequence
+from .waveform import WaveformError, first_crossing, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class BlockRunError(Exception):
+    """A block run failed, or its table is missing, garbled or out of range."""
+
+
+# ---------------------------------------------------------------- settings
+SWEEP_STEP       = 0.01       # V, word-line step of the DC sweeps
+BITLINE_DROP     = 0.3        # V, second bitline level of the sweeps, below VDD
+FIT_FLOOR        = 0.6        # share of VDD, lowest word line of the alpha-power fit
+CAP_BIAS_DROP    = 0.1        # V, bitline bias below VDD for the capacitance
+CAP_FREQUENCY    = 10e6       # Hz
+SENSE_COPIES     = 16         # sense amplifiers in the offset run, one draw each
+CELL_COPIES      = 16         # data and reference cells in the current mismatch run
+STROBE_COPIES    = 6          # replica paths in the jitter run
+MISMATCH_SEED    = 7          # fixed seed of every mismatch run
+OFFSET_SPAN      = 0.1        # V, input differential from -span to +span
+OFFSET_STEP      = 0.004      # V
+SENSE_PERIOD     = 2e-9       # s, one decision per period
+SENSE_DELAY      = 0.5e-9     # s, SAE rises this long into each period
+SENSE_COMMON     = 0.15       # V, input common mode below VDD at the strobe
+READ_ADDRESS     = 3          # top-half read of the strobe deck; its reference row is RWLB
+RUN_TIMEOUT_S    = 600
+
+
+# ---------------------------------------------------------------- running
+
+def mismatch_header(text, seed=MISMATCH_SEED):
+    """The corner header with every kit section that has one switched to its mismatch variant."""
+    lines = []
+    for line in text.splitlines():
+        found = re.match(r"(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\S+)\s*$", line, re.IGNORECASE)
+        if found and not found.group(2).endswith("_mismatch"):
+            line = f"{found.group(1)}{found.group(2)}_mismatch"
+        line = re.sub(r"\bseed=\d+", f"seed={seed}", line)
+        lines.append(line)
+    if not any("_mismatch" in line for line in lines):
+        raise BlockRunError("the corner header has no kit section with a mismatch variant")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(folder, name, text):
+    """Write and run one deck in batch mode; a failed run or an ngspice error raises."""
+    folder = Path(folder)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                    stdout=handle, stderr=subprocess.STDOUT, timeout=RUN_TIMEOUT_S)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BlockRunError(f"{name}: ngspice did not finish ({error})") from error
+    report = log.read_text(errors="replace")
+    # A singular matrix that gmin stepping gets past is only a warning.
+    problem = re.search(r"^(?!\s*warning).*\b(error|timestep too small|aborted)\b.*$", report,
+                        re.IGNORECASE | re.MULTILINE)
+    if result.returncode != 0 or problem:
+        reason = problem.group(0).strip() if problem else f"exit status {result.returncode}"
+        raise BlockRunError(f"{name}: {reason} (see {log})")
+    return log
+
+
+def control(*commands):
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *commands, ".endc", ".end", ""])
+
+
+def table(path, wanted):
+    try:
+        return read_table(path, wanted)
+    except WaveformError as error:
+        raise BlockRunError(str(error)) from error
+
+
+# ---------------------------------------------------------------- read currents
+# One data cell holding '0' and one reference cell share the word-line
+# source, and the reference supply sits beside them for its foot and tap.
+
+def currents_deck(header, netlist, vdd):
+    low = vdd - BITLINE_DROP
+    return "\n".join([
+        "nerve-split model: read currents against word-line voltage",
+        f".include {header}", f".include {netlist}",
+        f"VDD  vdd  0 {vdd}",
+        "VWL  wl   0 0",
+        f"VBLC blc  0 {vdd}",
+        f"VBLR blr  0 {vdd}",
+        f"VRS  rs   0 {vdd}",
+        "XCELL blc rs wl 0 vdd 0 ns_cell",
+        "XREF  blr rs wl vdd 0 ns_refcell",
+        "XVREF 0 0 vref vdd 0 ns_vref",
+        f".nodeset v(xcell.q)=0 v(xcell.qb)={vdd}",
+        control(f"dc VWL 0 {vdd} {SWEEP_STEP}",
+                "wrdata currents_high.txt i(vblc) i(vblr) v(xvref.foot) v(vref)",
+                f"alter VBLC dc={low}", f"alter VBLR dc={low}",
+                f"dc VWL 0 {vdd} {SWEEP_STEP}",
+                "wrdata currents_low.txt i(vblc) i(vblr)"),
+    ])
+
+
+@dataclass
+class Currents:
+    """DC sweeps: word line (V), data and reference cell currents (A) at two bitline levels."""
+
+    wordline: np.ndarray
+    cell_high: np.ndarray
+    reference_high: np.ndarray
+    cell_low: np.ndarray
+    reference_low: np.ndarray
+    foot: float
+    vref: float
+
+
+def read_currents(folder, vdd):
+    high = table(Path(folder) / "currents_high.txt", ["i(vblc)", "i(vblr)", "v(xvref.foot)", "v(vref)"])
+    low = table(Path(folder) / "currents_low.txt", ["i(vblc)", "i(vblr)"])
+    wordline = high["scale"]
+    if not np.allclose(wordline, low["scale"]) or wordline[0] > 1e-6 or abs(wordline[-1] - vdd) > 1e-3:
+        raise BlockRunError("the current sweeps do not run from 0 V to VDD on one grid")
+    # ngspice counts a source's current into its positive terminal
+    found = Currents(wordline, -high["i(vblc)"], -high["i(vblr)"], -low["i(vblc)"], -low["i(vblr)"],
+                     float(np.median(high["v(xvref.foot)"])), float(np.median(high["v(vref)"])))
+    if found.cell_high[-1] <= 0 or found.reference_high[-1] <= 0 or not 0 < found.foot < found.vref < vdd:
+        raise BlockRunError("a read current or the reference supply is out of range")
+    return found
+
+
+def fit_alpha_power(wordline, current, vdd, floor=FIT_FLOOR):
+    """(k, vt, alpha) of I = k (V - vt)^alpha over the word lines from floor * VDD to VDD."""
+    wordline, current = np.asarray(wordline, float), np.asarray(current, float)
+    window = (wordline >= floor * vdd - 1e-9) & (current > 0)
+    v, i = wordline[window], current[window]
+    if v.size < 5:
+        raise BlockRunError("too few points above the fit floor")
+    best = None
+    for vt in np.arange(0.0, v[0] - 0.02, 0.002):
+        slope, intercept = np.polyfit(np.log(v - vt), np.log(i), 1)
+        residual = float(np.sum((np.log(i) - intercept - slope * np.log(v - vt)) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, math.exp(intercept), float(vt), float(slope))
+    if best is None:
+        raise BlockRunError("the fit floor lies below any threshold")
+    return best[1:]
+
+
+def bitline_slope(high, low, drop=BITLINE_DROP):
+    """lambda of I(Vbl) = I(VDD) (1 - lambda (VDD - Vbl)), per volt."""
+    if high <= 0:
+        raise BlockRunError("no read current at the precharged bitline")
+    return (1.0 - low / high) / drop
+
+
+# ---------------------------------------------------------------- bitline capacitance
+# The drawn column with its periphery, every line idle, bitlines biased
+# through 1 GOhm; a unit AC current into one half gives 1 / (2 pi f C).
+
+def capacitance_deck(header, netlist, vdd):
+    bias = vdd - CAP_BIAS_DROP
+    quiet = " ".join(["0"] * 16)
+    lines = ["nerve-split model: half-bitline capacitance",
+             f".include {header}", f".include {netlist}",
+             f"VDD vdd 0 {vdd}", f"VBIAS bias 0 {bias}"]
+    for copy, driven in (("t", "blt"), ("b", "blb")):
+        lines += [f"XCOL{copy} blt{copy} blb{copy} blr{copy} {quiet} {quiet} 0 0 vdd 0 outt{copy} outb{copy} vdd 0 ns_column",
+                  f"XPER{copy} blt{copy} blb{copy} blr{copy} vdd 0 0 0 vdd 0 outt{copy} outb{copy} q{copy} vdd 0 ns_colperiph",
+                  f"RBT{copy} blt{copy} bias 1g", f"RBB{copy} blb{copy} bias 1g",
+                  f"I{copy} 0 {driven}{copy} dc 0 ac 1"]
+        for row, word in sequence.BITLINE_MEMORY.items():
+            one = word & 1
+            lines.append(f".nodeset v(xcol{copy}.xc{row}_q)={vdd if one else 0} v(xcol{copy}.xc{row}_qb)={0 if one else vdd}")
+    lines.append(control(f"ac lin 3 {CAP_FREQUENCY / 10:.0f} {CAP_FREQUENCY:.0f}",
+                         "let ctop = 1/(2*pi*frequency*mag(v(bltt)))",
+                         "let cbottom = 1/(2*pi*frequency*mag(v(blbb)))",
+                         "wrdata capacitance.txt real(ctop) real(cbottom)"))
+    return "\n".join(lines)
+
+
+def read_capacitance(folder):
+    found = table(Path(folder) / "capacitance.txt", [])
+    names = [name for name in found if name != "scale"]
+    if len(names) < 3:
+        raise BlockRunError("capacitance table lacks a column")
+    top, bottom = float(found[names[1]][-1]), float(found[names[2]][-1])
+    if not (10e-15 < top < 1e-12 and 10e-15 < bottom < 1e-12):
+        raise BlockRunError(f"half-bitline capacitance out of range ({top:g} F, {bottom:g} F)")
+    return top, bottom
+
+
+# ---------------------------------------------------------------- strobe
+# Timing, decoder and reference supply of the bitline bench, with the
+# column replaced by the loads that it puts on WL, RWL, SAE and PCHB
+# (the bitline bench's estimates for eight columns).
+
+STROBE_CELL = """.subckt strobe CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 MC0 MC1 VDD VSS REFE
+XTIM CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7
++ AQ0 AQ1 AQ2 AQ3 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7
++ WLE WLED WRE REFE DWL PCHB SAE WT WB BLRC SEL SELB VDD VSS ns_timing
+XDEC AQ0 AQ1 AQ2 AQ3 WLE WLED WRE REFE
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ WLR0 WLR1 WLR2 WLR3 WLR4 WLR5 WLR6 WLR7 WLR8 WLR9 WLR10 WLR11 WLR12 WLR13 WLR14 WLR15
++ RWLT RWLB DWL VREF VDD VSS ns_rowdec
+XREF MC0 MC1 VREF VDD VSS ns_vref
+""" + "".join(f"XCL{row} WL{row} VSS cparasitic c=10f\n" for row in range(16)) + """XCRT RWLT VSS cparasitic c=10f
+XCRB RWLB VSS cparasitic c=10f
+XCSA SAE  VSS cparasitic c=30f
+XCPC PCHB VSS cparasitic c=26.5f
+.ends strobe
+"""
+
+# SAE fires about 1.4 ns after the clock edge at typical. The transient
+# stops 4.5 ns after it in the supply range, and at the half period below
+# 1 V, where the replica slows down steeply.
+def strobe_stop(vdd):
+    return sequence.FIRST_EDGE + (4.5e-9 if vdd >= 1.0 else sequence.PERIOD / 2)
+
+
+# One reference supply per margin code drives its own reference-row driver
+# from the last copy's REFE, so each code's line rises with its own driver
+# strength. Their four gates slow that REFE by tens of picoseconds, so only
+# the differences between codes are taken from them, and the first copy,
+# loaded as in the macro, gives the edge itself.
+CODE_PINS = {"10": ("0", "VDD"), "00": ("0", "0"), "01": ("VDD", "0"), "11": ("VDD", "VDD")}
+
+
+def strobe_deck(header, netlist, vdd, copies, codes=False):
+    pins = "CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 MC0 MC1"
+    stimulus = sequence.stimulus("strobe", [sequence.Cycle("read", READ_ADDRESS), sequence.Cycle("idle")])
+    lines = ["nerve-split model: word-line rise to sense enable",
+             f".include {header}", f".include {netlist}", f".param vdd={vdd}",
+             STROBE_CELL, stimulus, f"VDD VDD 0 {vdd}"]
+    nodes = []
+    for copy in range(copies):
+        lines.append(f"XS{copy} {pins} VDD 0 REFE{copy} strobe")
+        lines += [line.replace("{vdd}", f"{vdd}") for line in sequence.latch_guesses([], top=f"xs{copy}")]
+        nodes += [f"v(xs{copy}.wl{READ_ADDRESS})", f"v(xs{copy}.rwlb)", f"v(xs{copy}.sae)", f"v(xs{copy}.vref)"]
+    if codes:
+        if copies < 2:
+            raise BlockRunError("the code lines need a second strobe copy")
+        for code, (mc0, mc1) in CODE_PINS.items():
+            lines += [f"XV{code} {mc0} {mc1} VREF{code} VDD 0 ns_vref",
+                      f"XD{code} REFE{copies - 1} VDD RWL{code} VREF{code} VDD 0 ns_refdriver",
+                      f"XL{code} RWL{code} 0 cparasitic c=10f"]
+            nodes += [f"v(rwl{code})"]
+    lines.append(".save " + " ".join(nodes))
+    lines.append(f".tran 10p {strobe_stop(vdd) * 1e9:g}n 0 50p")
+    lines.append(control("run", "wrdata strobe.txt " + " ".join(nodes)))
+    return "\n".join(lines)
+
+
+def read_code_lines(folder, fire):
+    """{code: (time, reference line)} up to the first copy's SAE edge."""
+    found = table(Path(folder) / "strobe.txt", [f"v(rwl{code})" for code in CODE_PINS])
+    keep = found["scale"] <= fire
+    return {code: (found["scale"][keep], found[f"v(rwl{code})"][keep]) for code in CODE_PINS}
+
+
+@dataclass
+class Strobe:
+    """Word-line and reference-line waveforms up to SAE, and the SAE delay after the word line."""
+
+    time: np.ndarray
+    wordline: np.ndarray
+    reference: np.ndarray
+    start: float          # word line through half of VDD
+    reference_start: float
+    fire: float           # SAE through half of VDD
+
+    @property
+    def delay(self):
+        return self.fire - self.start
+
+
+def read_strobes(folder, vdd, copies):
+    names = []
+    for copy in range(copies):
+        names += [f"v(xs{copy}.wl{READ_ADDRESS})", f"v(xs{copy}.rwlb)", f"v(xs{copy}.sae)", f"v(xs{copy}.vref)"]
+    found = table(Path(folder) / "strobe.txt", names)
+    time, edge, stop = found["scale"], sequence.FIRST_EDGE, strobe_stop(vdd)
+    strobes = []
+    for copy in range(copies):
+        line, reference = found[f"v(xs{copy}.wl{READ_ADDRESS})"], found[f"v(xs{copy}.rwlb)"]
+        sae, vref = found[f"v(xs{copy}.sae)"], found[f"v(xs{copy}.vref)"]
+        try:
+            start = first_crossing(time, line, vdd / 2, "rise", edge, stop, "WL")
+            fire = first_crossing(time, sae, vdd / 2, "rise", start, stop, "SAE")
+            level = float(np.interp(fire, time, vref))
+            reference_start = first_crossing(time, reference, level / 2, "rise", edge, fire, "RWL")
+        except WaveformError as error:
+            raise BlockRunError(f"strobe copy {copy}: {error}") from error
+        keep = time <= fire
+        strobes.append(Strobe(time[keep], line[keep], reference[keep], start, reference_start, fire))
+    return strobes
+
+
+def effective_time(time, wordline, sweep_v, sweep_i, full_current):
+    """Time at full current that carries the charge the cell draws while its line rises to SAE."""
+    current = np.interp(wordline, sweep_v, sweep_i, left=0.0)
+    charge = float(np.sum(np.diff(time) * (current[1:] + current[:-1]) / 2))
+    if full_current <= 0 or charge <= 0:
+        raise BlockRunError("no read charge before the strobe")
+    return charge / full_current
+
+
+# ---------------------------------------------------------------- mismatch
+# Sixteen sense amplifiers see one input staircase, and each flips its
+# decision at its own offset. Sixteen data and reference cells under
+# fixed word lines give the spread of the read currents.
+
+def offset_steps():
+    count = int(round(2 * OFFSET_SPAN / OFFSET_STEP)) + 1
+    return np.linspace(-OFFSET_SPAN, OFFSET_SPAN, count)
+
+
+def mismatch_deck(header_text, netlist, vdd, vref):
+    steps, common = offset_steps(), vdd - SENSE_COMMON
+    half = SENSE_PERIOD / 2
+    top, bottom = ["0 {:.5f}".format(common + steps[0] / 2)], ["0 {:.5f}".format(common - steps[0] / 2)]
+    for index, step in enumerate(steps[1:], start=1):
+        moment = index * SENSE_PERIOD - 0.3e-9
+        top += [f"{moment - 50e-12:.4e} {common + steps[index - 1] / 2:.5f}", f"{moment:.4e} {common + step / 2:.5f}"]
+        bottom += [f"{moment - 50e-12:.4e} {common - steps[index - 1] / 2:.5f}", f"{moment:.4e} {common - step / 2:.5f}"]
+    lines = ["nerve-split model: sense offset and read-current spread",
+             header_text, f".include {netlist}",
+             f"VDD vdd 0 {vdd}",
+             f"VINT int 0 PWL({' '.join(top)})",
+             f"VINB inb 0 PWL({' '.join(bottom)})",
+             f"VSAE sae 0 PULSE(0 {vdd} {SENSE_DELAY:.4e} 50p 50p {half - 50e-12:.4e} {SENSE_PERIOD:.4e})",
+             f"VWL wl 0 {vdd}", f"VRWL rwl 0 {vref}", f"VRS rs 0 {vdd}"]
+    nodes = []
+    for copy in range(SENSE_COPIES):
+        lines += [f"XSA{copy} int inb sae outt{copy} outb{copy} vdd 0 ns_sense",
+                  f"XLT{copy} outt{copy} 0 cparasitic c=2f", f"XLB{copy} outb{copy} 0 cparasitic c=2f"]
+        nodes += [f"v(outt{copy})", f"v(outb{copy})"]
+    for copy in range(CELL_COPIES):
+        lines += [f"VC{copy} blc{copy} 0 {vdd - BITLINE_DROP / 2}", f"XC{copy} blc{copy} rs wl 0 vdd 0 ns_cell",
+                  f".nodeset v(xc{copy}.q)=0 v(xc{copy}.qb)={vdd}",
+                  f"VR{copy} blr{copy} 0 {vdd - BITLINE_DROP / 2}", f"XR{copy} blr{copy} rs rwl vdd 0 ns_refcell"]
+        nodes += [f"i(vc{copy})", f"i(vr{copy})"]
+    stop = len(steps) * SENSE_PERIOD
+    lines += [".save v(sae) " + " ".join(nodes), f".tran 10p {stop:.4e} 0 50p",
+              control("run", "wrdata mismatch.txt v(sae) " + " ".join(nodes))]
+    return "\n".join(lines)
+
+
+def sense_offsets(time, sae, outputs, vdd, steps=None):
+    """Input offset (V) of each sense amplifier from its decisions over the staircase.
+
+    outputs is [(OUTT, OUTB)]; OUTT falls when INT is the higher input, so a
+    decision of '1' means the differential cleared the offset. Each decision is
+    read just before SAE falls."""
+    steps = offset_steps() if steps is None else np.asarray(steps)
+    moments = [index * SENSE_PERIOD + SENSE_DELAY + 0.9 * SENSE_PERIOD / 2 for index in range(len(steps))]
+    if time[-1] < moments[-1] or np.interp(moments[0], time, sae) < vdd / 2:
+        raise BlockRunError("the offset run ends before its last decision")
+    offsets = []
+    for number, (outt, outb) in enumerate(outputs):
+        decisions = []
+        for moment in moments:
+            high_t, high_b = np.interp(moment, time, outt), np.interp(moment, time, outb)
+            if abs(high_t - high_b) < vdd / 2:
+                raise BlockRunError(f"sense amplifier {number} has not resolved at {moment:g} s")
+            decisions.append(bool(high_t < high_b))
+        flips = [index for index in range(1, len(decisions)) if decisions[index] != decisions[index - 1]]
+        if len(flips) != 1 or decisions[0] or not decisions[-1]:
+            raise BlockRunError(f"sense amplifier {number} does not flip once within +-{OFFSET_SPAN * 1e3:g} mV")
+        index = flips[0]
+        offsets.append(float((steps[index - 1] + steps[index]) / 2))
+    return np.array(offsets)
+
+
+def read_mismatch(folder, vdd):
+    wanted = ["v(sae)"] + [f"v(out{side}{copy})" for copy in range(SENSE_COPIES) for side in "tb"]
+    wanted += [f"i(v{kind}{copy})" for copy in range(CELL_COPIES) for kind in "cr"]
+    found = table(Path(folder) / "mismatch.txt", wanted)
+    time = found["scale"]
+    outputs = [(found[f"v(outt{copy})"], found[f"v(outb{copy})"]) for copy in range(SENSE_COPIES)]
+    offsets = sense_offsets(time, found["v(sae)"], outputs, vdd)
+    cells = np.array([-float(np.median(found[f"i(vc{copy})"])) for copy in range(CELL_COPIES)])
+    references = np.array([-float(np.median(found[f"i(vr{copy})"])) for copy in range(CELL_COPIES)])
+    if np.any(cells <= 0) or np.any(references <= 0):
+        raise BlockRunError("a cell of the mismatch run draws no read current")
+    return offsets, cells, references
+
+
+# ---------------------------------------------------------------- transistor bitline
+# The bitline bench's slice and stimulus, cut after its four reads.
+
+TRANSISTOR_STOP = sequence.rising_edge(4) + 0.5e-9
+
+
+def transistor_deck(header, netlist):
+    source = (ROOT / "benches" / "bitline.sp").read_text().splitlines()
+    lines = [source[0], f".include {header}", f".include {netlist}"]
+    for line in source[1:]:
+        if line.startswith(".include ../spice/"):
+            continue
+        if line.startswith(".include stimulus/"):
+            line = f".include {ROOT / 'benches' / line.split()[1]}"
+        if line.startswith(".tran"):
+            line = f".tran 0.1n {TRANSISTOR_STOP * 1e9:g}n 0 0.5n"
+        if line.strip().lower() == ".control":
+            lines += [line, "set num_threads=1"]
+            continue
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    if ".tran" not in text or "wrdata bitline.txt" not in text:
+        raise BlockRunError("benches/bitline.sp no longer has the transient and table that the model compares")
+    return text

@@ -1,0 +1,492 @@
+# ---------------------------------------------------------------------------
+# nerve_split/model.py  statistical read-failure model
+# ---------------------------------------------------------------------------
+"""Read-failure model of the split bitline, fitted to block runs.
+
+    python3 -m nerve_split.model bench              command bench of signoff (one corner)
+    python3 -m nerve_split.model collect RUNS OUT   typical parameter table from bench runs
+"""
+
+import math
+import os
+import sys
+import tomllib
+from dataclasses import asdict, dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+from . import bitline, blockruns, sequence
+from .vrefsettle import TAPS, UNITS
+from .waveform import WaveformError
+
+CODES       = ("00", "01", "10", "11")
+CODE_NUMBER = {"00": 0, "01": 1, "10": 2, "11": 3}
+NOMINAL     = "00"
+HALF_ROWS   = 8
+BOLTZMANN   = 1.380649e-23
+
+# The vref bench holds a read's dip on VREF to 20 mV and measured at most
+# 14.5 mV over the corners, so every read '1' is judged 15 mV low.
+DROOP = 15e-3
+
+PARAMETERS = Path(__file__).with_name("model_typ.toml")
+
+
+class ModelError(Exception):
+    """Parameters missing or out of range, or a block run that cannot be used."""
+
+
+# ---------------------------------------------------------------- parameters
+
+@dataclass
+class Parameters:
+    """One corner and supply. Currents in A, times in s, capacitances in F, voltages in V."""
+
+    vdd: float
+    temp: float
+    foot: float              # diode foot of the reference ladder
+    cell_k: float            # data cell, I = k (V_WL - vt)^alpha at the precharged bitline
+    cell_vt: float
+    cell_alpha: float
+    cell_lambda: float       # per volt of bitline drop
+    ref_k: float             # reference cell, same law
+    ref_vt: float
+    ref_alpha: float
+    ref_lambda: float
+    leak: float              # one unselected cell holding '0', bitline at VDD
+    cap_top: float
+    cap_bottom: float
+    t_strobe: float          # word line at VDD/2 to SAE at VDD/2
+    t_cell: float            # time at full current carrying the data cell's charge up to SAE
+    t_ref_10: float          # the same for the reference cell, code by code
+    t_ref_00: float
+    t_ref_01: float
+    t_ref_11: float
+    sigma_offset: float      # sense amplifier input offset, rms
+    sigma_strobe: float      # SAE time after the word line, standard deviation
+    sigma_cell: float        # relative spread of the data cell's read current
+    sigma_ref: float         # relative spread of the reference cell's read current, code 00
+
+    def check(self):
+        for name, value in asdict(self).items():
+            if not math.isfinite(value):
+                raise ModelError(f"parameter {name} is not a finite number")
+        positive = ["vdd", "cell_k", "cell_alpha", "ref_k", "ref_alpha", "cap_top", "cap_bottom",
+                    "t_strobe", "t_cell", "t_ref_10", "t_ref_00", "t_ref_01", "t_ref_11", "sigma_offset"]
+        for name in positive:
+            if not getattr(self, name) > 0:
+                raise ModelError(f"parameter {name} must be positive")
+        for name in ("leak", "sigma_strobe", "sigma_cell", "sigma_ref", "cell_lambda", "ref_lambda"):
+            if getattr(self, name) < 0:
+                raise ModelError(f"parameter {name} must not be negative")
+        if not 0 < self.foot < self.vdd:
+            raise ModelError("the ladder foot must lie between 0 V and VDD")
+        return self
+
+
+# ---------------------------------------------------------------- equations
+
+def tap_voltage(parameters, code, droop=0.0):
+    """VREF = V_foot + n / 30 (VDD - V_foot) - droop, n the code's unit node."""
+    if code not in TAPS:
+        raise ModelError(f"margin code {code!r} is not one of {', '.join(CODES)}")
+    return parameters.foot + TAPS[code] / UNITS * (parameters.vdd - parameters.foot) - droop
+
+
+def read_current(k, vt, alpha, wordline):
+    """Alpha-power law I = k (V_WL - vt)^alpha, zero below vt."""
+    return k * max(wordline - vt, 0.0) ** alpha
+
+
+def swing(current, time, cap, slope):
+    """Bitline drop s = I t / C with I falling as (1 - lambda s / 2) over the drop."""
+    linear = current * time / cap
+    return linear / (1.0 + slope * linear / 2.0)
+
+
+def cell_current(parameters):
+    return read_current(parameters.cell_k, parameters.cell_vt, parameters.cell_alpha, parameters.vdd)
+
+
+def reference_current(parameters, code, droop=0.0):
+    return read_current(parameters.ref_k, parameters.ref_vt, parameters.ref_alpha, tap_voltage(parameters, code, droop))
+
+
+def reference_time(parameters, code):
+    return getattr(parameters, f"t_ref_{code}")
+
+
+def reference_spread(parameters, code, droop=0.0):
+    """Relative spread of I_ref: a threshold spread gives alpha sigma_Vt / (V_WL - vt), scaled from code 00."""
+    p = parameters
+    nominal, level = tap_voltage(p, NOMINAL) - p.ref_vt, tap_voltage(p, code, droop) - p.ref_vt
+    if level <= 0:
+        raise ModelError(f"code {code} puts the reference word line below the cell's threshold")
+    return p.sigma_ref * nominal / level
+
+
+def leakers(memory, address):
+    """(cells leaking into the data bitline, into the reference bitline) for one read.
+
+    A cell holding '0' leaks through its NA; the data half's own reference
+    cell always holds '0'. The other half's reference cell is the one read."""
+    half = address // HALF_ROWS
+    data = 1 + sum(1 for row, word in memory.items()
+                   if row // HALF_ROWS == half and row != address and not word & 1)
+    reference = sum(1 for row, word in memory.items() if row // HALF_ROWS != half and not word & 1)
+    return data, reference
+
+
+# Worst stored patterns: for a read '0' every cell of the other half holds
+# '0' and every other cell of the data half holds '1'; for a read '1' the
+# reverse.
+WORST_READ0 = (1, HALF_ROWS)
+WORST_READ1 = (HALF_ROWS, 0)
+
+
+@dataclass
+class Read:
+    """Mean differential at SAE (V, positive is a correct read) and its standard deviation."""
+
+    mean: float
+    sigma: float
+
+    @property
+    def margin(self):
+        return self.mean / self.sigma
+
+    @property
+    def p_fail(self):
+        return 0.5 * math.erfc(self.margin / math.sqrt(2.0))
+
+
+def read(parameters, bit, code, top=True, droop=0.0, pattern=None):
+    """Differential at SAE for a read of bit in the top or bottom half.
+
+    The data bitline drops by the cell's charge (a '0' only) and the leakage
+    of its half; the other half's bitline by the reference cell's charge and
+    its own leakage. The differential is the reference bitline less the data
+    bitline for a '0', and the reverse for a '1':
+
+        diff0 = s(I_cell t_cell / C_data) + n_d I_leak t / C_data - s(I_ref t_ref / C_ref) - n_r I_leak t / C_ref
+        diff1 = s(I_ref t_ref / C_ref) + n_r I_leak t / C_ref - n_d I_leak t / C_data
+
+    t_cell and t_ref are the times at full current that carry each cell's
+    charge from its line's rise to SAE, and t is the word line's half-swing
+    to SAE's.
+    """
+    p = parameters
+    data_cap, ref_cap = (p.cap_top, p.cap_bottom) if top else (p.cap_bottom, p.cap_top)
+    data_leakers, ref_leakers = pattern or (WORST_READ1 if bit else WORST_READ0)
+    i_cell, i_ref = cell_current(p), reference_current(p, code, droop)
+    t_ref = reference_time(p, code)
+
+    ref_drop = swing(i_ref, t_ref, ref_cap, p.ref_lambda) + ref_leakers * p.leak * p.t_strobe / ref_cap
+    data_drop = data_leakers * p.leak * p.t_strobe / data_cap
+    if bit == 0:
+        data_drop += swing(i_cell, p.t_cell, data_cap, p.cell_lambda)
+    mean = data_drop - ref_drop if bit == 0 else ref_drop - data_drop
+
+    # Spread: offset, current mismatch, strobe timing and kT/C of both bitlines
+    ref_spread = reference_spread(p, code, droop) * i_ref * t_ref / ref_cap
+    rate = i_ref / ref_cap
+    variance = p.sigma_offset ** 2 + ref_spread ** 2
+    if bit == 0:
+        variance += (p.sigma_cell * i_cell * p.t_cell / data_cap) ** 2
+        rate = i_cell / data_cap - rate
+    variance += (rate * p.sigma_strobe) ** 2
+    variance += BOLTZMANN * (p.temp + 273.15) * (1.0 / data_cap + 1.0 / ref_cap)
+    return Read(mean, math.sqrt(variance))
+
+
+def worst_read(parameters, bit, code, droop=0.0):
+    """The read of bit in the half with the smaller margin, worst stored pattern."""
+    return min((read(parameters, bit, code, top, droop) for top in (True, False)), key=lambda found: found.margin)
+
+
+def reads(parameters, code):
+    """(read '0', read '1') at their worst: VREF at its level for a '0', after the droop for a '1'."""
+    return worst_read(parameters, 0, code), worst_read(parameters, 1, code, DROOP)
+
+
+def choose_code(parameters):
+    """The margin code whose worse read has the larger margin."""
+    return max(CODES, key=lambda code: min(found.margin for found in reads(parameters, code)))
+
+
+# ---------------------------------------------------------------- failure probability
+
+def load_parameters(path=PARAMETERS):
+    """Every supply point of a parameter table, sorted by supply."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no parameter table")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path}: not a parameter table ({error})") from error
+    names = [field.name for field in fields(Parameters)]
+    points = []
+    for entry in data.get("point", []):
+        missing = [name for name in names if name not in entry]
+        if missing:
+            raise ModelError(f"{path}: a point lacks {', '.join(missing)}")
+        points.append(Parameters(**{name: float(entry[name]) for name in names}).check())
+    if not points:
+        raise ModelError(f"{path}: no supply points")
+    return sorted(points, key=lambda point: point.vdd)
+
+
+def read_failure(vdd, code, params=None):
+    """(p_fail_read0, p_fail_read1) per bit at supply vdd and margin code.
+
+    params is one Parameters (its own supply), a list of them over supply
+    (margins interpolated linearly), or None for the typical table."""
+    if code not in CODES:
+        raise ValueError(f"margin code {code!r} is not one of {', '.join(CODES)}")
+    points = load_parameters() if params is None else params
+    if isinstance(points, Parameters):
+        points = [points]
+    points = sorted(points, key=lambda point: point.vdd)
+    low, high = points[0].vdd, points[-1].vdd
+    if not low - 1e-3 <= vdd <= high + 1e-3:
+        raise ValueError(f"supply {vdd} V lies outside the parameters' {low} V to {high} V")
+    supplies = [point.vdd for point in points]
+    margins = [[found.margin for found in reads(point, code)] for point in points]
+    result = []
+    for bit in (0, 1):
+        margin = float(np.interp(vdd, supplies, [pair[bit] for pair in margins]))
+        result.append(0.5 * math.erfc(margin / math.sqrt(2.0)))
+    return tuple(result)
+
+
+# ---------------------------------------------------------------- functional memory
+
+class FunctionalMemory:
+    """Words that read back with each bit flipped at its read-failure probability."""
+
+    def __init__(self, vdd=1.2, code="00", seed=1, params=None, words=16, bits=8):
+        self.vdd, self.code, self.words, self.bits = vdd, code, words, bits
+        self.p_read0, self.p_read1 = read_failure(vdd, code, params)
+        self.generator = np.random.default_rng(seed)
+        self.storage = [0] * words
+        self.injected = 0
+
+    def _check(self, address):
+        if not 0 <= address < self.words:
+            raise IndexError(f"address {address} outside 0 to {self.words - 1}")
+
+    def write(self, address, word):
+        self._check(address)
+        if not 0 <= word < 1 << self.bits:
+            raise ValueError(f"word {word} does not fit {self.bits} bits")
+        self.storage[address] = int(word)
+
+    def read(self, address):
+        self._check(address)
+        stored, draws = self.storage[address], self.generator.random(self.bits)
+        word = stored
+        for bit in range(self.bits):
+            chance = self.p_read1 if stored >> bit & 1 else self.p_read0
+            if draws[bit] < chance:
+                word ^= 1 << bit
+                self.injected += 1
+        return word
+
+
+# ---------------------------------------------------------------- fitting
+
+def fit(vdd, temp, currents, caps, strobe, code_lines, strobes, offsets, cells, references):
+    """Parameters from the block runs of one corner and supply."""
+    wordline = currents.wordline
+    cell = blockruns.fit_alpha_power(wordline, currents.cell_high, vdd)
+    ref = blockruns.fit_alpha_power(wordline, currents.reference_high, vdd)
+    nominal_vref = currents.foot + TAPS[NOMINAL] / UNITS * (vdd - currents.foot)
+    cell_full = float(currents.cell_high[-1])
+    ref_high = float(np.interp(nominal_vref, wordline, currents.reference_high))
+    ref_low = float(np.interp(nominal_vref, wordline, currents.reference_low))
+
+    # Charge windows from each line's own rise
+    def full(level):
+        return float(np.interp(level, wordline, currents.reference_high))
+
+    window = strobe.time >= sequence.FIRST_EDGE
+    time = strobe.time[window]
+    t_cell = blockruns.effective_time(time, strobe.wordline[window], wordline, currents.cell_high, cell_full)
+    anchor = blockruns.effective_time(time, strobe.reference[window], wordline, currents.reference_high,
+                                      full(nominal_vref))
+
+    # Code by code, as a shift from the nominal code on the loaded copy
+    shifted = {}
+    for code, (moments, line) in code_lines.items():
+        level = currents.foot + TAPS[code] / UNITS * (vdd - currents.foot)
+        window = moments >= sequence.FIRST_EDGE
+        shifted[code] = blockruns.effective_time(moments[window], line[window], wordline,
+                                                 currents.reference_high, full(level))
+    t_ref = {code: anchor + shifted[code] - shifted[NOMINAL] for code in CODES}
+
+    delays = np.array([found.delay for found in strobes])
+    return Parameters(
+        vdd=vdd, temp=temp, foot=currents.foot,
+        cell_k=cell[0], cell_vt=cell[1], cell_alpha=cell[2],
+        cell_lambda=blockruns.bitline_slope(cell_full, float(currents.cell_low[-1])),
+        ref_k=ref[0], ref_vt=ref[1], ref_alpha=ref[2],
+        ref_lambda=blockruns.bitline_slope(ref_high, ref_low),
+        leak=max(float(currents.cell_high[0]), 0.0),
+        cap_top=caps[0], cap_bottom=caps[1],
+        t_strobe=strobe.delay, t_cell=t_cell,
+        t_ref_10=t_ref["10"], t_ref_00=t_ref["00"], t_ref_01=t_ref["01"], t_ref_11=t_ref["11"],
+        sigma_offset=float(np.sqrt(np.mean(np.square(offsets)))),
+        sigma_strobe=float(np.std(delays, ddof=1)) if delays.size > 1 else 0.0,
+        sigma_cell=float(np.std(cells, ddof=1) / np.mean(cells)),
+        sigma_ref=float(np.std(references, ddof=1) / np.mean(references)),
+    ).check()
+
+
+def bench_differentials(parameters, code=NOMINAL):
+    """Model (diff0, diff1) for the bitline bench's reads and stored pattern, no droop."""
+    found = {0: [], 1: []}
+    for _moment, address, word in sequence.expected_reads(*_bench_sequence()):
+        bit = word & 1
+        pattern = leakers(sequence.BITLINE_MEMORY, address)
+        found[bit].append(read(parameters, bit, code, address < HALF_ROWS, 0.0, pattern).mean)
+    return min(found[0]), min(found[1])
+
+
+def agreement_error(modelled, measured):
+    """Worse of read '0' and read '1' of |model - transistor| / transistor, in percent."""
+    errors = []
+    for model_value, transistor_value in zip(modelled, measured, strict=True):
+        if not transistor_value > 0:
+            raise ModelError("the transistor differential must be positive to be compared")
+        errors.append(abs(model_value - transistor_value) / transistor_value * 100)
+    return max(errors)
+
+
+def _bench_sequence():
+    make, memory = sequence.SEQUENCES["bitline"]
+    return make(), memory
+
+
+# ---------------------------------------------------------------- parameter table
+
+def write_parameters(points, path, generator):
+    lines = [f"# {Path(path).name}  read-failure model parameters, typical corner",
+             f"# Generated by {generator}; do not edit.",
+             "# Units: V, A, s, F; sigma_cell and sigma_ref are relative.", ""]
+    for point in sorted(points, key=lambda found: found.vdd):
+        lines.append("[[point]]")
+        lines += [f"{name:<13}= {value!r}" for name, value in asdict(point).items()]
+        lines.append("")
+    Path(path).write_text("\n".join(lines))
+
+
+def collect(runs, path):
+    """Merge the parameter files that bench runs left under runs into one table."""
+    points = {}
+    for found in sorted(Path(runs).rglob("model_params.toml")):
+        for point in load_parameters(found):
+            points[round(point.vdd, 4)] = point
+    if not points:
+        raise ModelError(f"{runs}: no bench run left a parameter file")
+    write_parameters(points.values(), path, "make model-params (nerve_split/model.py collect)")
+    return sorted(points)
+
+
+# ---------------------------------------------------------------- command bench
+
+def environment():
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
+                float(os.environ["SIGNOFF_TEMP"]))
+    except (KeyError, ValueError) as error:
+        raise ModelError(f"the bench runs under signoff, which sets SIGNOFF_* ({error})") from error
+
+
+def bench():
+    folder, header, netlist, vdd, temp = environment()
+    run = blockruns.run_deck
+
+    # Block runs
+    run(folder, "currents", blockruns.currents_deck(header, netlist, vdd))
+    currents = blockruns.read_currents(folder, vdd)
+    run(folder, "capacitance", blockruns.capacitance_deck(header, netlist, vdd))
+    caps = blockruns.read_capacitance(folder)
+    run(folder, "strobe", blockruns.strobe_deck(header, netlist, vdd, 2, codes=True))
+    strobe, loaded = blockruns.read_strobes(folder, vdd, 2)
+    code_lines = blockruns.read_code_lines(folder, loaded.fire)
+
+    # Mismatch runs, fixed seed
+    mismatch = blockruns.mismatch_header(header.read_text())
+    jitter = folder / "jitter"
+    jitter.mkdir(exist_ok=True)
+    (jitter / "header.spice").write_text(mismatch)
+    run(jitter, "strobe", blockruns.strobe_deck(jitter / "header.spice", netlist, vdd, blockruns.STROBE_COPIES))
+    strobes = blockruns.read_strobes(jitter, vdd, blockruns.STROBE_COPIES)
+    nominal_vref = currents.foot + TAPS[NOMINAL] / UNITS * (vdd - currents.foot)
+    run(folder, "mismatch", blockruns.mismatch_deck(mismatch, netlist, vdd, nominal_vref))
+    offsets, cells, references = blockruns.read_mismatch(folder, vdd)
+
+    parameters = fit(vdd, temp, currents, caps, strobe, code_lines, strobes, offsets, cells, references)
+    write_parameters([parameters], folder / "model_params.toml", "the model bench (nerve_split/model.py bench)")
+
+    # Transistor bitline
+    run(folder, "bitline", blockruns.transistor_deck(header, netlist))
+    cycles, memory = _bench_sequence()
+    table = blockruns.table(folder / "bitline.txt", ["v(vdd)", "v(q0)", "v(xdut.sae)", "v(xdut.blt0)", "v(xdut.blb0)"])
+    try:
+        measured = bitline.figures(bitline.sense_points(table, cycles, memory))
+    except WaveformError as error:
+        raise ModelError(f"transistor bitline: {error}") from error
+    tran0, tran1 = measured["diff0_mv"] * 1e-3, measured["diff1_mv"] * 1e-3
+    if tran0 <= 0 or tran1 <= 0:
+        raise ModelError("the transistor bitline reads wrong, so no agreement can be formed")
+
+    model0, model1 = bench_differentials(parameters)
+    code = choose_code(parameters)
+    read0, read1 = reads(parameters, NOMINAL)
+    error = agreement_error((model0, model1), (tran0, tran1))
+    figures = {
+        "bl_diff_error_pct": error,
+        "code":              CODE_NUMBER[code],
+        "p_fail0":           read0.p_fail,
+        "p_fail1":           read1.p_fail,
+        "margin0_sigma":     read0.margin,
+        "margin1_sigma":     read1.margin,
+        "bl_diff0_mv":       model0 * 1e3,
+        "bl_diff1_mv":       model1 * 1e3,
+        "tran_diff0_mv":     tran0 * 1e3,
+        "tran_diff1_mv":     tran1 * 1e3,
+        "cell_ua":           cell_current(parameters) * 1e6,
+        "ref_ua":            reference_current(parameters, NOMINAL) * 1e6,
+        "vref_mv":           tap_voltage(parameters, NOMINAL) * 1e3,
+        "leak_pa":           parameters.leak * 1e12,
+        "cap_ff":            min(parameters.cap_top, parameters.cap_bottom) * 1e15,
+        "strobe_ps":         parameters.t_strobe * 1e12,
+        "jitter_ps":         parameters.sigma_strobe * 1e12,
+        "offset_mv":         parameters.sigma_offset * 1e3,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+
+
+def main(argv):
+    try:
+        if len(argv) == 2 and argv[1] == "bench":
+            bench()
+        elif len(argv) == 4 and argv[1] == "collect":
+            supplies = collect(argv[2], argv[3])
+            print(f"{argv[3]}: {len(supplies)} supplies, {supplies[0]} V to {supplies[-1]} V")
+        else:
+            print(__doc__, file=sys.stderr)
+            return 2
+    except (ModelError, blockruns.BlockRunError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,304 @@
+# ---------------------------------------------------------------------------
+# tests/test_model.py  read-failure model, block-run readers, functional mode
+# ---------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nerve_split import blockruns, model, sequence
+from nerve_split.vrefsettle import TAPS, UNITS
+
+CASES = Path(__file__).parent / "cases"
+
+
+def linear_cells(**changes):
+    """Parameters with I = k V (alpha 1, vt 0), no foot, leakage, bitline slope or spread."""
+    values = dict(vdd=1.2, temp=27.0, foot=1e-6,
+                  cell_k=50e-6, cell_vt=0.0, cell_alpha=1.0, cell_lambda=0.0,
+                  ref_k=40e-6, ref_vt=0.0, ref_alpha=1.0, ref_lambda=0.0,
+                  leak=0.0, cap_top=100e-15, cap_bottom=100e-15,
+                  t_strobe=400e-12, t_cell=300e-12,
+                  t_ref_10=350e-12, t_ref_00=350e-12, t_ref_01=350e-12, t_ref_11=350e-12,
+                  sigma_offset=10e-3, sigma_strobe=0.0, sigma_cell=0.0, sigma_ref=0.0)
+    values.update(changes)
+    return model.Parameters(**values).check()
+
+
+# ---------------------------------------------------------------- equations
+
+def test_swing_is_current_times_time_over_capacitance():
+    assert model.swing(50e-6, 400e-12, 100e-15, 0.0) == pytest.approx(0.200)
+    # lambda 1 /V: s = 0.2 / (1 + 0.1)
+    assert model.swing(50e-6, 400e-12, 100e-15, 1.0) == pytest.approx(0.2 / 1.1)
+
+
+def test_alpha_power_law():
+    assert model.read_current(1e-4, 0.4, 1.5, 1.3) == pytest.approx(1e-4 * 0.9 ** 1.5)
+    assert model.read_current(1e-4, 0.4, 1.5, 0.3) == 0.0
+
+
+def test_tap_voltage_follows_the_ladder():
+    p = linear_cells(foot=0.5)
+    for code, unit in TAPS.items():
+        assert model.tap_voltage(p, code) == pytest.approx(0.5 + unit / UNITS * 0.7)
+    assert model.tap_voltage(p, "00", droop=0.015) == pytest.approx(model.tap_voltage(p, "00") - 0.015)
+    with pytest.raises(model.ModelError):
+        model.tap_voltage(p, "22")
+
+
+def test_differentials_on_known_currents():
+    p = linear_cells()
+    vref = model.tap_voltage(p, "00")
+    i_cell, i_ref = 50e-6 * 1.2, 40e-6 * vref
+    read0 = model.read(p, 0, "00", pattern=(0, 0))
+    read1 = model.read(p, 1, "00", pattern=(0, 0))
+    assert read0.mean == pytest.approx((i_cell * 300e-12 - i_ref * 350e-12) / 100e-15)
+    assert read1.mean == pytest.approx(i_ref * 350e-12 / 100e-15)
+    assert read0.mean > 0 and read1.mean > 0
+
+
+def test_each_half_uses_its_own_capacitance():
+    p = linear_cells(cap_top=80e-15, cap_bottom=120e-15)
+    i_ref = 40e-6 * model.tap_voltage(p, "00")
+    # a top read compares with the bottom half's reference bitline
+    assert model.read(p, 1, "00", top=True, pattern=(0, 0)).mean == pytest.approx(i_ref * 350e-12 / 120e-15)
+    assert model.read(p, 1, "00", top=False, pattern=(0, 0)).mean == pytest.approx(i_ref * 350e-12 / 80e-15)
+
+
+def test_leakage_lowers_both_reads_by_its_charge():
+    leak = 20e-9
+    clean, leaky = linear_cells(), linear_cells(leak=leak)
+    step = leak * 400e-12 / 100e-15
+    assert model.read(leaky, 1, "00", pattern=(8, 0)).mean == pytest.approx(model.read(clean, 1, "00").mean - 8 * step)
+    assert model.read(leaky, 0, "00", pattern=(1, 8)).mean == pytest.approx(model.read(clean, 0, "00").mean - 7 * step)
+    assert model.read(leaky, 1, "00").mean == pytest.approx(model.read(leaky, 1, "00", pattern=model.WORST_READ1).mean)
+
+
+def test_leakers_of_the_bitline_bench():
+    memory = sequence.BITLINE_MEMORY
+    # rows 0, 4, 8 and 12 hold '1'; the data half adds its own reference cell
+    assert model.leakers(memory, 3) == (6, 6)
+    assert model.leakers(memory, 4) == (7, 6)
+    assert model.leakers(memory, 11) == (6, 6)
+    assert model.leakers(memory, 12) == (7, 6)
+
+
+def test_spread_adds_in_quadrature():
+    p = linear_cells(sigma_offset=3e-3, sigma_strobe=10e-12, sigma_ref=0.05)
+    i_ref = 40e-6 * model.tap_voltage(p, "00")
+    thermal = model.BOLTZMANN * 300.15 * 2 / 100e-15
+    expected = math.sqrt(3e-3 ** 2 + (i_ref / 100e-15 * 10e-12) ** 2 + (0.05 * i_ref * 350e-12 / 100e-15) ** 2 + thermal)
+    assert model.read(p, 1, "00").sigma == pytest.approx(expected, rel=1e-9)
+
+
+def test_failure_probability_of_a_known_margin():
+    assert model.Read(0.03, 0.01).p_fail == pytest.approx(1.3499e-3, rel=1e-3)
+    assert model.Read(-0.01, 0.01).p_fail == pytest.approx(0.8413, rel=1e-3)
+
+
+# ---------------------------------------------------------------- worst picks
+
+def test_worst_half_in_both_orders():
+    one, other = linear_cells(cap_top=80e-15, cap_bottom=120e-15), linear_cells(cap_top=120e-15, cap_bottom=80e-15)
+    for bit in (0, 1):
+        assert model.worst_read(one, bit, "00").margin == pytest.approx(model.worst_read(other, bit, "00").margin)
+        assert model.worst_read(one, bit, "00").margin == min(model.read(one, bit, "00", top).margin for top in (True, False))
+
+
+def test_agreement_takes_the_worse_read_in_both_orders():
+    assert model.agreement_error((0.110, 0.190), (0.100, 0.200)) == pytest.approx(10.0)
+    assert model.agreement_error((0.195, 0.090), (0.200, 0.100)) == pytest.approx(10.0)
+    with pytest.raises(model.ModelError):
+        model.agreement_error((0.1, 0.1), (0.1, 0.0))
+
+
+def test_chosen_code_balances_the_reads():
+    # A strong reference cell makes read '0' the weak one, so the weakest tap wins.
+    assert model.choose_code(linear_cells(ref_k=48e-6)) == "10"
+    # A weak one makes read '1' the weak one, so the strongest tap wins.
+    assert model.choose_code(linear_cells(ref_k=5e-6)) == "11"
+
+
+def test_failure_moves_with_code_in_opposite_directions():
+    p = linear_cells(sigma_offset=25e-3)
+    order = ("10", "00", "01", "11")
+    read0 = [model.read_failure(1.2, code, p)[0] for code in order]
+    read1 = [model.read_failure(1.2, code, p)[1] for code in order]
+    assert read0 == sorted(read0) and read0[0] < read0[-1]
+    assert read1 == sorted(read1, reverse=True) and read1[0] > read1[-1]
+
+
+def test_failure_rises_as_the_supply_falls():
+    points = model.load_parameters()
+    supplies = [point.vdd for point in points]
+    for code in ("00", "10"):
+        worse = [max(model.read_failure(vdd, code)) for vdd in supplies]
+        assert all(low >= high for low, high in zip(worse, worse[1:]))
+
+
+def test_read_failure_rejects_bad_inputs():
+    with pytest.raises(ValueError):
+        model.read_failure(1.2, "2")
+    with pytest.raises(ValueError):
+        model.read_failure(5.0, "00")
+
+
+# ---------------------------------------------------------------- typical table
+
+def test_typical_table_is_generated_and_balanced():
+    text = model.PARAMETERS.read_text().splitlines()
+    assert "make model-params" in text[1]
+    at_nominal = [point for point in model.load_parameters() if abs(point.vdd - 1.2) < 1e-6]
+    assert at_nominal and model.choose_code(at_nominal[0]) == "00"
+    assert max(model.read_failure(1.2, "00")) < 1e-9
+
+
+def test_missing_or_garbled_parameter_table_raises(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.load_parameters(tmp_path / "none.toml")
+    with pytest.raises(model.ModelError):
+        model.load_parameters(CASES / "model_params_garbled.toml")
+    with pytest.raises(model.ModelError):
+        model.load_parameters(CASES / "model_params_missing.toml")
+
+
+# ---------------------------------------------------------------- block-run readers
+
+def test_missing_or_garbled_block_runs_raise(tmp_path):
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.read_currents(tmp_path, 1.2)
+    (tmp_path / "currents_high.txt").write_text((CASES / "model_currents_garbled.txt").read_text())
+    (tmp_path / "currents_low.txt").write_text((CASES / "model_currents_garbled.txt").read_text())
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.read_currents(tmp_path, 1.2)
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.read_capacitance(tmp_path)
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.read_strobes(tmp_path, 1.2, 1)
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.read_mismatch(tmp_path, 1.2)
+
+
+def test_alpha_power_fit_recovers_a_known_law():
+    wordline = np.arange(0, 1.2001, 0.01)
+    current = 1.5e-4 * np.clip(wordline - 0.45, 0, None) ** 1.3
+    k, vt, alpha = blockruns.fit_alpha_power(wordline, current, 1.2)
+    assert vt == pytest.approx(0.45, abs=0.004)
+    assert alpha == pytest.approx(1.3, abs=0.02)
+    assert k == pytest.approx(1.5e-4, rel=0.03)
+
+
+def test_bitline_slope():
+    assert blockruns.bitline_slope(100e-6, 97e-6, 0.3) == pytest.approx(0.1)
+
+
+def test_effective_time_of_a_step_and_a_ramp():
+    sweep_v = np.linspace(0, 1.2, 121)
+    sweep_i = 1e-4 * sweep_v
+    time = np.linspace(0, 1e-9, 1001)
+    step = np.full_like(time, 1.2)
+    assert blockruns.effective_time(time, step, sweep_v, sweep_i, 1.2e-4) == pytest.approx(1e-9)
+    # a line that reaches 1.2 V after 0.4 ns carries half the charge meanwhile
+    ramp = np.minimum(time / 0.4e-9, 1.0) * 1.2
+    assert blockruns.effective_time(time, ramp, sweep_v, sweep_i, 1.2e-4) == pytest.approx(0.8e-9, rel=1e-3)
+
+
+def staircase(offsets, vdd=1.2):
+    """OUTT and OUTB of sense amplifiers with the given offsets over the offset run."""
+    steps = blockruns.offset_steps()
+    time = np.arange(0, len(steps) * blockruns.SENSE_PERIOD, 10e-12)
+    index = np.minimum((time // blockruns.SENSE_PERIOD).astype(int), len(steps) - 1)
+    sae = np.where(time % blockruns.SENSE_PERIOD > blockruns.SENSE_DELAY, vdd, 0.0)
+    outputs = []
+    for offset in offsets:
+        one = steps[index] > offset
+        outputs.append((np.where(one, 0.0, vdd), np.where(one, vdd, 0.0)))
+    return time, sae, outputs
+
+
+def test_sense_offsets_keep_their_sign():
+    time, sae, outputs = staircase([0.010, -0.030])
+    found = blockruns.sense_offsets(time, sae, outputs, 1.2)
+    assert found[0] == pytest.approx(0.010, abs=blockruns.OFFSET_STEP)
+    assert found[1] == pytest.approx(-0.030, abs=blockruns.OFFSET_STEP)
+
+
+def test_sense_offset_out_of_span_raises():
+    time, sae, outputs = staircase([0.5])
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.sense_offsets(time, sae, outputs, 1.2)
+
+
+def test_mismatch_header():
+    header = (".lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerDIO.lib dio_ss\n"
+              ".option seed=1 method=gear\n")
+    found = blockruns.mismatch_header(header, seed=7)
+    assert "cornerMOSlv.lib mos_ss_mismatch" in found
+    assert "dio_ss\n" in found and "seed=7" in found
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.mismatch_header(".lib /kit/cornerDIO.lib dio_ss\n")
+
+
+# ---------------------------------------------------------------- functional memory
+
+def march(memory):
+    """March C- over every address: the count of wrong words read."""
+    wrong, words = 0, range(memory.words)
+    ones = (1 << memory.bits) - 1
+    for address in words:
+        memory.write(address, 0)
+    for order, expect, put in ((words, 0, ones), (words, ones, 0), (reversed(words), 0, ones),
+                               (reversed(words), ones, 0)):
+        for address in order:
+            wrong += memory.read(address) != expect
+            memory.write(address, put)
+    for address in words:
+        wrong += memory.read(address) != 0
+    return wrong
+
+
+def test_functional_memory_is_reproducible():
+    p = linear_cells(sigma_offset=40e-3)
+    first, second = model.FunctionalMemory(params=p, seed=5), model.FunctionalMemory(params=p, seed=5)
+    assert [march(first)] == [march(second)] and first.injected == second.injected > 0
+    other = model.FunctionalMemory(params=p, seed=6)
+    march(other)
+    assert other.injected != first.injected or other.storage != first.storage
+
+
+def test_injection_rate_matches_the_failure_probability():
+    p = linear_cells(sigma_offset=60e-3)
+    memory = model.FunctionalMemory(params=p, seed=3)
+    p0, p1 = memory.p_read0, memory.p_read1
+    assert 0.01 < p0 < 0.5 and 0.01 < p1 < 0.5
+    reads = 2000
+    for address, word in ((0, 0x00), (1, 0xFF)):
+        memory.write(address, word)
+    for _ in range(reads):
+        memory.read(0)
+    zeros = memory.injected
+    for _ in range(reads):
+        memory.read(1)
+    ones = memory.injected - zeros
+    for count, chance in ((zeros, p0), (ones, p1)):
+        expected = reads * 8 * chance
+        assert abs(count - expected) < 5 * math.sqrt(expected)
+
+
+def test_functional_memory_at_typical():
+    quiet = model.FunctionalMemory(vdd=1.2, code="00", seed=1)
+    assert march(quiet) == 0 and quiet.injected == 0
+    lowest = model.load_parameters()[0].vdd
+    noisy = model.FunctionalMemory(vdd=lowest, code="10", seed=1)
+    march(noisy)
+    assert noisy.injected > 0
+
+
+def test_functional_memory_checks_its_ports():
+    memory = model.FunctionalMemory(params=linear_cells())
+    with pytest.raises(IndexError):
+        memory.read(16)
+    with pytest.raises(ValueError):
+        memory.write(0, 256)
