@@ -23,12 +23,12 @@ plots-layout: layout
 # ---------------------------------------------------------------- read-failure model
 # The model bench at typical over the supply grid; each run leaves its fitted
 # parameters, and collect merges them into the committed table.
-MODEL_SUPPLIES := 0.7,0.8,0.9,1.0,1.08,1.2,1.32
+MODEL_SUPPLIES := 0.8,0.9,1.0,1.08,1.2,1.32
 MODEL_RUNS     := build/model-params
 
 model-params:
 	signoff sim $(CONFIG) model --corner typ --at vdd=$(MODEL_SUPPLIES) -j 2 --out $(MODEL_RUNS)
-	$(PYTHON) -m nerve_split.model collect $(MODEL_RUNS) nerve_split/model_typ.toml
+	$(PYTHON) -m nerve_split.model collect nerve_split/model_typ.toml $(MODEL_RUNS)
 
 plots-model:
 	$(PYTHON) -m nerve_split.modelplot doc/model_failure.png

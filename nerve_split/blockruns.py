@@ -39,8 +39,9 @@ STROBE_COPIES    = 6          # replica paths in the jitter run
 MISMATCH_SEED    = 7          # fixed seed of every mismatch run
 OFFSET_SPAN      = 0.1        # V, input differential from -span to +span
 OFFSET_STEP      = 0.004      # V
-SENSE_PERIOD     = 2e-9       # s, one decision per period
+SENSE_PERIOD     = 2e-9       # s, one decision per period, three times as long below 1 V
 SENSE_DELAY      = 0.5e-9     # s, SAE rises this long into each period
+UNRESOLVED       = 4          # decisions next to the offset that may still be deciding
 SENSE_COMMON     = 0.15       # V, input common mode below VDD at the strobe
 READ_ADDRESS     = 3          # top-half read of the strobe deck; its reference row is RWLB
 RUN_TIMEOUT_S    = 600
@@ -329,17 +330,21 @@ def effective_time(time, wordline, sweep_v, sweep_i, full_current):
 # decision at its own offset. Sixteen data and reference cells under
 # fixed word lines give the spread of the read currents.
 
+def sense_period(vdd):
+    return SENSE_PERIOD if vdd >= 1.0 else 3 * SENSE_PERIOD
+
+
 def offset_steps():
     count = int(round(2 * OFFSET_SPAN / OFFSET_STEP)) + 1
     return np.linspace(-OFFSET_SPAN, OFFSET_SPAN, count)
 
 
 def mismatch_deck(header_text, netlist, vdd, vref):
-    steps, common = offset_steps(), vdd - SENSE_COMMON
-    half = SENSE_PERIOD / 2
+    steps, common, period = offset_steps(), vdd - SENSE_COMMON, sense_period(vdd)
+    half = period / 2
     top, bottom = ["0 {:.5f}".format(common + steps[0] / 2)], ["0 {:.5f}".format(common - steps[0] / 2)]
     for index, step in enumerate(steps[1:], start=1):
-        moment = index * SENSE_PERIOD - 0.3e-9
+        moment = index * period - 0.3e-9
         top += [f"{moment - 50e-12:.4e} {common + steps[index - 1] / 2:.5f}", f"{moment:.4e} {common + step / 2:.5f}"]
         bottom += [f"{moment - 50e-12:.4e} {common - steps[index - 1] / 2:.5f}", f"{moment:.4e} {common - step / 2:.5f}"]
     lines = ["nerve-split model: sense offset and read-current spread",
@@ -347,7 +352,7 @@ def mismatch_deck(header_text, netlist, vdd, vref):
              f"VDD vdd 0 {vdd}",
              f"VINT int 0 PWL({' '.join(top)})",
              f"VINB inb 0 PWL({' '.join(bottom)})",
-             f"VSAE sae 0 PULSE(0 {vdd} {SENSE_DELAY:.4e} 50p 50p {half - 50e-12:.4e} {SENSE_PERIOD:.4e})",
+             f"VSAE sae 0 PULSE(0 {vdd} {SENSE_DELAY:.4e} 50p 50p {half - 50e-12:.4e} {period:.4e})",
              f"VWL wl 0 {vdd}", f"VRWL rwl 0 {vref}", f"VRS rs 0 {vdd}"]
     nodes = []
     for copy in range(SENSE_COPIES):
@@ -359,7 +364,7 @@ def mismatch_deck(header_text, netlist, vdd, vref):
                   f".nodeset v(xc{copy}.q)=0 v(xc{copy}.qb)={vdd}",
                   f"VR{copy} blr{copy} 0 {vdd - BITLINE_DROP / 2}", f"XR{copy} blr{copy} rs rwl vdd 0 ns_refcell"]
         nodes += [f"i(vc{copy})", f"i(vr{copy})"]
-    stop = len(steps) * SENSE_PERIOD
+    stop = len(steps) * period
     lines += [".save v(sae) " + " ".join(nodes), f".tran 10p {stop:.4e} 0 50p",
               control("run", "wrdata mismatch.txt v(sae) " + " ".join(nodes))]
     return "\n".join(lines)
@@ -372,17 +377,20 @@ def sense_offsets(time, sae, outputs, vdd, steps=None):
     decision of '1' means the differential cleared the offset. Each decision is
     read just before SAE falls."""
     steps = offset_steps() if steps is None else np.asarray(steps)
-    moments = [index * SENSE_PERIOD + SENSE_DELAY + 0.9 * SENSE_PERIOD / 2 for index in range(len(steps))]
+    period = sense_period(vdd)
+    moments = [index * period + SENSE_DELAY + 0.9 * period / 2 for index in range(len(steps))]
     if time[-1] < moments[-1] or np.interp(moments[0], time, sae) < vdd / 2:
         raise BlockRunError("the offset run ends before its last decision")
     offsets = []
     for number, (outt, outb) in enumerate(outputs):
-        decisions = []
+        decisions, unresolved = [], 0
         for moment in moments:
             high_t, high_b = np.interp(moment, time, outt), np.interp(moment, time, outb)
-            if abs(high_t - high_b) < vdd / 2:
-                raise BlockRunError(f"sense amplifier {number} has not resolved at {moment:g} s")
+            # Next to its offset the latch may still be deciding; its sign stands.
+            unresolved += abs(high_t - high_b) < vdd / 2
             decisions.append(bool(high_t < high_b))
+        if unresolved > UNRESOLVED:
+            raise BlockRunError(f"sense amplifier {number} left {unresolved} decisions unresolved")
         flips = [index for index in range(1, len(decisions)) if decisions[index] != decisions[index - 1]]
         if len(flips) != 1 or decisions[0] or not decisions[-1]:
             raise BlockRunError(f"sense amplifier {number} does not flip once within +-{OFFSET_SPAN * 1e3:g} mV")

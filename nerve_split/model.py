@@ -4,7 +4,7 @@
 """Read-failure model of the split bitline, fitted to block runs.
 
     python3 -m nerve_split.model bench              command bench of signoff (one corner)
-    python3 -m nerve_split.model collect RUNS OUT   typical parameter table from bench runs
+    python3 -m nerve_split.model collect OUT RUNS...  typical parameter table from bench runs
 """
 
 import math
@@ -382,14 +382,15 @@ def write_parameters(points, path, generator):
     Path(path).write_text("\n".join(lines))
 
 
-def collect(runs, path):
-    """Merge the parameter files that bench runs left under runs into one table."""
+def collect(path, folders):
+    """Merge the parameter files that bench runs left under folders into one table."""
     points = {}
-    for found in sorted(Path(runs).rglob("model_params.toml")):
-        for point in load_parameters(found):
-            points[round(point.vdd, 4)] = point
+    for folder in folders:
+        for found in sorted(Path(folder).rglob("model_params.toml")):
+            for point in load_parameters(found):
+                points[round(point.vdd, 4)] = point
     if not points:
-        raise ModelError(f"{runs}: no bench run left a parameter file")
+        raise ModelError(f"{', '.join(map(str, folders))}: no bench run left a parameter file")
     write_parameters(points.values(), path, "make model-params (nerve_split/model.py collect)")
     return sorted(points)
 
@@ -476,9 +477,9 @@ def main(argv):
     try:
         if len(argv) == 2 and argv[1] == "bench":
             bench()
-        elif len(argv) == 4 and argv[1] == "collect":
-            supplies = collect(argv[2], argv[3])
-            print(f"{argv[3]}: {len(supplies)} supplies, {supplies[0]} V to {supplies[-1]} V")
+        elif len(argv) >= 4 and argv[1] == "collect":
+            supplies = collect(argv[2], argv[3:])
+            print(f"{argv[2]}: {len(supplies)} supplies, {supplies[0]} V to {supplies[-1]} V")
         else:
             print(__doc__, file=sys.stderr)
             return 2

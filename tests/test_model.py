@@ -290,10 +290,11 @@ def test_injection_rate_matches_the_failure_probability():
 def test_functional_memory_at_typical():
     quiet = model.FunctionalMemory(vdd=1.2, code="00", seed=1)
     assert march(quiet) == 0 and quiet.injected == 0
+    # Code 11 at the lowest supply of the table fails reads of '0' most often.
     lowest = model.load_parameters()[0].vdd
-    noisy = model.FunctionalMemory(vdd=lowest, code="10", seed=1)
-    march(noisy)
-    assert noisy.injected > 0
+    noisy = model.FunctionalMemory(vdd=lowest, code="11", seed=1)
+    assert noisy.p_read0 > 1e-3
+    assert march(noisy) > 0 and noisy.injected > 0
 
 
 def test_functional_memory_checks_its_ports():

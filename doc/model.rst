@@ -1,0 +1,258 @@
+.. ---------------------------------------------------------------------------
+.. doc/model.rst  statistical read-failure model
+.. ---------------------------------------------------------------------------
+
+==================================
+nerve-split read-failure model
+==================================
+
+1. Model
+========
+
+``nerve_split/model.py`` predicts the bitline differential at sense enable
+and the per-bit read failure probability of the split column, for read '0'
+and read '1', against supply and margin code. A read opens a data row on one
+half bitline and the reference row of the other half on VREF, and the
+StrongARM latch compares the two halves when the replica fires SAE. Each half
+bitline drops by the charge that its open cell draws before SAE, plus the
+leakage of its unselected cells:
+
+.. code-block:: text
+
+   s(I, t, C)  = (I t / C) / (1 + lambda (I t / C) / 2)
+   diff0       = s(I_cell, t_cell, C_data) + n_d I_leak t_s / C_data
+               - s(I_ref, t_ref, C_ref)    - n_r I_leak t_s / C_ref
+   diff1       = s(I_ref, t_ref, C_ref)    + n_r I_leak t_s / C_ref
+               - n_d I_leak t_s / C_data
+   I           = k (V_WL - V_t)^alpha
+   VREF        = V_foot + n / 30 (VDD - V_foot) - droop
+
+I_cell is the data cell's current at V_WL = VDD and I_ref the reference
+cell's at V_WL = VREF, each fitted to a DC word-line sweep. The bitline slope
+lambda takes the fall of the current as the bitline drops by s. t_cell and
+t_ref are the times at full current that carry the charge each cell draws
+from the rise of its line until SAE, integrated over the simulated line
+waveforms with the swept current, and t_s is the time from the word line at
+VDD/2 to SAE at VDD/2. n is the tap's unit node on the 30-unit ladder. n_d
+and n_r count the cells holding '0' on the data and the reference half, since
+only a cell that holds '0' leaks through its NA into a precharged bitline. The
+worst stored pattern is n_d = 1 (the data half's own reference cell) and
+n_r = 8 for read '0', and n_d = 8 and n_r = 0 for read '1'.
+
+The differential is spread by the sense amplifier's offset, by the mismatch
+of the two read currents, by the spread of the SAE time (strobe jitter) times
+the rate at which the differential grows, and by the kT/C noise of both
+bitlines:
+
+.. code-block:: text
+
+   sigma0^2 = sigma_os^2 + (sigma_cell I_cell t_cell / C_data)^2 + (sigma_ref I_ref t_ref / C_ref)^2
+            + ((I_cell / C_data - I_ref / C_ref) sigma_t)^2 + kT (1 / C_data + 1 / C_ref)
+   sigma1^2 = sigma_os^2 + (sigma_ref I_ref t_ref / C_ref)^2 + (I_ref / C_ref sigma_t)^2
+            + kT (1 / C_data + 1 / C_ref)
+   p_fail   = 0.5 erfc(diff / (sqrt(2) sigma))
+
+The relative current spread of the reference cell is measured at code 00 and
+scaled to the other codes as a threshold spread, by (VREF_00 - V_t) /
+(VREF - V_t). ngspice's devices are silent in a transient and it has no
+periodic noise analysis, so the thermal term is an estimate from kT/C of the
+two half bitlines. No .noise run was made for it, and at 80 fF it adds
+0.3 mV against a sense offset of about 25 mV. Read '1' is judged with VREF
+15 mV low, the read's dip on the reference supply (``doc/vref.rst`` measures
+at most 14.5 mV over the corners). Each read is taken in the half with the
+smaller margin diff / sigma. The chosen margin code is the one whose worse
+read has the larger margin.
+
+2. Parameters and block runs
+============================
+
+The command bench ``model`` (``python3 -m nerve_split.model bench``, in
+``signoff/nerve_split.toml``) runs the block decks of
+``nerve_split/blockruns.py`` at the corner that signoff gives it, through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the parameters, writes them to
+``model_params.toml`` in its run folder, and then simulates the bitline
+bench's slice at the same corner for the comparison of Section 3. The runs
+are listed below.
+
+================  ======================================================  =====================================
+Run               Circuit                                                 Parameters
+================  ======================================================  =====================================
+currents          ns_cell holding '0', ns_refcell and ns_vref; word line   k, V_t, alpha and lambda of both
+                  swept from 0 V to VDD at bitlines of VDD and VDD-0.3 V  cells, I_leak (word line at 0 V),
+                                                                          V_foot
+capacitance       extracted ns_column with ns_colperiph, lines idle, AC   C_top, C_bottom
+                  current into each half bitline at 10 MHz
+strobe            ns_timing, ns_rowdec and ns_vref with the column's      t_s, t_cell, t_ref for each code
+                  loads, one read of row 3; a second copy drives one
+                  reference-row driver per code
+jitter            six copies of the strobe circuit, kit mismatch, seed 7  sigma_t
+mismatch          sixteen ns_sense on an input staircase of 4 mV steps,   sigma_os (rms), sigma_cell,
+                  sixteen data and reference cells, kit mismatch, seed 7  sigma_ref
+bitline           the bitline bench's slice with the extracted column,    transistor diff0 and diff1
+                  its four reads, no mismatch
+================  ======================================================  =====================================
+
+The data and reference cells of the current sweeps are the schematics
+(``spice/ns_cell.sp``, ``spice/ns_refcell.sp``), and the capacitance and the
+transistor differential come from the extracted column. The table gives the
+parameters at typical, 1.2 V and 27 C from ``signoff sim
+signoff/nerve_split.toml model --corner typ`` on the final taps.
+
+==========================  ===========  ==========================================
+Parameter                   typ, 1.2 V   Note
+==========================  ===========  ==========================================
+I_cell                      91.4 uA      k = 153 uA, V_t = 0.524 V, alpha = 1.32
+I_ref at code 00            42.0 uA      VREF 899.6 mV, V_foot 506.7 mV
+lambda (data, reference)    0.144, 0.198 per volt of bitline drop
+I_leak                      9.1 pA       one cell holding '0', word line at 0 V
+C_top, C_bottom             79.3 fF      extracted column with periphery
+t_s                         338 ps       word line at VDD/2 to SAE at VDD/2
+t_cell                      312 ps
+t_ref (10, 00, 01, 11)      289, 324,    the reference line rises earlier than the
+                            350, 369 ps  word line, and faster at a higher VREF
+sigma_os                    24.7 mV      rms of 16 sense amplifiers
+sigma_t                     9.5 ps       6 replica paths
+sigma_cell, sigma_ref       3.6 %, 5.0 % 16 cells each, reference at code 00
+==========================  ===========  ==========================================
+
+The typical table ``nerve_split/model_typ.toml`` is generated by ``make
+model-params``, which runs the same bench at the typical corner at 0.7, 0.8,
+0.9, 1.0, 1.08, 1.2 and 1.32 V (``signoff sim signoff/nerve_split.toml model
+--corner typ --at vdd=...``) and merges the fitted parameters with
+``python3 -m nerve_split.model collect``. ``read_failure`` interpolates the
+margins linearly between those supplies and refuses a supply outside them.
+
+3. Agreement with the transistors
+=================================
+
+The bench prints ``model.bl_diff_error_pct``, the worse of read '0' and read
+'1' of the model's differential against the transistor slice's, in percent
+of the transistor figure. The model is evaluated for the bitline bench's own
+reads and stored pattern at code 00 without droop. The table lists the runs
+of ``signoff sim signoff/nerve_split.toml model --corner X`` on the final
+taps. The transistor figures are from the extracted column, the model's
+parameters from schematic cells and the extracted column's capacitance.
+
+AGREEMENT_TABLE
+
+4. Margin code and tap move
+===========================
+
+On the taps as they were (unit nodes 16, 18, 20 and 22 for codes 10, 00, 01
+and 11), read '0' was the weaker read at code 00 at typical. Read '0' has the
+larger spread, since both cell currents vary, and the reference current was
+half the data cell's, so both means were far from the balance of the margins.
+Code 00 was still the best of the four codes, by 5.42 sigma against 5.38
+sigma for code 10, because one tap step is two units. The taps were moved
+down one unit (15, 17, 19 and 21), which keeps the code order and two-unit
+steps, and puts code 00 where the margins of the two reads cross. The table
+compares the two at typical, 1.2 V. Both rows come from ``signoff sim
+signoff/nerve_split.toml model --corner typ``, the first on a copy of the
+project with the earlier taps.
+
+=============  ========  ==========  ==========  ==========  ==========  ==========  ==========
+Taps           VREF 00   Model       Model       Transistor  Transistor  Margin '0'  Margin '1'
+                         diff0 (mV)  diff1 (mV)  diff0 (mV)  diff1 (mV)  (sigma)     (sigma)
+=============  ========  ==========  ==========  ==========  ==========  ==========  ==========
+16/18/20/22    922.7 mV  162.8       192.5       162.2       193.6       5.42        6.82
+15/17/19/21    899.6 mV  181.6       168.9       184.1       171.7       6.09        6.04
+=============  ========  ==========  ==========  ==========  ==========  ==========  ==========
+
+The worse failure probability at code 00 fell from 2.95e-8 to 7.9e-10 per
+bit. The margins of each code on the final taps are listed below (worst
+stored pattern, read '1' with the 15 mV droop).
+
+====  ========  ==========  ===========  ==========  ===========
+Code  VREF      Margin '0'  p_fail '0'   Margin '1'  p_fail '1'
+====  ========  ==========  ===========  ==========  ===========
+10    853.4 mV  7.53        2.6e-14      4.60        2.1e-06
+00    899.6 mV  6.09        5.6e-10      6.04        7.9e-10
+01    945.8 mV  4.64        1.7e-06      7.46        4.4e-14
+11    992.0 mV  3.18        7.4e-04      8.87        3.8e-19
+====  ========  ==========  ===========  ==========  ===========
+
+The tap move was checked on the reference supply itself with ``signoff sim
+signoff/nerve_split.toml vref --corner typ`` (schematic, 24 mismatch
+samples). The smallest step between codes was 44.7 mV (vref_order, at least
+20 mV), the largest distance from an intended tap 2.38 mV (vref_taps, at
+most 5 mV), the settling 8.42 ns and the droop 14.3 mV.
+
+5. Failure probability against supply and code
+==============================================
+
+The table gives the failure probability per bit of read '0' and read '1'
+(worst stored pattern, read '1' with the droop) from the typical table, and
+the code that the model chooses at each supply. It was generated by ``make
+model-params``. The runs at 0.7 V failed twice, because some of the sixteen
+sense amplifiers of the offset run had not resolved next to their offset
+within the SAE window (2.85 ns below 1 V), so the table and the model stop
+at 0.8 V. The same runs compared the model with the transistor slice at
+each supply, and the worse read agreed within 3.8 % at 0.8 V, 2.2 % at
+0.9 V, 1.2 % at 1.0 V, 0.9 % at 1.08 V, 1.6 % at 1.2 V and 0.7 % at
+1.32 V, with code 00 chosen at every supply.
+
+=======  ======  ===================  ===================  ===================  ===================
+VDD (V)  Chosen  Code 10              Code 00              Code 01              Code 11
+=======  ======  ===================  ===================  ===================  ===================
+0.80     00      9.2e-08 / 2.5e-05    6.5e-06 / 3.0e-07    2.4e-04 / 2.1e-09    4.5e-03 / 8.9e-12
+0.90     00      3.0e-10 / 1.4e-05    1.4e-07 / 5.2e-08    2.5e-05 / 7.3e-11    1.5e-03 / 4.2e-14
+1.00     00      3.3e-12 / 8.5e-06    7.9e-09 / 1.4e-08    4.9e-06 / 5.8e-12    7.4e-04 / 6.6e-16
+1.08     00      2.3e-13 / 5.0e-06    1.6e-09 / 4.2e-09    2.3e-06 / 6.9e-13    6.3e-04 / 2.3e-17
+1.20     00      2.6e-14 / 2.1e-06    5.6e-10 / 7.9e-10    1.7e-06 / 4.4e-14    7.4e-04 / 3.8e-19
+1.32     00      1.4e-15 / 2.0e-07    1.2e-10 / 1.6e-11    9.7e-07 / 1.5e-16    7.4e-04 / 1.6e-22
+=======  ======  ===================  ===================  ===================  ===================
+
+.. image:: model_failure.png
+
+``make plots-model`` draws the figure from ``nerve_split/model_typ.toml``
+with ``nerve_split/modelplot.py``.
+
+6. Functional mode
+==================
+
+``read_failure(vdd, code, params=None)`` returns the per-bit failure
+probabilities of read '0' and read '1', and ``FunctionalMemory`` stores words
+and returns each read with every bit flipped at the probability of its
+stored value, from a seeded numpy Generator. Its attribute ``injected``
+counts the flipped bits. With ``params=None`` both use the typical table.
+
+At the typical table, 1.2 V and code 00, read '0' fails with 5.6e-10 and
+read '1' with 7.9e-10 per bit, so a March C- over the 128 bits (640 bit
+reads) sees no failure. The highest failure probability in the table is
+4.5e-3 per bit, for read '0' at 0.8 V and code 11, which is below the 1e-2
+that would make a failure certain in one March pass. With seed 1 a March
+C- over 16 words of 8 bits at 0.8 V and code 11 reads 2 wrong words
+(``tests/test_model.py``), and seeds 2 to 5 give 1, 4, 5 and 5. A single
+run of the self-test at that setting can therefore pass by chance (about
+one in six), and a bench that must see failures should use a fixed seed.
+
+7. Planted fault
+================
+
+``tests/faults/refcell_na_half.patch`` draws the reference cell's NA at half
+width, and the fault ``reference_na_half`` must fail ``model_code_typ``.
+
+The patch was applied by hand to a copy of the project, and the model bench
+was run there at typical (``signoff sim signoff/nerve_split.toml model
+--corner typ``). The schematic reference cells, the replica cells of the
+timing block among them, then draw less current. The reference current at
+code 00 fell from 42.0 uA to 30.0 uA, the SAE delay grew from 338 ps to
+415 ps, and the model chose code 11 (``model.code`` = 3), so
+``model_code_typ`` fails. The agreement row failed there too (30.0 %),
+because the transistor slice simulates the extracted column, whose
+reference cells the patch does not touch. The fault entry reruns only
+``model_code_typ``. ``signoff run signoff/nerve_split.toml --only faults``
+was not run.
+
+8. Limits of the model
+======================
+
+The sense offset is the rms of sixteen draws and the strobe jitter the
+spread of six, both with the kit's mismatch at one fixed seed, so each
+sigma carries a sampling error of about 18 % and 32 % (one standard
+deviation). The cell currents are fitted on the schematic cells, while the
+bitline capacitance and the transistor comparison use the extracted column.
+The thermal term is kT/C and was not taken from a .noise run. The droop of
+VREF is a fixed 15 mV for every read '1' at every supply, and the worst
+stored pattern is assumed for every read. Supplies below 0.8 V are not
+covered (Section 5).
