@@ -194,7 +194,13 @@ The tap move was checked on the reference supply itself with ``signoff sim
 signoff/nerve_split.toml vref --corner typ`` (schematic, 24 mismatch
 samples). The smallest step between codes was 44.7 mV (vref_order, at least
 20 mV), the largest distance from an intended tap 2.38 mV (vref_taps, at
-most 5 mV), the settling 8.42 ns and the droop 14.3 mV.
+most 5 mV), the settling 8.42 ns and the droop 14.3 mV. The bitline bench
+on the extracted column, ``signoff sim signoff/nerve_split.toml bitline
+--corner typ --samples 4``, gave read '0' from 172.0 mV to 192.6 mV and
+read '1' from 151.4 mV to 176.4 mV over the four samples at 27 C (177.2 mV
+and 149.1 mV the least at 0 C), against the specification's 60 mV, with no
+wrong latched read. The other corners of the bitline, vref and pattern
+benches were not rerun on the new taps.
 
 5. Failure probability against supply and code
 ==============================================
