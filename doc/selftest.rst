@@ -98,9 +98,9 @@ transition     32     rising and falling transition faults at every address
 coupling       180    idempotent (to 0 and to 1) and inversion coupling on a rising
                       and a falling aggressor, with the aggressor below and above
                       every victim
-read_failures  9      the model's own read failures at 0.7 V code 00 and at 1.2 V
-                      code 11 (expect FAIL) and at 1.2 V code 00 (expect PASS),
-                      three seeds each
+read_failures  9      the model's own read failures at 0.8 V code 11 (expect FAIL)
+                      and at 0.8 V and 1.2 V code 00 (expect PASS), three seeds
+                      each
 pass_through   29     functional pins with START low, before and after a run
 =============  =====  ==========================================================
 
@@ -130,14 +130,14 @@ a simulation ends abnormally, or when a case record is missing or garbled.
 ==========
 
 The bench was run with ``signoff sim signoff/nerve_split.toml logic`` on
-the RTL in ``rtl/ns_selftest.sv``. ``nerve_split/model.py`` was not yet in
-the project at that run, so the memory was a functional mode written to the
-same interface with a failure probability of about 4e-11 per bit at 1.2 V
-code 00 and above 0.98 per bit at 0.7 V and at code 11. The structural fault
-cases depend on the model only through its nominal point, while the
-read-failure cases have not yet been run on the model's own parameters. The
-results are given in the following table. Both figures come from an RTL
-simulation and from neither the schematic nor an extracted layout.
+the RTL in ``rtl/ns_selftest.sv`` and the model's typical table
+(``nerve_split/model_typ.toml``). The table reaches down to 0.8 V, and
+there only the strongest screen code gives failures that one March is
+likely to see: 4.5e-3 per read of a '0' at code 11 against 6.5e-6 at code
+00. Seeds 1, 2 and 3 flip at least one bit at 0.8 V code 11, and about one
+seed in six would flip none. The results are given in the following table.
+Both figures come from an RTL simulation and from neither the schematic nor
+an extracted layout.
 
 =====================  ======  ===================================
 Figure                 Value   Run

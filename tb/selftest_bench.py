@@ -19,9 +19,12 @@ RESULT_EDGES = 165      # start edge, 160 operations, then compare and result la
 EDGE_LIMIT   = 400
 HOLD_CYCLES  = 3
 
+# The model's table reaches down to 0.8 V. There only the strongest screen
+# code makes failures likely over one March (4.5e-3 per '0' read, about one
+# seed in six sees none), so the failing cases screen at the lowest supply.
 NOMINAL      = (1.2, "00")
-LOW_SUPPLY   = (0.7, "00")
-SCREEN       = (1.2, "11")
+LOW_SUPPLY   = (0.8, "00")
+SCREEN       = (0.8, "11")
 SEEDS        = (1, 2, 3)
 
 ALL_UP       = tuple(("up", steps) for _, steps in MARCH_C_MINUS)
@@ -266,7 +269,7 @@ async def coupling(dut):
 async def read_failures(dut):
     cases = []
     for seed in SEEDS:
-        cases.append((f"low supply {LOW_SUPPLY[0]} V code {LOW_SUPPLY[1]} seed {seed}", LOW_SUPPLY, seed, "fail"))
+        cases.append((f"low supply {LOW_SUPPLY[0]} V code {LOW_SUPPLY[1]} seed {seed}", LOW_SUPPLY, seed, "pass"))
         cases.append((f"screen code {SCREEN[1]} at {SCREEN[0]} V seed {seed}",          SCREEN,     seed, "fail"))
         cases.append((f"nominal {NOMINAL[0]} V code {NOMINAL[1]} seed {seed}",          NOMINAL,    seed, "pass"))
 
