@@ -57,6 +57,7 @@ tables:
 flow:
 	$(PYTHON) flow/run_flow.py
 
+# ---------------------------------------------------------------- sign-off
 signoff:
 	signoff run $(CONFIG)
 
