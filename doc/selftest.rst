@@ -150,3 +150,31 @@ The planted fault ``tests/faults/march_wrong_direction.patch`` makes
 element 3 run up. On a patched copy the bench counted 286 misses. Every
 case saw the wrong operation order, and 30 coupling faults that need the
 down order were passed instead of failed.
+
+6. Run on the transistor macro
+==============================
+
+The command bench ``selftest`` (``python3 -m nerve_split.selftest``)
+compiles the controller with Icarus Verilog and runs it inside ngspice as a
+``d_cosim`` instance (``simulation="ivlng"``) against the whole macro at the
+typical corner, with the column extracted and the other blocks as
+schematics. The deck is ``benches/selftest.sp``. CLK, START and the margin
+code reach the circuit through 1 kOhm with 250 ps ramps. Each controller
+output drives a ``dac_bridge`` with 250 ps edges and then 1 kOhm into its
+macro pin, and Q comes back through an ``adc_bridge`` at half the supply.
+The functional pins are held low, and each Q carries 20 fF.
+
+The controller's outputs start to change 0.5 ns after CLK crosses half the
+supply. That delay stands for the clock tree, flip-flop and multiplexer of
+the routed controller at typical, and it is shorter than the kit cells'
+path, so the macro's hold is met with less room than in silicon. The hold
+margin itself is measured on the kit cells' transistors by the ``hold``
+bench (``doc/flow.rst``). The bench sets ngspice's ``xtrtol`` to 7,
+because ngspice otherwise drops the truncation tolerance to 1 for any
+XSPICE device and doubles the steps of the analog macro.
+
+The bench prints ``passed`` (1 only when PASS is high and FAIL low at the
+end of the run), ``cycles`` (clock periods from START rising to PASS or FAIL
+rising) and ``cpu_s``. ``signoff sim signoff/nerve_split.toml selftest
+--corner typ``, run on the taps one unit above the present ones, gave
+passed = 1 after 165 cycles and 4,254 CPU s (about 26 s a cycle).
