@@ -166,9 +166,9 @@ The functional pins are held low, and each Q carries 20 fF.
 
 The controller's outputs start to change 0.5 ns after CLK crosses half the
 supply. That delay stands for the clock tree, flip-flop and multiplexer of
-the routed controller at typical, and it is shorter than the kit cells'
-path, so the macro's hold is met with less room than in silicon. The hold
-margin itself is measured on the kit cells' transistors by the ``hold``
+the routed controller at typical. It is an estimate and was not taken from
+the routed netlist's timing, so this bench does not judge the hold race.
+The hold margin is measured on the kit cells' transistors by the ``hold``
 bench (``doc/flow.rst``). The bench sets ngspice's ``xtrtol`` to 7,
 because ngspice otherwise drops the truncation tolerance to 1 for any
 XSPICE device and doubles the steps of the analog macro.
