@@ -117,3 +117,32 @@ so a cell's Q inside it is xc3_q, and signoff rewrites only paths that start
 at the column instance of the deck itself. The stimulus generator now
 writes the flat names (v(xdut.xcol0.xc3_q)), which serve only the extracted
 column, as every macro bench now simulates.
+
+10. Icarus stepped back in time
+===============================
+
+Seen on the first run of the self-test bench: ngspice stopped at 85.5 ns
+with "time reversal in Icarus Shim VPI". The d_cosim model advances Icarus
+with every analog step and can't take a step back, and with the
+controller's output delay at 10 ps an analog step rejected just after an
+output event fell behind the time Icarus had reached. The controller now
+takes 100 ps and the clock bridge the rest of the 0.5 ns launch delay, and
+the whole March C- ran without a reversal.
+
+11. XSPICE devices halved the time step
+=======================================
+
+Seen on the same bench: a 200 ns run cost 398 CPU s, against about 23 s a
+cycle for the pattern bench. ngspice lowers the truncation tolerance trtol
+to 1 whenever an XSPICE device is present. The deck sets ``xtrtol`` to 7,
+the default that every other bench uses, and the same run then took 236 s.
+
+12. The model assumed one reference charge time
+===============================================
+
+Seen when the taps were moved: the first model kept the reference cell's
+charge time the same for every margin code and placed the balanced tap two
+units lower. The strobe run showed that the reference line rises more
+slowly at a lower VREF, because its driver sources from VREF, so the time
+is now measured for each code, and the balance came out one unit lower
+(unit 17), which the transistors confirm (``doc/model.rst``, Section 4).
