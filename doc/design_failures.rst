@@ -132,10 +132,11 @@ the whole March C- ran without a reversal.
 11. XSPICE devices halved the time step
 =======================================
 
-Seen on the same bench: a 200 ns run cost 398 CPU s, against about 23 s a
-cycle for the pattern bench. ngspice lowers the truncation tolerance trtol
-to 1 whenever an XSPICE device is present. The deck sets ``xtrtol`` to 7,
-the default that every other bench uses, and the same run then took 236 s.
+Seen on the same bench: the first 200 ns (ten cycles) cost 398 CPU s,
+against about 23 s a cycle for the pattern bench. ngspice lowers the
+truncation tolerance trtol to 1 whenever an XSPICE device is present. The
+deck sets ``xtrtol`` to 7, the default that every other bench uses, and the
+first 300 ns then took 247 CPU s.
 
 12. The model assumed one reference charge time
 ===============================================
