@@ -1,6 +1,6 @@
-nerve-split hold bench, macro address register against the controller launch
+nerve-split hold bench, macro input registers against the controller launch
 * ---------------------------------------------------------------------------
-* benches/hold.sp  hold margin of address bit 0 at the macro
+* benches/hold.sp  hold margin of a[0], we and d[5] at the macro
 * ---------------------------------------------------------------------------
 .include ../spice/ns_timing.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -13,136 +13,262 @@ VDD vdd 0 {vdd}
 * The macro's clock is the controller's pulse delayed by the swept skew,
 * each through its own 1 kOhm; a later macro edge stands for a launch path
 * that is that much faster.
-VCLK  clk_source      0 pulse(0 {vdd} 4.875n 250p 250p 9.75n 20n)
+VCLK  clk_source       0 pulse(0 {vdd} 4.875n 250p 250p 9.75n 20n)
 VCLKM clk_macro_source 0 pulse(0 {vdd} {4.875n + skew} 250p 250p 9.75n 20n)
 RCLK  clk_source       clk       1k
 RCLKM clk_macro_source clk_macro 1k
 
-* The launch register is cleared once, so its first edge drives a[0] high.
+* The launch registers are cleared once, so their first edge drives every
+* output high.
 VRST reset_source 0 pwl(0 0 1.5n 0 1.75n {vdd})
 RRST reset_source reset_b 1k
 
 * ---------------------------------------------------------------- controller clock tree
 * Kit cells and wire loads of the routed controller (its 6_final.spef):
-* clk port to clkbuf_0_clk, clknet_0_clk to the leaf clkbuf_3_3__f_clk,
-* and clknet_3_3__leaf_clk to the launch register. Other sinks of each
+* clk port to clkbuf_0_clk, clknet_0_clk to the leaf buffers of the three
+* launch registers, and each leaf net to its register. Other sinks of each
 * net are their typical Liberty input capacitance.
 XCWP  clk       0 cparasitic c=11.4f $ port to root buffer
 XROOT clknet_0  clk       vdd 0 sg13g2_buf_4
 XCW0  clknet_0  0 cparasitic c=22.7f $ root net
-XCS0  clknet_0  0 cparasitic c=25.9f $ seven other leaf buffers, 3.70 fF each
-XLEAF clknet_33 clknet_0  vdd 0 sg13g2_buf_4
-XCW3  clknet_33 0 cparasitic c=5.8f $ leaf net
-XCS3  clknet_33 0 cparasitic c=11.1f $ four other registers, 2.77 fF each
+XCS0  clknet_0  0 cparasitic c=18.5f $ five other leaf buffers, 3.70 fF each
 
-* ---------------------------------------------------------------- launch path
+XLF31 clknet_31 clknet_0  vdd 0 sg13g2_buf_4 $ clkbuf_3_1__f_clk
+XCW31 clknet_31 0 cparasitic c=9.3f $ leaf net
+XCS31 clknet_31 0 cparasitic c=11.2f $ three other registers and clkload0
+
+XLF33 clknet_33 clknet_0  vdd 0 sg13g2_buf_4 $ clkbuf_3_3__f_clk
+XCW33 clknet_33 0 cparasitic c=5.8f $ leaf net
+XCS33 clknet_33 0 cparasitic c=11.1f $ four other registers, 2.77 fF each
+
+XLF34 clknet_34 clknet_0  vdd 0 sg13g2_buf_4 $ clkbuf_3_4__f_clk
+XCW34 clknet_34 0 cparasitic c=8.9f $ leaf net
+XCS34 clknet_34 0 cparasitic c=11.1f $ four other registers, 2.77 fF each
+
+* ---------------------------------------------------------------- launch path a[0]
 * check1_addr[0] (merged with test_a[0] by synthesis), and2 _186_ with
 * start high, a21o _187_ with the functional pin deselected, and the
-* output buffer output60. The inverter makes the register toggle and
-* stands in for the next-state gate on its output.
-XREG  q0 clknet_33 d0 reset_b vdd 0 sg13g2_dfrbpq_1
-XTOG  d0 q0 vdd 0 sg13g2_inv_1
-XCWQ  q0 0 cparasitic c=2.3f $ check1_addr[0]
-XAND  n033 q0 vdd vdd 0 sg13g2_and2_1
-XCWA  n033 0 cparasitic c=3.0f $ _033_
-XCSA  n033 0 cparasitic c=1.4f $ check2_addr[0] register input
+* output buffer output60. Each inverter from Q to D makes its register
+* toggle and stands in for the next-state gate on its output.
+XRGA  qa0 clknet_33 da0 reset_b vdd 0 sg13g2_dfrbpq_1
+XTGA  da0 qa0 vdd 0 sg13g2_inv_1
+XCWQA qa0 0 cparasitic c=2.3f $ check1_addr[0]
+XAND  n033 qa0 vdd vdd 0 sg13g2_and2_1
+XCWAN n033 0 cparasitic c=3.0f $ _033_
+XCSAN n033 0 cparasitic c=1.4f $ check2_addr[0] register input
 XAO   n059 0 0 n033 vdd 0 sg13g2_a21o_1
-XCWO  n059 0 cparasitic c=1.3f $ net59
-XOUT  a0 n059 vdd 0 sg13g2_buf_1
-XCWP0 a0 0 cparasitic c=3.4f $ a[0] inside the controller
-XCWM0 a0 0 cparasitic c=5f $ run to the macro's A0 pin, estimated
+XCWAO n059 0 cparasitic c=1.3f $ net59
+XOBA  a0 n059 vdd 0 sg13g2_buf_1
+XCWPA a0 0 cparasitic c=3.4f $ a[0] inside the controller
+XCWMA a0 0 cparasitic c=5f $ run to the macro's A0 pin, estimated
+
+* ---------------------------------------------------------------- launch path we
+* test_we on the fastest leaf, mux2 _218_ with start high and we_in low,
+* and the output buffer output79. ce leaves through the same cells from
+* another leaf and is slower in the flow's timing.
+XRGW  qwe clknet_31 dwe reset_b vdd 0 sg13g2_dfrbpq_1
+XTGW  dwe qwe vdd 0 sg13g2_inv_1
+XCWQW qwe 0 cparasitic c=1.9f $ test_we
+XMUX  n078 0 qwe vdd vdd 0 sg13g2_mux2_1
+XCWMX n078 0 cparasitic c=0.8f $ net78
+XOBW  we n078 vdd 0 sg13g2_buf_1
+XCWPW we 0 cparasitic c=1.8f $ we inside the controller
+XCWMW we 0 cparasitic c=5f $ run to the macro's WE pin, estimated
+
+* ---------------------------------------------------------------- launch path d[5]
+* test_d[0] drives every d bit through nand2 _177_, whose output feeds the
+* eight o21ai gates; d[5] through _191_ is the fastest of them in the
+* flow's timing. Both A inputs of the o21ai are held high (start high,
+* d_in[5] low), so two parallel pull-downs give its faster falling edge.
+XRGD  qd0 clknet_34 dd0 reset_b vdd 0 sg13g2_dfrbpq_1
+XTGD  dd0 qd0 vdd 0 sg13g2_inv_1
+XCWQD qd0 0 cparasitic c=2.5f $ test_d[0]
+XNAND n039 qd0 vdd vdd 0 sg13g2_nand2_1
+XCWND n039 0 cparasitic c=8.8f $ _039_
+XCSND n039 0 cparasitic c=22.5f $ seven other o21ai inputs, 3.21 fF each
+XOAI  n069 vdd vdd n039 vdd 0 sg13g2_o21ai_1
+XCWOD n069 0 cparasitic c=0.2f $ net69
+XOBD  d5 n069 vdd 0 sg13g2_buf_1
+XCWPD d5 0 cparasitic c=2.4f $ d[5] inside the controller
+XCWMD d5 0 cparasitic c=5f $ run to the macro's D5 pin, estimated
 
 * ---------------------------------------------------------------- macro timing block
-XMAC clk_macro 0 0 a0 0 0 0 0 0 0 0 0 0 0 0
+* ce stays low, so the macro idles and only its input registers toggle.
+XMAC clk_macro 0 we a0 0 0 0 0 0 0 0 0 d5 0 0
 + aq0 aq1 aq2 aq3 db0 db1 db2 db3 db4 db5 db6 db7
 + wle wled wre refe 0 pchb sae wt wb blrc sel selb vdd 0 ns_timing
 XCQ0 aq0 0 cparasitic c=5f $ predecoder inverter, two NOR inputs and wire
+XCD5 db5 0 cparasitic c=5f $ two write-driver gates and wire
 
 .tran 10p 29n 0 50p
 
 * ---------------------------------------------------------------- skew search
-* Edges at 5 ns (a[0] rises) and 25 ns (a[0] falls). A skew passes when
-* the macro holds the old value after both of its edges: 0 after the
-* first, 1 after the second. Both ends of the bracket are run first, then
-* eight bisection steps resolve the margin to 8 ps.
+* Edges at 5 ns (outputs rise) and 25 ns (outputs fall). A skew passes for
+* a path when its macro register holds the old value after both of its
+* edges: 0 after the first, 1 after the second. Both ends of the bracket
+* are run first for every path, then each path gets eight bisection steps
+* of its own (8 ps). Paths whose brackets coincide share a run, so a level
+* costs one to three runs.
 .control
 set num_threads=1
-save v(a0) v(aq0) v(vdd)
+save v(vdd) v(a0) v(we) v(d5) v(aq0) v(xmac.weq) v(xmac.dq5)
 
-let low  = -0.5n
-let high = 1.5n
-let steps = 10
-let step = 0
-let wrong_low = 0
-let wrong_high = 0
-let broken = 0
+let paths = 3
+let levels = 8
+let low = vector(paths) * 0 - 0.5n
+let high = vector(paths) * 0 + 1.5n
+let capture = vector(paths) * 0
+let done = vector(paths) * 0
+let wrong_low = vector(paths) * 0
+let wrong_high = vector(paths) * 0
+let broken = vector(paths) * 0
+let runs = 0
 
-while step lt steps
-  if step = 0
-    let skew_now = low
-  else
-    if step = 1
-      let skew_now = high
-    else
-      let skew_now = (low + high) / 2
+* Run -1 is the low end, run 0 the high end, and each later run is one
+* level of bisection for the paths whose bracket is centred on it.
+let level = -2
+while level lt levels
+  let done = vector(paths) * 0
+  let path = 0
+  while path lt paths
+    if done[path] = 0
+      if level = -2
+        let skew_now = -0.5n
+      else
+        if level = -1
+          let skew_now = 1.5n
+        else
+          let skew_now = (low[path] + high[path]) / 2
+        end
+      end
+      alterparam skew = $&skew_now
+      reset
+      run
+      let runs = runs + 1
+
+      let half = v(vdd)[0] / 2
+      let first = 8n + skew_now
+      let second = 27n + skew_now
+      * A failed measure keeps its old value, so each starts from one that
+      * fails the range check. Their lines go to /dev/null to keep them out
+      * of the figures.
+      let launch_before = vector(paths) * 0 + 1e3
+      let launch_after = vector(paths) * 0 + 1e3
+      let held_first = vector(paths) * 0 + 1e3
+      let held_second = vector(paths) * 0 + 1e3
+      let value = 1e3
+      meas tran value find v(a0) at=4.5n > /dev/null
+      let launch_before[0] = value
+      let value = 1e3
+      meas tran value find v(a0) at=9n > /dev/null
+      let launch_after[0] = value
+      let value = 1e3
+      meas tran value find v(aq0) at=$&first > /dev/null
+      let held_first[0] = value
+      let value = 1e3
+      meas tran value find v(aq0) at=$&second > /dev/null
+      let held_second[0] = value
+      let value = 1e3
+      meas tran value find v(we) at=4.5n > /dev/null
+      let launch_before[1] = value
+      let value = 1e3
+      meas tran value find v(we) at=9n > /dev/null
+      let launch_after[1] = value
+      let value = 1e3
+      meas tran value find v(xmac.weq) at=$&first > /dev/null
+      let held_first[1] = value
+      let value = 1e3
+      meas tran value find v(xmac.weq) at=$&second > /dev/null
+      let held_second[1] = value
+      let value = 1e3
+      meas tran value find v(d5) at=4.5n > /dev/null
+      let launch_before[2] = value
+      let value = 1e3
+      meas tran value find v(d5) at=9n > /dev/null
+      let launch_after[2] = value
+      let value = 1e3
+      meas tran value find v(xmac.dq5) at=$&first > /dev/null
+      let held_first[2] = value
+      let value = 1e3
+      meas tran value find v(xmac.dq5) at=$&second > /dev/null
+      let held_second[2] = value
+
+      * Every path is checked on every run, and updated where its own
+      * bracket is centred on this skew.
+      let other = 0
+      while other lt paths
+        let measured = (launch_before[other] lt 10) and (launch_after[other] lt 10) and (held_first[other] lt 10) and (held_second[other] lt 10)
+        if measured = 0
+          let broken[other] = 1
+        end
+        if (launch_before[other] gt half) or (launch_after[other] lt half)
+          let broken[other] = 1
+        end
+        let capture_ok = (held_first[other] lt half) and (held_second[other] gt half)
+        if level = -2
+          let wrong_low[other] = 1 - capture_ok
+          let done[other] = 1
+        end
+        if level = -1
+          let wrong_high[other] = capture_ok
+          let done[other] = 1
+        end
+        if level ge 0
+          let centre = (low[other] + high[other]) / 2
+          if (done[other] = 0) and (abs(centre - skew_now) lt 1e-15)
+            if capture_ok
+              let low[other] = skew_now
+            else
+              let high[other] = skew_now
+            end
+            let done[other] = 1
+          end
+        end
+        let other = other + 1
+      end
     end
+    let path = path + 1
   end
-  alterparam skew = $&skew_now
-  reset
-  run
-
-  let half = v(vdd)[0] / 2
-  let first = 8n + skew_now
-  let second = 27n + skew_now
-  * A failed measure keeps its old value, so each starts from one that
-  * fails the range check. Their lines go to /dev/null to keep them out
-  * of the figures.
-  let a_before = 1e3
-  let a_after = 1e3
-  let q_first = 1e3
-  let q_second = 1e3
-  meas tran a_before find v(a0) at=4.5n > /dev/null
-  meas tran a_after find v(a0) at=9n > /dev/null
-  meas tran q_first find v(aq0) at=$&first > /dev/null
-  meas tran q_second find v(aq0) at=$&second > /dev/null
-  let measured = (a_before lt 10) and (a_after lt 10) and (q_first lt 10) and (q_second lt 10)
-  let launch_ok = measured and (a_before lt half) and (a_after gt half)
-  let capture_ok = (q_first lt half) and (q_second gt half)
-
-  if launch_ok = 0
-    let broken = 1
-  end
-  if step = 0
-    let wrong_low = 1 - capture_ok
-  end
-  if step = 1
-    let wrong_high = capture_ok
-  end
-  if step gt 1
-    if capture_ok
-      let low = skew_now
-    else
-      let high = skew_now
-    end
-  end
-  let step = step + 1
+  let level = level + 1
 end
 
 * A bracket that does not hold, or a launch that never toggled, prints no
 * figure.
-if broken
-  echo "Error: a measure failed, or the launch register did not drive a[0] through both edges"
-else
-  if wrong_low
-    echo "Error: the macro takes the new address even 0.5 ns early"
+let failed = 0
+let path = 0
+while path lt paths
+  if broken[path]
+    echo "Error: path $&path, a measure failed or the launch register did not drive its output through both edges"
+    let failed = 1
   else
-    if wrong_high
-      echo "Error: the macro still holds the old address 1.5 ns late"
-    else
-      let margin_ps = low * 1e12
-      print margin_ps
+    if wrong_low[path]
+      echo "Error: path $&path, the macro takes the new value even 0.5 ns early"
+      let failed = 1
+    end
+    if wrong_high[path]
+      echo "Error: path $&path, the macro still holds the old value 1.5 ns late"
+      let failed = 1
     end
   end
+  let path = path + 1
+end
+
+if failed = 0
+  let margin_a0_ps = low[0] * 1e12
+  let margin_we_ps = low[1] * 1e12
+  let margin_d5_ps = low[2] * 1e12
+  let margin_ps = margin_a0_ps
+  if margin_we_ps lt margin_ps
+    let margin_ps = margin_we_ps
+  end
+  if margin_d5_ps lt margin_ps
+    let margin_ps = margin_d5_ps
+  end
+  print margin_a0_ps
+  print margin_we_ps
+  print margin_d5_ps
+  print margin_ps
+  echo "bisection runs: $&runs"
 end
 .endc
 .end
