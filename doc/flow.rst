@@ -150,9 +150,8 @@ drives three simulated leaves and five leaf inputs as capacitors. These
 are among the fastest paths of each kind in the flow's fast-corner
 timing. a[1] leaves through the same cells as a[0] and has 5 ps less hold
 slack there (0.120 ns against 0.125 ns), which is within the bench's 8 ps
-step and was not simulated. ce
-leaves through the same cells as we from another leaf and has 10 ps more
-hold slack there, so it is not simulated. Every d bit leaves from
+step and was not simulated. ce leaves through the same cells as we from
+another leaf and has 10 ps more hold slack there, so it is not simulated. Every d bit leaves from
 test_d[0] through one shared sg13g2_nand2_1, whose output carries all
 eight sg13g2_o21ai_1 inputs, and d[5] has the least slack of the eight.
 Both A inputs of its o21ai are held high, which gives the faster falling
@@ -176,20 +175,28 @@ the three margins and their minimum, ``hold.margin_ps``, which the row
 hold_margin holds to 200 ps. A failed measure, a bracket end that does not
 hold or a port that does not toggle prints an error and no figure.
 
-The margins at each corner and temperature are given below. All figures
-come from the schematic of the macro's timing block and the kit cells'
-netlists, from the runs ``signoff sim signoff/nerve_split.toml hold
---corner X -j 2 --out build/signoff/sim_hold_X`` for X in typ, slow, fast,
-sf and fs.
+The margin of each path at each corner and temperature is given below,
+with the printed minimum in the last two columns. All figures come from
+the schematic of the macro's timing block and the kit cells' netlists,
+from the runs ``signoff sim signoff/nerve_split.toml hold --corner X -j 2
+--out build/signoff/sim_hold_X`` for X in typ, slow, fast, sf and fs.
 
-RESULTS_TABLE
+=======  ======  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+Corner   VDD     a[0] 0 C    a[0] 85 C   we 0 C      we 85 C     d[5] 0 C    d[5] 85 C   worst 0 C   worst 85 C
+=======  ======  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+typ      1.20 V  492         508         445         453         531         547         445         453
+slow     1.08 V  820         812         742         734         914         906         742         734
+fast     1.32 V  328         344         297         312         352         367         297         312
+sf       1.08 V  641         633         570         570         680         672         570         570
+fs       1.08 V  633         625         570         570         695         688         570         570
+=======  ======  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
 The specification's 200 ps is met on every path at every corner. The
 least margin is on we at the fast corner cold, where the controller's
 clock tree and register are fastest against the macro's two-inverter
 clock buffer and the mux2 is the shortest gate after a register. A run
-needed 13 to 18 transients of about 16 s each, and one run at the fast
-corner took 235 s of wall time with 0 C and 85 C side by side.
+needed 13 to 19 transients, and the five runs took 205 s (sf) to 278 s
+(typ) of wall time each, with 0 C and 85 C side by side on two cores.
 
 Should a later change of the tree or the multiplexer take a margin below
 200 ps, the fix belongs in the launch path or in the macro's input
