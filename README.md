@@ -5,8 +5,9 @@ medical patch, on IHP SG13G2 with sg13_lv devices. It uses an asymmetric
 dual-word-line 6T cell with a two-phase write (reset word line, then write
 word line), split-bitline sensing against weak reference rows on a lower
 word-line voltage, a margin code that moves that voltage for the production
-tester, and (not built yet) a March C- self-test. It runs from one supply of
-1.08 V to 1.32 V at 0 C to 85 C and a 50 MHz clock.
+tester, and a March C- self-test controller. It runs from one supply of
+1.08 V to 1.32 V at 0 C to 85 C and a 50 MHz clock. The datasheet is
+`doc/datasheet.rst`.
 
 ```
             CLK CE WE A[3:0] D[7:0]                      MC[1:0]
@@ -104,8 +105,10 @@ cell, layout, reference supply, sizing tables and simulation cost in
 
 The sign-off tool `signoff` is needed and must be on the PATH; only a last
 line of `SIGNOFF PASS` from it is signed off. ngspice with the kit's OSDI
-models, the IHP SG13G2 kit under `PDK_ROOT`, GNU make and Python 3.11 or
-newer with the packages of `requirements.txt` are needed as well.
+models and XSPICE's d_cosim, Icarus Verilog (iverilog and vvp, built with
+libvvp for d_cosim), the IHP SG13G2 kit under `PDK_ROOT`, the stock
+OpenROAD flow under `FLOW_HOME`, GNU make and Python 3.11 or newer with the
+packages of `requirements.txt` (cocotb among them) are needed as well.
 
 ```
 make layout      # draws the cells and the column slice into build/gds
@@ -117,19 +120,23 @@ make test        # unit tests of the measurement code and generated files
 the column extracted from build/gds/ns_column.gds. `make netlists` rewrites
 the generated macro netlist and bench stimulus, `make tables` writes the
 gm/ID and delay tables used for sizing, `make cellsizing` reruns the cell
-width trials of `doc/cell.rst`, `make plots-layout` redraws the layout PNGs
-under `doc/` (with `$PYTHON_EXE`, which has KLayout's module), and
-`make signoff` runs the macro's sign-off. `signoff/column.toml` signs off
-the drawn slice and both cells (drc, lvs, pex and a bitline row on the
-extracted column). `.ci/run` builds everything and runs both configurations
-whole from a clean clone. The crossing runs of `doc/corners.rst` use
+width trials of `doc/cell.rst`, and `make signoff` runs the macro's
+sign-off. `make logic` runs the controller's cocotb bench and reset test,
+`make flow` the controller's stock OpenROAD flow, and `make model-params`
+regenerates the model's typical table `nerve_split/model_typ.toml` from the
+model bench at six supplies. `signoff/column.toml` signs off the drawn
+slice and both cells (drc, lvs, pex and a bitline row on the extracted
+column). `.ci/run` builds everything and runs both configurations whole
+from a clean clone. The crossing runs of `doc/corners.rst` use
 `benches/crossings.toml`, which CI does not run.
 
-`make plots` draws the datasheet plots `doc/plot_*.png` with
-`nerve_split/plots.py`. It makes its own cell, vref and access runs with
-`signoff sim` under build/plots (`--reuse` reads them again), and the
-bitline plot reads the values.csv that a whole `make signoff` leaves, so
-the sign-off must run first.
+`make plots` draws the datasheet plots under `doc/`: the layout views
+(`layout/plot.py`, with `$PYTHON_EXE`, which has KLayout's module), the
+model's read failure (`nerve_split/modelplot.py`) and `doc/plot_*.png`
+(`nerve_split/plots.py`). The last makes its own cell, vref and access runs
+with `signoff sim` under build/plots (`--reuse` reads them again), and its
+bitline plot reads the values.csv that a whole `make signoff` leaves, so the
+sign-off must run first.
 
 ## Simulation cost
 
