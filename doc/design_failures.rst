@@ -147,3 +147,17 @@ units lower. The strobe run showed that the reference line rises more
 slowly at a lower VREF, because its driver sources from VREF, so the time
 is now measured for each code, and the balance came out one unit lower
 (unit 17), which the transistors confirm (``doc/model.rst``, Section 4).
+
+13. A balanced tap latched a wrong read
+=======================================
+
+Seen in the CI run of commit 09ff50b: with the reference taps one unit
+lower (15, 17, 19, 21 of 30), where the read-failure model balances read '0'
+and read '1' at typical, mismatch sample 1 of the bitline bench latched a
+wrong read '1' in the top half at the sf and fs corners, with 157 mV and
+172 mV at SAE. A probe of the sense outputs at sf showed the latch
+resolving the wrong way with 153 mV at its inputs as SAE passed 0.35 V, so
+that sample's offset exceeds 150 mV. The taps went back to 16, 18, 20 and
+22, where the same sample resolves with 169 mV and every sample of the
+earlier CI run latched right. The model's Gaussian offset of 24.7 mV does
+not reach that tail (``doc/model.rst``, Section 4).

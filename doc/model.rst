@@ -137,37 +137,36 @@ parameters from schematic cells and the extracted column's capacitance.
 Corner  VDD (V)  T(C)  Model       Transistor  Model       Transistor  Error    Code  p_fail '0'  p_fail '1'
                        diff0 (mV)  diff0 (mV)  diff1 (mV)  diff1 (mV)  (%)
 ======  =======  ====  ==========  ==========  ==========  ==========  =======  ====  ==========  ==========
-typ     1.20     27    181.6       184.1       168.9       171.7       1.63     00    5.6e-10     7.9e-10
-slow    1.08     0     206.1       202.9       140.5       142.6       1.57     00    4.2e-12     6.9e-09
-fast    1.32     85    160.1       163.1       207.9       208.6       1.84     10    2.8e-08     3.4e-13
-sf      1.08     0     166.2       163.8       147.3       148.1       1.45     00    6.2e-09     3.6e-09
-fs      1.08     85    182.4       184.4       159.4       159.5       1.09     00    1.6e-09     1.4e-08
+typ     1.20     27    162.8       162.2       192.5       193.6       0.59     00    3.0e-08     4.5e-12
+slow    1.08     0     185.1       181.8       160.0       163.5       2.16     00    5.0e-10     8.9e-11
+fast    1.32     85    135.2       141.1       225.6       230.6       4.18     10    2.1e-06     4.0e-15
+sf      1.08     0     147.4       146.3       162.4       165.4       1.83     10    2.1e-07     1.2e-10
+fs      1.08     85    158.6       161.7       179.5       182.0       1.92     00    1.3e-07     2.5e-10
 ======  =======  ====  ==========  ==========  ==========  ==========  =======  ====  ==========  ==========
 
-Every corner meets the specification's 15 % with room, the largest error
-being 1.84 % at the fast corner. The chosen code is 00 at every corner but
-the fast one, where the model prefers code 10 (read '0' margin 5.43 sigma
-against 7.18 sigma for read '1' at code 00). Only the typical corner's code
-is held (``model_code_typ``). The typical row is the run of ``make
-model-params`` at 1.2 V, and the other four come from ``signoff sim
-signoff/nerve_split.toml model --corner slow,fast,sf,fs -j 1``. One run took
-about 3.3 CPU minutes, and the bench allows 10 minutes because a loaded host
-stretched one run past 8.
+The table is on the taps in use (16, 18, 20 and 22), from ``signoff sim
+signoff/nerve_split.toml model --corner typ,slow,fast,sf,fs -j 5``. Every
+corner meets the specification's 15 %, the largest error being 4.18 % at
+the fast corner. The chosen code is 00 at typ, slow and fs, and code 10 at
+fast and sf, where read '0' is the weaker read. Only the typical corner's
+code is held (``model_code_typ``). One run took about 3.3 CPU minutes, and
+the bench allows 10 minutes because a loaded host stretched one run past 8.
+The parameter table of Section 2 comes from the run on the lower taps of
+Section 4, so its reference current and VREF at code 00 belong to those
+taps (45.5 uA and 922.7 mV on the taps in use).
 
 4. Margin code and tap move
 ===========================
 
-On the taps as they were (unit nodes 16, 18, 20 and 22 for codes 10, 00, 01
-and 11), read '0' was the weaker read at code 00 at typical, with a margin of
+On the taps in use (unit nodes 16, 18, 20 and 22 for codes 10, 00, 01 and
+11), read '0' is the weaker read at code 00 at typical, with a margin of
 5.42 sigma against 6.82 sigma for read '1'. Read '0' has the larger spread,
-because both cell currents vary, so the balance needs a reference current
-somewhat below half the data cell's. Code 00 was still the best of the four
-codes, ahead of code 10 (5.38 sigma), because one code step is two units. The taps were moved
-down one unit (15, 17, 19 and 21), which keeps the code order and two-unit
-steps, and puts code 00 where the margins of the two reads cross. The table
-compares the two at typical, 1.2 V. Both rows come from ``signoff sim
-signoff/nerve_split.toml model --corner typ``, the first on a copy of the
-project with the earlier taps.
+because both cell currents vary. Code 00 is still the best of the four
+codes, ahead of code 10 (5.38 sigma), because one code step is two units.
+The taps were moved down one unit (15, 17, 19 and 21), which puts code 00
+where the model's margins of the two reads cross. The table compares the
+two at typical, 1.2 V, both from ``signoff sim signoff/nerve_split.toml
+model --corner typ``.
 
 =============  ========  ==========  ==========  ==========  ==========  ==========  ==========
 Taps           VREF 00   Model       Model       Transistor  Transistor  Margin '0'  Margin '1'
@@ -177,30 +176,32 @@ Taps           VREF 00   Model       Model       Transistor  Transistor  Margin 
 15/17/19/21    899.6 mV  181.6       168.9       184.1       171.7       6.09        6.04
 =============  ========  ==========  ==========  ==========  ==========  ==========  ==========
 
-The worse failure probability at code 00 fell from 2.95e-8 to 7.9e-10 per
-bit. The margins of each code on the final taps are listed below (worst
-stored pattern, read '1' with the 15 mV droop).
+The lower taps were taken back. In the CI run of commit 09ff50b, on the
+lower taps, mismatch sample 1 of the bitline bench latched a wrong read '1'
+in the top half at the sf and the fs corner (bitline_latched, at most 0),
+with 157 mV and 172 mV of differential at SAE. A hand run of sf sample 1
+with the probe of both sense outputs showed the latch resolving OUTB with
+153 mV at the input when SAE passed 0.35 V, and resolving OUTT with 169 mV
+on the taps in use. So that sample's sense amplifier has an input offset
+above 150 mV at the bitlines' common mode, six times the model's 24.7 mV
+from 16 copies, and read '1', whose differential grows only as the
+reference cell discharges, needs the higher tap. The model's failure
+probabilities take the offset as Gaussian with that sigma and are
+optimistic in the tail by as much. The balanced point of the model is
+therefore not used, and code 00 is held as the best code, which the row
+model_code_typ checks.
 
-====  ========  ==========  ===========  ==========  ===========
-Code  VREF      Margin '0'  p_fail '0'   Margin '1'  p_fail '1'
-====  ========  ==========  ===========  ==========  ===========
-10    853.4 mV  7.53        2.6e-14      4.60        2.1e-06
-00    899.6 mV  6.09        5.6e-10      6.04        7.9e-10
-01    945.8 mV  4.64        1.7e-06      7.46        4.4e-14
-11    992.0 mV  3.18        7.4e-04      8.87        3.8e-19
-====  ========  ==========  ===========  ==========  ===========
+The margins of each code on the taps in use are listed below (worst stored
+pattern, read '1' with the 15 mV droop), from the model's typical table.
 
-The tap move was checked on the reference supply itself with ``signoff sim
-signoff/nerve_split.toml vref --corner typ`` (schematic, 24 mismatch
-samples). The smallest step between codes was 44.7 mV (vref_order, at least
-20 mV), the largest distance from an intended tap 2.38 mV (vref_taps, at
-most 5 mV), the settling 8.42 ns and the droop 14.3 mV. The bitline bench
-on the extracted column, ``signoff sim signoff/nerve_split.toml bitline
---corner typ --samples 4``, gave read '0' from 172.0 mV to 192.6 mV and
-read '1' from 151.4 mV to 176.4 mV over the four samples at 27 C (177.2 mV
-and 149.1 mV the least at 0 C), against the specification's 60 mV, with no
-wrong latched read. The other corners of the bitline, vref and pattern
-benches were not rerun on the new taps.
+====  ========  ===========  ===========
+Code  VREF      p_fail '0'   p_fail '1'
+====  ========  ===========  ===========
+10    876.5 mV  3.1e-12      3.7e-08
+00    922.7 mV  3.0e-08      4.5e-12
+01    968.9 mV  3.8e-05      8.3e-17
+11    1015 mV   6.5e-03      2.5e-22
+====  ========  ===========  ===========
 
 5. Failure probability against supply and code
 ==============================================
@@ -208,23 +209,24 @@ benches were not rerun on the new taps.
 The table gives the failure probability per bit of read '0' and read '1'
 (worst stored pattern, read '1' with the droop) from the typical table, and
 the code that the model chooses at each supply. It was generated by ``make
-model-params``. The runs at 0.7 V failed twice, because some of the sixteen
-sense amplifiers of the offset run had not resolved next to their offset
-within the SAE window (2.85 ns below 1 V), so the table and the model stop
-at 0.8 V. The same runs compared the model with the transistor slice at
-each supply, and the worse read agreed within 3.8 % at 0.8 V, 2.2 % at
-0.9 V, 1.2 % at 1.0 V, 0.9 % at 1.08 V, 1.6 % at 1.2 V and 0.7 % at
-1.32 V, with code 00 chosen at every supply.
+model-params`` on the taps in use. The runs at 0.7 V failed twice, because
+some of the sixteen sense amplifiers of the offset run had not resolved
+next to their offset within the SAE window (2.85 ns below 1 V), so the
+table and the model stop at 0.8 V. The same runs compared the model with
+the transistor slice at each supply, and the worse read agreed within
+4.7 % at 0.8 V, 2.6 % at 0.9 V, 2.3 % at 1.0 V, 1.5 % at 1.08 V, 0.6 % at
+1.2 V and 2.8 % at 1.32 V. The model chooses code 10 at 0.8 V, 0.9 V and
+1.32 V, where read '0' is the weaker read.
 
 =======  ======  ===================  ===================  ===================  ===================
 VDD (V)  Chosen  Code 10              Code 00              Code 01              Code 11
 =======  ======  ===================  ===================  ===================  ===================
-0.80     00      9.2e-08 / 2.5e-05    6.5e-06 / 3.0e-07    2.4e-04 / 2.1e-09    4.5e-03 / 8.9e-12
-0.90     00      3.0e-10 / 1.4e-05    1.4e-07 / 5.2e-08    2.5e-05 / 7.3e-11    1.5e-03 / 4.2e-14
-1.00     00      3.3e-12 / 8.5e-06    7.9e-09 / 1.4e-08    4.9e-06 / 5.8e-12    7.4e-04 / 6.6e-16
-1.08     00      2.3e-13 / 5.0e-06    1.6e-09 / 4.2e-09    2.3e-06 / 6.9e-13    6.3e-04 / 2.3e-17
-1.20     00      2.6e-14 / 2.1e-06    5.6e-10 / 7.9e-10    1.7e-06 / 4.4e-14    7.4e-04 / 3.8e-19
-1.32     00      1.4e-15 / 2.0e-07    1.2e-10 / 1.6e-11    9.7e-07 / 1.5e-16    7.4e-04 / 1.6e-22
+0.80     10      8.2e-07 / 3.0e-06    4.3e-05 / 2.6e-08    1.2e-03 / 1.4e-10    1.5e-02 / 4.7e-13
+0.90     10      5.9e-09 / 6.8e-07    1.8e-06 / 1.4e-09    2.0e-04 / 1.1e-12    7.3e-03 / 3.7e-16
+1.00     00      1.7e-10 / 3.6e-07    2.2e-07 / 2.8e-10    7.0e-05 / 5.6e-14    5.3e-03 / 3.2e-18
+1.08     00      1.6e-11 / 1.2e-07    5.9e-08 / 3.9e-11    4.0e-05 / 2.4e-15    5.0e-03 / 3.2e-20
+1.20     00      3.1e-12 / 3.7e-08    3.0e-08 / 4.5e-12    3.8e-05 / 8.3e-17    6.5e-03 / 2.5e-22
+1.32     10      1.2e-12 / 4.6e-09    2.6e-08 / 1.6e-13    5.4e-05 / 6.8e-19    1.1e-02 / 3.8e-25
 =======  ======  ===================  ===================  ===================  ===================
 
 .. image:: model_failure.png
@@ -260,10 +262,10 @@ width, and the fault ``reference_na_half`` must fail ``model_code_typ``.
 The patch was applied by hand to a copy of the project, and the model bench
 was run there at typical (``signoff sim signoff/nerve_split.toml model
 --corner typ``). The schematic reference cells, the replica cells of the
-timing block among them, then draw less current. The reference current at
-code 00 fell from 42.0 uA to 30.0 uA, the SAE delay grew from 338 ps to
-415 ps, and the model chose code 11 (``model.code`` = 3), so
-``model_code_typ`` fails. The agreement row failed there too (30.0 %),
+timing block among them, then draw less current. On the taps in use the
+reference current at code 00 fell from 45.5 uA to 32.4 uA, the SAE delay
+grew from 339 ps to 414 ps, and the model chose code 01 (``model.code`` =
+1), so ``model_code_typ`` fails. The agreement row failed there too (34.6 %),
 because the transistor slice simulates the extracted column, whose
 reference cells the patch does not touch. The fault entry reruns only
 ``model_code_typ``. ``signoff run signoff/nerve_split.toml --only faults``
@@ -272,7 +274,8 @@ was not run.
 8. Limits of the model
 ======================
 
-The sense offset is the rms of sixteen draws and the strobe jitter the
+The sense offset is taken as Gaussian, and one bitline-bench sample showed an
+offset above 150 mV (Section 4), so the tail is optimistic. It is the rms of sixteen draws and the strobe jitter the
 spread of six, both with the kit's mismatch at one fixed seed, so each
 sigma carries a sampling error of about 18 % and 32 % (one standard
 deviation). The cell currents are fitted on the schematic cells, while the

@@ -132,10 +132,10 @@ a simulation ends abnormally, or when a case record is missing or garbled.
 The bench was run with ``signoff sim signoff/nerve_split.toml logic`` on
 the RTL in ``rtl/ns_selftest.sv`` and the model's typical table
 (``nerve_split/model_typ.toml``). The table reaches down to 0.8 V, and
-there only the strongest screen code gives failures that one March is
-likely to see: 4.5e-3 per read of a '0' at code 11 against 6.5e-6 at code
-00. Seeds 1, 2 and 3 flip at least one bit at 0.8 V code 11, and about one
-seed in six would flip none. The results are given in the following table.
+there the strongest screen code fails 1.5e-2 of the reads of a '0' against
+4.3e-5 at code 00, so one March at 0.8 V code 11 is all but certain to see a
+failure. Seeds 1, 2 and 3 each flip at least one bit there.
+The results are given in the following table.
 Both figures come from an RTL simulation and from neither the schematic nor
 an extracted layout.
 

@@ -18,17 +18,17 @@ exact ratio of (VDD - foot):
 ====  ==============  =========  ====================================
 Code  Meaning         Unit node  Share of (VDD - foot)
 ====  ==============  =========  ====================================
-10    weaker          15         0.500
-00    nominal         17         0.567
-01    stronger        19         0.633
-11    strongest       21         0.700
+10    weaker          16         0.533
+00    nominal         18         0.600
+01    stronger        20         0.667
+11    strongest       22         0.733
 ====  ==============  =========  ====================================
 
-The taps sat one unit higher (16, 18, 20 and 22) when the settling, droop
-and bitline figures of this note were measured. They were moved down so
-that code 00 balances read '0' and read '1' in the read-failure model and
-on the transistors (``doc/model.rst``, Section 4), which also gives the
-figures on the present taps.
+The taps were moved one unit down (15, 17, 19 and 21) to balance read '0'
+and read '1' in the read-failure model, and moved back, because on the
+lower taps one mismatch sample latched a wrong read '1' at the sf and fs
+corners (``doc/model.rst``, Section 4, and ``doc/design_failures.rst``,
+note 13). Every figure of this note is on the taps of the table.
 
 Each of the four taps carries its own cap_cmim of 40 um by 40 um (2.4 pF at
 typical), and a transmission gate (PMOS 40 um in four fingers, NMOS 4 um)

@@ -23,7 +23,7 @@ from nerve_split.waveform import WaveformError, crossings, print_figures, read_t
 # (VDD - foot) is an exact ratio. tests/test_vrefsettle.py holds the
 # netlist to these numbers.
 UNITS   = 30
-TAPS    = {"10": 15, "00": 17, "01": 19, "11": 21}
+TAPS    = {"10": 16, "00": 18, "01": 20, "11": 22}
 ORDER   = ("10", "00", "01", "11")
 
 # The read train runs at 01. Its tap is high enough for a large charge per

@@ -52,13 +52,12 @@ XR30 VDD  L29  VSS rhigh w=4u l=3u
 XMF FOOT FOOT VSS VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ NA's length, so it shares NA's short-channel threshold; 7 uA/um puts it at 0.51 V typ
 
 * ---------------------------------------------------------------- tap reservoirs
-* Shares of (VDD - FOOT): 15/30 weakest (10), 17/30 nominal (00),
-* 19/30 stronger (01), 21/30 strongest (11). The read-failure model
-* balances read '0' and read '1' at typical on 17/30 (doc/model.rst).
-XC10 L15 VSS cap_cmim w=40u l=40u $ 2.4 pF typ; with XT10P, twenty reads at 50 MHz dip VREF at most 15.3 mV over the corners and samples
-XC00 L17 VSS cap_cmim w=40u l=40u $ as XC10
-XC01 L19 VSS cap_cmim w=40u l=40u $ as XC10
-XC11 L21 VSS cap_cmim w=40u l=40u $ as XC10
+* Shares of (VDD - FOOT): 16/30 weakest (10), 18/30 nominal (00),
+* 20/30 stronger (01), 22/30 strongest (11)
+XC10 L16 VSS cap_cmim w=40u l=40u $ 2.4 pF typ; with XT10P, twenty reads at 50 MHz dip VREF at most 15.3 mV over the corners and samples
+XC00 L18 VSS cap_cmim w=40u l=40u $ as XC10
+XC01 L20 VSS cap_cmim w=40u l=40u $ as XC10
+XC11 L22 VSS cap_cmim w=40u l=40u $ as XC10
 
 * ---------------------------------------------------------------- code decoder
 * Input inverters
@@ -104,13 +103,13 @@ XS11N  S11  SB11 VSS  VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p  as=0.51p  pd=3.6
 * VREF lies above VDD - Vtn at most corners, so the PMOS carries the tap.
 * Junctions on VREF add to the charge that a code change shares with the
 * new reservoir, hence four fingers with the drains inside and a small NMOS.
-XT10P VREF SB10 L15 VDD sg13_lv_pmos w=40u l=0.13u ng=4 ad=7.60p as=10.60p pd=41.52u ps=62.12u $ carries the tap alone at the slow corner; wider cuts the dip and slows settling
-XT10N VREF S10  L15 VSS sg13_lv_nmos w=4u  l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ conducts only at low VREF; small for its junction
-XT00P VREF SB00 L17 VDD sg13_lv_pmos w=40u l=0.13u ng=4 ad=7.60p as=10.60p pd=41.52u ps=62.12u $ as XT10P
-XT00N VREF S00  L17 VSS sg13_lv_nmos w=4u  l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XT10N
-XT01P VREF SB01 L19 VDD sg13_lv_pmos w=40u l=0.13u ng=4 ad=7.60p as=10.60p pd=41.52u ps=62.12u $ as XT10P
-XT01N VREF S01  L19 VSS sg13_lv_nmos w=4u  l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XT10N
-XT11P VREF SB11 L21 VDD sg13_lv_pmos w=40u l=0.13u ng=4 ad=7.60p as=10.60p pd=41.52u ps=62.12u $ as XT10P
-XT11N VREF S11  L21 VSS sg13_lv_nmos w=4u  l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XT10N
+XT10P VREF SB10 L16 VDD sg13_lv_pmos w=40u l=0.13u ng=4 ad=7.60p as=10.60p pd=41.52u ps=62.12u $ carries the tap alone at the slow corner; wider cuts the dip and slows settling
+XT10N VREF S10  L16 VSS sg13_lv_nmos w=4u  l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ conducts only at low VREF; small for its junction
+XT00P VREF SB00 L18 VDD sg13_lv_pmos w=40u l=0.13u ng=4 ad=7.60p as=10.60p pd=41.52u ps=62.12u $ as XT10P
+XT00N VREF S00  L18 VSS sg13_lv_nmos w=4u  l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XT10N
+XT01P VREF SB01 L20 VDD sg13_lv_pmos w=40u l=0.13u ng=4 ad=7.60p as=10.60p pd=41.52u ps=62.12u $ as XT10P
+XT01N VREF S01  L20 VSS sg13_lv_nmos w=4u  l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XT10N
+XT11P VREF SB11 L22 VDD sg13_lv_pmos w=40u l=0.13u ng=4 ad=7.60p as=10.60p pd=41.52u ps=62.12u $ as XT10P
+XT11N VREF S11  L22 VSS sg13_lv_nmos w=4u  l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XT10N
 
 .ends ns_vref

@@ -19,9 +19,9 @@ RESULT_EDGES = 165      # start edge, 160 operations, then compare and result la
 EDGE_LIMIT   = 400
 HOLD_CYCLES  = 3
 
-# The model's table reaches down to 0.8 V. There only the strongest screen
-# code makes failures likely over one March (4.5e-3 per '0' read, about one
-# seed in six sees none), so the failing cases screen at the lowest supply.
+# The model's table reaches down to 0.8 V. There the strongest screen code
+# fails 1.5e-2 of the reads of a '0', against 4.3e-5 at code 00, so the
+# failing cases screen at the lowest supply.
 NOMINAL      = (1.2, "00")
 LOW_SUPPLY   = (0.8, "00")
 SCREEN       = (0.8, "11")

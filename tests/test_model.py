@@ -152,7 +152,7 @@ def test_typical_table_is_generated_and_balanced():
     assert "make model-params" in text[1]
     at_nominal = [point for point in model.load_parameters() if abs(point.vdd - 1.2) < 1e-6]
     assert at_nominal and model.choose_code(at_nominal[0]) == "00"
-    assert max(model.read_failure(1.2, "00")) < 1e-9
+    assert max(model.read_failure(1.2, "00")) < 1e-7
 
 
 def test_missing_or_garbled_parameter_table_raises(tmp_path):
