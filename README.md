@@ -38,19 +38,21 @@ tester, and a March C- self-test controller. It runs from one supply of
 
 ## Results
 
-The table lists every row of the specification and the project's own rows,
-as measured by the run of `.ci/run` on a clean clone of commit b0908b7
-(`signoff run` whole on both configurations). `signoff/nerve_split.toml`
-gave SIGNOFF OPEN, with only the rows of unbuilt parts and the goals that
-compare the cell with the conventional 6T open, and `signoff/column.toml`
-gave SIGNOFF PASS. The column slice is drawn, so every bench that holds it
-(pattern, disturb, access, bitline, supply, leakage) simulated its
-extracted netlist (Magic, capacitance only), with the decoders, timing,
-periphery and reference supply as schematics. The cell, vref and rowdec
-rows are on the schematic. Worst case over the corners, temperatures and
-samples of each row.
+The table lists every row of the specification and the project's own rows.
+The macro's analog rows are from the run of `.ci/run` on a clean clone of
+commit b0908b7 (`signoff run` whole on both configurations), whose circuits
+and reference taps are the ones in use: `signoff/nerve_split.toml` gave
+SIGNOFF OPEN there, with only unbuilt parts and the cell goals open, and
+`signoff/column.toml` gave SIGNOFF PASS. The column slice is drawn, so
+every bench that holds it (pattern, disturb, access, bitline, supply,
+leakage, model, selftest) simulated its extracted netlist (Magic,
+capacitance only), with the decoders, timing, periphery and reference
+supply as schematics. The cell, vref, rowdec and hold rows are on the
+schematic. The model, self-test, logic, flow and hold rows were built
+later and come from the `signoff sim` runs named in the last column. Worst
+case over the corners, temperatures and samples of each row.
 
-| Row | Limit | Worst figure | Where | Netlist |
+| Row | Limit | Worst figure | Where | Netlist or run |
 |---|---|---|---|---|
 | pattern_typical, checkerboard and inverse | at least 256 bits | 256 bits | typ | extracted column |
 | pattern, every corner | at least 256 bits | 256 bits | all five corners | extracted column |
@@ -67,10 +69,15 @@ samples of each row.
 | standby_leakage, per bit | at most 8 nA | 2.64 nA | fast (ff, 1.32 V, 85 C) | extracted column |
 | supply_current, 50 MHz read and write | at most 150 uA | 108.6 uA | typ | extracted column |
 | vref_settling, every code change | at most 20 ns | 8.56 ns | slow | schematic |
-| model_agreement | at most 15 % | not built | | |
-| selftest_typical | at least 1 | not built | | |
-| logic_bench, logic_reset | at most 0 | not built | | |
-| flow_setup, flow_hold, flow_violations | see limits | not built | | |
+| model_agreement | at most 15 % | 4.18 % | fast | `signoff sim ... model --corner typ,slow,fast,sf,fs` |
+| selftest_typical, March C- through d_cosim | at least 1 | 1 (PASS after 165 cycles, 4,254 CPU s) | typ | `signoff sim ... selftest --corner typ` |
+| logic_bench, missed cases of 315 | at most 0 | 0 | RTL | `signoff sim ... logic` |
+| logic_reset, unknown outputs | at most 0 | 0 | RTL | `signoff sim ... logic` |
+| flow_setup, routed controller | at least 0 ns | 12.35 ns | slow Liberty, 5 % derate | `signoff sim ... flow` |
+| flow_hold, routed controller | at least 0 ns | 0.087 ns | fast Liberty, 5 % derate | `signoff sim ... flow` |
+| flow_violations | at most 0 | 0 | detailed route and antenna | `signoff sim ... flow` |
+| model_code_typ (project), chosen margin code | exactly 0 (code 00) | 0 | typ | `signoff sim ... model --corner typ` |
+| hold_margin (project), macro input registers | at least 200 ps | 297 ps (we path) | fast, 0 C | `signoff sim ... hold --corner X`, kit cells and schematic |
 | wm_reset (project), reset phase alone | at least 150 mV | 183.0 mV | sf, 0 C, 1.08 V | schematic |
 | wm_write (project), write phase alone | at least 150 mV | 173.8 mV | sf, 0 C, 1.08 V | schematic |
 | precharge_margin (project), word line shut to precharge | at least 100 ps | 116.9 ps | fast, 0 C, sample 16 | extracted column |
@@ -91,9 +98,12 @@ unmet goals stay in `signoff/pending` with their figures. As drawn, the
 asymmetric cell is 8.487 um2 and the conventional cell 8.755 um2
 (`CELL.area_um2`, bounding boxes from `signoff/column.toml`).
 
-Both planted faults are caught: the predecoder that drops A2 fails
-rowdec_wrong_lines (4 wrong lines at every corner), and the column layout
-without one contact fails lvs. Rows still missed, and parts not built yet,
+All four planted faults were caught in hand runs on patched copies: the
+predecoder that drops A2 fails rowdec_wrong_lines (4 wrong lines at every
+corner, also in the b0908b7 CI run), the column layout without one contact
+fails lvs, the reference cell with NA at half width moves the model's code
+to 01 (model_code_typ), and the March C- element run upward gives 286
+missed cases in logic_bench. Rows still missed, and parts not built yet,
 are listed with their reasons in `signoff/pending`. The design review and
 its coverage are in `doc/design_review.rst`, failures met during design in
 `doc/design_failures.rst`, the crossing runs in `doc/corners.rst`, and the
