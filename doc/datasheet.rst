@@ -309,7 +309,8 @@ Bitline differential at sense enable over the corners and mismatch samples
    :width: 600px
 
 Access time against supply at the slow and typical corners, 0 C and 85 C
-(extracted column).
+(extracted column). It was drawn with the reference taps one unit lower
+than in use, which moves only the reference row's voltage.
 
 .. image:: plot_vref.png
    :width: 600px

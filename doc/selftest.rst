@@ -176,5 +176,5 @@ XSPICE device and doubles the steps of the analog macro.
 The bench prints ``passed`` (1 only when PASS is high and FAIL low at the
 end of the run), ``cycles`` (clock periods from START rising to PASS or FAIL
 rising) and ``cpu_s``. ``signoff sim signoff/nerve_split.toml selftest
---corner typ``, run on the taps one unit above the present ones, gave
+--corner typ`` gave
 passed = 1 after 165 cycles and 4,254 CPU s (about 26 s a cycle).
