@@ -26,8 +26,9 @@ line runs at VREF below the supply. A 2-bit margin code moves VREF for the
 production tester, and a March C- self-test controller tests every word on
 request.
 
-The design follows the asymmetric-cell scheme of the reference paper
-(Section 2) and its slides.
+The cell and its write follow Section 2 of *Asymmetric 6T SRAM with
+Two-phase Write and Split Bitline Differential Sensing for Low Voltage
+Operation*.
 
 2. Block diagram
 ================
