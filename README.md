@@ -163,12 +163,21 @@ Newton iterations a cycle and 2,081 s of wall time for 64 cycles in the
 CI run below, where ten simulations shared eight cores, so a cycle costs at
 most 32.5 s there.
 
-The run of `.ci/run` on a clean clone of commit b0908b7, with an empty HOME
-and `signoff run` at its default parallelism, took 5,487 s (91 minutes) of
-wall time, over the plan's 45-minute budget and under its 120-minute limit;
-the spec check of `signoff/nerve_split.toml` took 5,424 s of it. Each
-whole-macro bench allows twice its measured run time (`minutes` in
-`signoff/nerve_split.toml`). `.ci/run` prints its wall time at the end.
+The run of `.ci/run` on a clean clone of commit 09ff50b, with an empty
+HOME and `signoff run` at its default parallelism, took 9,386 s (156
+minutes) of wall time, over the plan's 45-minute budget and its 120-minute
+limit. The self-test bench is the long pole: one run of the whole March C-
+at typical took 4,758 CPU s there, and signoff dispatches runs in the order
+of the locked rows, so it started after most other runs. That run ended
+SIGNOFF FAIL on one row, bitline_latched, because its reference taps were
+one unit lower than those in use (`doc/design_failures.rst`, note 13);
+every other row was met, the goals stayed open, and all three faults of
+the configuration were caught. The taps were moved back afterwards, and
+no whole run of `.ci/run` was made on the final commit. The earlier run on
+commit b0908b7, with the taps in use and without the self-test, model,
+logic and flow benches, took 5,487 s. Each whole-macro bench allows twice
+its measured run time (`minutes` in `signoff/nerve_split.toml`). `.ci/run`
+prints its wall time at the end.
 
 Every run uses gear integration at reltol 1e-4, the KLU solver, and
 rshunt = 1e12 (1 pA at 1 V on each node) so that the operating point is found
