@@ -281,6 +281,23 @@ fs      0.51 to 1.93    40.62 to 42.43   12.05 to 12.63   6.46 to 6.86
 Every sample meets every row. The worst tap error is 2.58 mV (fast,
 sample 22), half the limit of 5 mV.
 
+The rows vref_order and vref_taps now read their levels from a bench of its
+own, ``benches/vreftap.sp``: the operating point of the block at each code,
+with the reference lines closed and the same drivers and rows as the
+transient deck, and the sample's mismatch kept across ``alterparam`` and
+``reset``. ``python3 -m nerve_split.vreftap`` reads each row's code back from
+the MC pins and computes both figures with the functions above. A run takes
+a few seconds where the transient takes about 70, so the 120 runs of the
+rows cost minutes instead of 2.3 CPU hours. ``signoff sim
+signoff/nerve_split.toml vreftap --corner typ,slow,fast,sf,fs -j 2`` gave
+order_step_mv 34.51 mV at the lowest (slow, sample 17) and tap_error_mv
+2.67 mV at the highest (fast, sample 22): the same worst samples as the
+transient runs above, within 0.3 mV of them. At typ, samples 1 and 2 gave
+45.64 and 46.26 mV of step and 0.47 and 1.12 mV of tap error as operating
+points, against 45.47 to 46.12 mV and 0.66 to 1.33 mV at the ends of the
+transient holds, whose reservoirs are still a fraction of a millivolt from
+their final level. The transient deck still prints both figures.
+
 The crossings of ``build/crossings.toml`` (a copy, outside CI, of a file
 that includes ``signoff/nerve_split.toml`` and adds five corners) were run
 with ``signoff sim build/crossings.toml vref --corner

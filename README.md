@@ -81,8 +81,8 @@ case over the corners, temperatures and samples of each row.
 | wm_reset (project), reset phase alone | at least 150 mV | 183.0 mV | sf, 0 C, 1.08 V | schematic |
 | wm_write (project), write phase alone | at least 150 mV | 173.8 mV | sf, 0 C, 1.08 V | schematic |
 | precharge_margin (project), word line shut to precharge | at least 100 ps | 116.9 ps | fast, 0 C, sample 16 | extracted column |
-| vref_order (project), code order 10, 00, 01, 11 | at least 20 mV a step | 34.2 mV | slow, sample 17 | schematic |
-| vref_taps (project), distance from intended tap | at most 5 mV | 2.58 mV | fast, sample 22 | schematic |
+| vref_order (project), code order 10, 00, 01, 11 | at least 20 mV a step | 34.5 mV | slow, sample 17 | schematic, operating point (vreftap) |
+| vref_taps (project), distance from intended tap | at most 5 mV | 2.67 mV | fast, sample 22 | schematic, operating point (vreftap) |
 | vref_droop (project), twenty reads at 50 MHz | at most 20 mV | 14.5 mV | fast | schematic |
 | bitline_latched (project), wrong latched reads | at most 0 | 0 | every corner, 24 samples | extracted column |
 | rowdec_wrong_lines (project) | at most 0 lines | 0 | every corner | schematic |
