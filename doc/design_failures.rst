@@ -52,9 +52,9 @@ A third case came from an attempt to shorten the runs with chgtol = 1e-13,
 which loosens the step control on small charges such as a cell's nodes. In
 the pattern bench at typical, two cells on a bitline that a write pulled to
 0 V flipped from '1' to '0' while their word lines stayed at -10 mV, and the
-disturb bench lost whole rows at fast, 0 C and at sf, 85 C. Every run now
-uses gear integration at reltol 1e-4 with the default chgtol, and the KLU
-solver. Against the default solver, KLU moved the differentials of the
+disturb bench lost whole rows at fast, 0 C and at sf, 85 C. Every run then
+took gear integration at reltol 1e-4 with the default chgtol, and the KLU
+solver (note 14 moved to trapezoidal steps at the same reltol). Against the default solver, KLU moved the differentials of the
 bitline bench by 0.3 mV at most and the access time by less than 1 ps, both
 at typical.
 
@@ -161,3 +161,57 @@ that sample's offset exceeds 150 mV. The taps went back to 16, 18, 20 and
 22, where the same sample resolves with 169 mV and every sample of the
 earlier CI run latched right. The model's Gaussian offset of 24.7 mV does
 not reach that tail (``doc/model.rst``, Section 4).
+
+14. CI over its time limit
+==========================
+
+Seen when commit 3e1ba9a was submitted: CI stopped at its 7,200 s limit,
+and the clean-clone run of 09ff50b had taken 9,386 s on eight cores. signoff
+starts runs in the order of the locked rows, so the self-test (79 minutes
+of one core) waits until the pattern, disturb, access, bitline, cell,
+supply, vref and model runs have all started, about 4,400 s in. The cause is
+the cost of the whole macro: 2,159 PSP transistors at about 14 ms of model
+evaluation a Newton iteration, 92 % of the CPU time, and gear steps at
+trtol 7 of which 29 % were rejected.
+
+Two fixes. The rows vref_order and vref_taps read operating points
+(``benches/vreftap.sp``, ``doc/vref.rst``) in place of 120 transient runs
+of about 70 s. And the integration was chosen by measurement. Eight cycles
+of the pattern deck at typical (rusage, one core each, run side by side):
+
+======================================  =======  ==========  ========
+Options (reltol 1e-4, KLU)              CPU s    iterations  rejected
+======================================  =======  ==========  ========
+gear, trtol 7 (before)                  269      15,544      1,134
+gear, trtol 14                          217      12,799      839
+gear, trtol 20                          184      11,760      751
+trap, trtol 7                           202      11,672      721
+trap, trtol 14                          163      9,421       480
+trap, trtol 20                          141      8,446       357
+trap, trtol 28                          146      8,168       263
+======================================  =======  ==========  ========
+
+abstol 1e-10, vntol 1e-5 and itl4 30 changed neither the iterations nor the
+rejections. Access time at slow, 0 C, 1.08 V (``signoff sim ... access
+--corner slow`` on copies of the configuration; the reltol 1e-5 runs were
+finished by hand in their run folders and read by nerve_split/access.py):
+
+======================================  ==========
+Options                                 tcq0_ns
+======================================  ==========
+trap, reltol 1e-5 (reference)           3.0111
+gear, reltol 1e-5 (reference)           3.0120
+gear, trtol 7                           3.0296
+gear, trtol 14                          3.0497
+trap, trtol 14                          3.0694
+trap, trtol 20                          3.1008
+======================================  ==========
+
+Every looser setting reads the delay long. On the bitline bench at sf
+over 24 samples, trap at trtol 14 moved diff0_mv and diff1_mv from gear at
+trtol 7 by -2.0 to +2.6 mV and the precharge margin by -7.7 to +14.9 ps;
+trtol 20 moved them by -2.7 to +4.3 mV. [spice] options now take trap at
+trtol 14 (1.9 % on the access time); the pattern, disturb and selftest
+benches, whose figures are bits read right or wrong, take trtol 20 in their
+decks. The self-test stops 80 ns sooner, four cycles after its result.
+Note 4 still holds: reltol stays at 1e-4 and chgtol at its default.

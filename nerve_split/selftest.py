@@ -18,7 +18,7 @@ from pathlib import Path
 from .waveform import WaveformError, crossings, first_crossing, print_figures, read_table, value_at
 
 PERIOD    = 20e-9
-STOP      = 3.5e-6
+STOP      = 3.42e-6   # START at 35 ns, 165 cycles, four spare
 LAUNCH    = "0.4n"
 RTL       = "rtl/ns_selftest.sv"
 DECK      = "benches/selftest.sp"
