@@ -20,10 +20,6 @@ CQ5 Q5 0 20f
 CQ6 Q6 0 20f
 CQ7 Q7 0 20f
 
-* Functional bench: the step control runs at trtol 20 over the 14 of
-* [spice] options. Against a reltol 1e-5 reference this setting reads the
-* access time 3 % long (doc/design_failures.rst, note 14).
-.options trtol=20
 .tran 0.1n {stop_time} 0 0.5n
 .include stimulus/disturb_probes.sp
 .end

@@ -21,10 +21,6 @@ CQ6 Q6 0 20f
 CQ7 Q7 0 20f
 
 .save v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-* Functional bench: the step control runs at trtol 20 over the 14 of
-* [spice] options. Against a reltol 1e-5 reference this setting reads the
-* access time 3 % long (doc/design_failures.rst, note 14).
-.options trtol=20
 .tran 0.1n {stop_time} 0 0.5n
 
 .control

@@ -83,9 +83,9 @@ RD7 SD7 D7 1000
 
 .control
 * ngspice drops trtol to 1 when XSPICE devices are present, which doubles
-* the time steps of the analog macro. Take the trtol of the other
-* functional benches, pattern and disturb (doc/design_failures.rst, note 14).
-set xtrtol=20
+* the time steps of the analog macro. Take the trtol of [spice] options in
+* signoff/nerve_split.toml (doc/design_failures.rst, note 14).
+set xtrtol=14
 set wr_singlescale
 set wr_vecnames
 run

@@ -210,8 +210,30 @@ trap, trtol 20                          3.1008
 Every looser setting reads the delay long. On the bitline bench at sf
 over 24 samples, trap at trtol 14 moved diff0_mv and diff1_mv from gear at
 trtol 7 by -2.0 to +2.6 mV and the precharge margin by -7.7 to +14.9 ps;
-trtol 20 moved them by -2.7 to +4.3 mV. [spice] options now take trap at
-trtol 14 (1.9 % on the access time); the pattern, disturb and selftest
-benches, whose figures are bits read right or wrong, take trtol 20 in their
-decks. The self-test stops 80 ns sooner, four cycles after its result.
-Note 4 still holds: reltol stays at 1e-4 and chgtol at its default.
+trtol 20 moved them by -2.7 to +4.3 mV.
+
+The first CI attempt took trtol 20 on the pattern, disturb and selftest
+benches, whose figures are bits. Its pattern run at typical stopped at
+876.6 ns with "Timestep too small ... trouble with node clk", and a hand
+run of the same deck stopped at the same point after 44,385 iterations.
+Whole pattern runs at typical by hand (64 cycles, one core each, seven side
+by side) then gave:
+
+======================================  =======  ============
+Options (reltol 1e-4, KLU)              CPU s    correct bits
+======================================  =======  ============
+gear, trtol 7 (CI run of 09ff50b)       2,010    256
+gear, trtol 28                          1,345    256
+trap, trtol 10                          1,356    256
+trap, trtol 14                          1,236    256
+trap, trtol 14, xmu 0.4                 1,239    256
+trap, trtol 20, xmu 0.4                 1,131    252
+trap, trtol 20                          797      stopped at 876.6 ns
+======================================  =======  ============
+
+With xmu 0.4 at trtol 20 the first read of the inverse pattern (address 0,
+984 ns) returned '1' on the four bits that hold '0'. Every run now takes
+trap at trtol 14 ([spice] options, and xtrtol 14 in the selftest deck),
+1.9 % on the access time. The self-test stops 80 ns sooner, four cycles
+after its result. Note 4 still holds: reltol stays at 1e-4 and chgtol at
+its default.

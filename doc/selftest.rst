@@ -169,12 +169,15 @@ supply. That delay stands for the clock tree, flip-flop and multiplexer of
 the routed controller at typical. It is an estimate and was not taken from
 the routed netlist's timing, so this bench does not judge the hold race.
 The hold margin is measured on the kit cells' transistors by the ``hold``
-bench (``doc/flow.rst``). The bench sets ngspice's ``xtrtol`` to 7,
-because ngspice otherwise drops the truncation tolerance to 1 for any
-XSPICE device and doubles the steps of the analog macro.
+bench (``doc/flow.rst``). The bench sets ngspice's ``xtrtol`` to 14, the
+truncation tolerance of every other bench, because ngspice
+otherwise drops it to 1 for any XSPICE device and doubles the steps of the
+analog macro (``doc/design_failures.rst``, note 14). The run stops at
+3.42 us, four cycles after the result.
 
 The bench prints ``passed`` (1 only when PASS is high and FAIL low at the
 end of the run), ``cycles`` (clock periods from START rising to PASS or FAIL
 rising) and ``cpu_s``. ``signoff sim signoff/nerve_split.toml selftest
 --corner typ`` gave
-passed = 1 after 165 cycles and 4,254 CPU s (about 26 s a cycle).
+passed = 1 after 165 cycles and 4,254 CPU s (about 26 s a cycle) with gear
+steps at trtol 7, before the settings of note 14.
