@@ -106,3 +106,44 @@ iterations for 64 cycles (1,863 a cycle, against 1,763 on the schematic
 column) and 2,081 s of wall time, with ten simulations sharing eight cores,
 so a cycle costs at most 32.5 s there. The target of 12 CPU s a cycle is
 not met.
+
+4. Settings in use
+==================
+
+After CI reached its 7,200 s limit (``doc/design_failures.rst``, note 14),
+the attempts were made again on the extracted column and the resized cell,
+eight pattern cycles at typical by hand with ``rusage all``:
+
+======================================  =======  ==========  ========
+Options (reltol 1e-4, KLU)              CPU s    iterations  rejected
+======================================  =======  ==========  ========
+gear, trtol 7 (before)                  269      15,544      1,134
+gear, trtol 14                          217      12,799      839
+gear, trtol 20                          184      11,760      751
+gear, abstol 1e-10                      280      15,523      1,144
+gear, vntol 1e-5                        281      15,219      1,139
+gear, itl4 30                           269      15,544      1,134
+trap, trtol 7                           202      11,672      721
+trap, trtol 14                          163      9,421       480
+trap, trtol 20                          141      8,446       357
+trap, trtol 28                          146      8,168       263
+trap, reltol 2e-4                       153      9,210       467
+======================================  =======  ==========  ========
+
+Runs went four to seven side by side on the eight cores. The abstol and
+vntol runs shared them with more processes than cores (their wall time was
+a third above their CPU time), so their CPU times read high; their
+iteration counts are the figure to compare. Model
+evaluation took 216 s of the 269 s of the first row (transient load time),
+the factor and solve 15 s, the operating point 23 s and parsing 10 s.
+
+The convergence reference, the access bench at slow, 0 C, 1.08 V at reltol
+1e-5, gave 3.0111 ns with trap and 3.0120 ns with gear. Against it, gear at
+trtol 7 read 3.0296 ns, trap at trtol 14 3.0694 ns and trap at trtol 20
+3.1008 ns. Whole pattern runs and the bitline differentials are in note 14
+of ``doc/design_failures.rst``: trtol 20 stopped or misread the pattern
+bench, trtol 14 read all 256 bits. Every bench of
+``signoff/nerve_split.toml`` now takes trap at reltol 1e-4 and trtol 14,
+which runs the whole-macro pattern bench at typical in 1,236 CPU s (19.3 s
+a cycle, against 31.4 s before). The 12 s target is still not met.
+``signoff/column.toml`` keeps gear at trtol 7: its one bench is short.
