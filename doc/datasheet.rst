@@ -109,7 +109,7 @@ write      BLR low, WLR of the word open from WLEN to the  a self-timed pulse op
 idle       no line opens, bitlines and BLR precharged      same
 =========  ==============================================  ==============================================
 
-A read presents Q within the access time of Section 6 after the rising
+A read presents Q within the access time of Section 5 after the rising
 edge that samples it. Precharge restarts only after the dummy word line has
 closed, so a read that follows a write starts on full bitlines.
 
@@ -171,40 +171,37 @@ pattern_0v90 (stretch)  at least 256      256       typ at 0.9 V              ex
 unselected_flips        at most 0         0         every corner, 0/85 C      extracted column                A
 reference_flips         at most 0         0         every corner, 0/85 C      extracted column                A
 adjacent_reads          at most 0         0         every corner, 0/85 C      extracted column                A
-access_time             at most 6 ns      3.030 ns  slow, 0 C, 1.08 V         extracted column                A
-bitline_read0           at least 60 mV    101.4 mV  fast, sample 8            extracted column                A
-bitline_read1           at least 60 mV    125.1 mV  slow, sample 12           extracted column                A
+access_time             at most 6 ns      3.069 ns  slow, 0 C, 1.08 V         extracted column                A
+bitline_read0           at least 60 mV    102.7 mV  sf, sample 8              extracted column                A
+bitline_read1           at least 60 mV    125.2 mV  slow, sample 12           extracted column                A
 read_snm                at least 90 mV    146.7 mV  fs, 85 C, 1.08 V          schematic                       A
 write_margin            at least 150 mV   182.2 mV  sf, 0 C, 1.08 V           schematic                       A
 standby_leakage         at most 8 nA/bit  2.64 nA   fast, 1.32 V, 85 C        extracted column                A
-supply_current          at most 150 uA    108.6 uA  typ, 50 MHz               extracted column                A
+supply_current          at most 150 uA    108.9 uA  typ, 50 MHz               extracted column                A
 vref_settling           at most 20 ns     8.56 ns   slow                      schematic                       A
-model_agreement         at most 15 %      4.18 %    fast                      model against extracted column  B
-selftest_typical        at least 1        1         typ                       extracted column                C
-logic_bench             at most 0         0         RTL                       model (functional)              D
-logic_reset             at most 0         0         RTL                       Icarus                          D
-flow_setup              at least 0 ns     12.35 ns  slow Liberty              routed controller               E
-flow_hold               at least 0 ns     0.087 ns  fast Liberty              routed controller               E
-flow_violations         at most 0         0         detailed route            routed controller               E
-hold_margin             at least 200 ps   297 ps    fast, 0 C, we path        kit cells and schematic         F
-precharge_margin        at least 100 ps   116.9 ps  fast, 0 C, sample 16      extracted column                A
+model_agreement         at most 15 %      2.52 %    sf                        model against extracted column  A
+selftest_typical        at least 1        1         typ                       extracted column                A
+logic_bench             at most 0         0         RTL                       model (functional)              A
+logic_reset             at most 0         0         RTL                       Icarus                          A
+flow_setup              at least 0 ns     12.35 ns  slow Liberty              routed controller               A
+flow_hold               at least 0 ns     0.087 ns  fast Liberty              routed controller               A
+flow_violations         at most 0         0         detailed route            routed controller               A
+hold_margin             at least 200 ps   297 ps    fast, 0 C, we path        kit cells and schematic         A
+precharge_margin        at least 100 ps   118.6 ps  fast, 0 C, sample 16      extracted column                A
 bitline_latched         at most 0         0         every corner, 24 samples  extracted column                A
 vref_droop              at most 20 mV     14.5 mV   fast                      schematic                       A
 ======================  ================  ========  ========================  ==============================  ===
 
-The runs are the following.
+Every figure comes from one run:
 
-- A: ``.ci/run`` on a clean clone of commit b0908b7, ``signoff run``
-  whole, on the circuits and reference taps in use.
-- B: ``signoff sim signoff/nerve_split.toml model --corner
-  typ,slow,fast,sf,fs`` on the taps in use.
-- C: ``signoff sim signoff/nerve_split.toml selftest --corner typ``, PASS
-  after 165 cycles and 4,254 CPU s, on the taps in use.
-- D: ``signoff sim signoff/nerve_split.toml logic``, 315 cases.
-- E: ``signoff sim signoff/nerve_split.toml flow``, slow and fast Liberty
-  with a 5 % derate.
-- F: ``signoff sim signoff/nerve_split.toml hold --corner X`` at every
-  corner, paths a[0], we and d[5] of the routed controller.
+- A: ``.ci/run`` on a clean clone of commit ea23103 with an empty HOME,
+  ``signoff run`` whole on both configurations, exit 0 after 5,084 s.
+  Every simulation took trapezoidal steps at reltol 1e-4 and trtol 14,
+  which read the access time 1.9 % long against a reltol 1e-5 reference
+  (``doc/design_failures.rst``, note 14). The self-test passed after 165
+  cycles and 2,435 CPU s; the logic bench ran 315 cases; the flow timed the
+  slow and fast Liberty with a 5 % derate; the hold bench ran the paths
+  a[0], we and d[5] of the routed controller at every corner.
 
 The asymmetric cell trails the conventional 6T of the same width sum on
 the same 40 samples: read SNM 146.7 mV against 151.5 mV at fs, write
@@ -286,7 +283,11 @@ decoders and periphery.
 
 The plots are drawn by ``make plots`` (``nerve_split/plots.py``,
 ``nerve_split/modelplot.py`` and ``layout/plot.py``). Each names the run
-that made it in a note on the figure.
+that made it in a note on the figure. They were drawn before every bench
+moved from gear steps at trtol 7 to trapezoidal steps at trtol 14
+(``doc/design_failures.rst``, note 14) and were not drawn again: the
+transient plots (bitline, access, VREF) carry the older settings, under
+which the access time read 40 ps shorter at slow, 0 C.
 
 .. image:: plot_butterfly.png
    :width: 600px

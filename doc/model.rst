@@ -151,6 +151,25 @@ the fast corner. The chosen code is 00 at typ, slow and fs, and code 10 at
 fast and sf, where read '0' is the weaker read. Only the typical corner's
 code is held (``model_code_typ``). One run took about 3.3 CPU minutes, and
 the bench allows 10 minutes because a loaded host stretched one run past 8.
+
+Those runs took gear steps at trtol 7. The CI run of commit ea23103, with
+trapezoidal steps at trtol 14 on every simulation (``doc/design_failures.rst``,
+note 14), gave the following, from the model bench's output at each corner:
+
+======  =======  ==========  ==========  ==========  ==========  =======  ====  ==========  ==========
+Corner  VDD (V)  Model       Transistor  Model       Transistor  Error    Code  p_fail '0'  p_fail '1'
+                 diff0 (mV)  diff0 (mV)  diff1 (mV)  diff1 (mV)  (%)
+======  =======  ==========  ==========  ==========  ==========  =======  ====  ==========  ==========
+typ     1.20     158.9       161.7       188.9       192.4       1.83     00    1.0e-07     3.7e-11
+slow    1.08     182.9       181.4       158.5       161.9       2.10     00    1.7e-09     7.1e-10
+fast    1.32     140.5       142.5       229.7       230.4       1.42     10    2.9e-06     3.8e-14
+sf      1.08     150.7       147.0       164.1       163.9       2.52     10    8.1e-08     2.6e-11
+fs      1.08     158.4       162.0       178.3       182.4       2.27     00    7.2e-08     1.1e-10
+======  =======  ==========  ==========  ==========  ==========  =======  ====  ==========  ==========
+
+The codes are the same at every corner, the worst error is 2.52 % (sf), and
+the failure probabilities moved by less than a factor of ten; the model
+bench took 143 s of wall time at typical there.
 The parameter table of Section 2 comes from the run on the lower taps of
 Section 4, so its reference current and VREF at code 00 belong to those
 taps (45.5 uA and 922.7 mV on the taps in use).

@@ -180,4 +180,6 @@ end of the run), ``cycles`` (clock periods from START rising to PASS or FAIL
 rising) and ``cpu_s``. ``signoff sim signoff/nerve_split.toml selftest
 --corner typ`` gave
 passed = 1 after 165 cycles and 4,254 CPU s (about 26 s a cycle) with gear
-steps at trtol 7, before the settings of note 14.
+steps at trtol 7, before the settings of note 14. With trapezoidal steps at
+trtol 14 the CI run of commit ea23103 gave passed = 1 after 165 cycles and
+2,435 CPU s (about 15 s a cycle).

@@ -39,18 +39,19 @@ tester, and a March C- self-test controller. It runs from one supply of
 ## Results
 
 The table lists every row of the specification and the project's own rows.
-The macro's analog rows are from the run of `.ci/run` on a clean clone of
-commit b0908b7 (`signoff run` whole on both configurations), whose circuits
-and reference taps are the ones in use: `signoff/nerve_split.toml` gave
-SIGNOFF OPEN there, with only unbuilt parts and the cell goals open, and
-`signoff/column.toml` gave SIGNOFF PASS. The column slice is drawn, so
-every bench that holds it (pattern, disturb, access, bitline, supply,
-leakage, model, selftest) simulated its extracted netlist (Magic,
-capacitance only), with the decoders, timing, periphery and reference
-supply as schematics. The cell, vref, rowdec and hold rows are on the
-schematic. The model, self-test, logic, flow and hold rows were built
-later and come from the `signoff sim` runs named in the last column. Worst
-case over the corners, temperatures and samples of each row.
+Every figure is from the run of `.ci/run` on a clean clone of commit
+ea23103 with an empty HOME (`signoff run` whole on both configurations;
+the later commits change only documents): `signoff/nerve_split.toml` gave
+SIGNOFF OPEN there, 31 of 31 rows met and only the nine cell goals open,
+all three of its planted faults caught, and `signoff/column.toml` gave
+SIGNOFF PASS. The column slice is drawn, so every bench that holds it
+(pattern, disturb, access, bitline, supply, leakage, model, selftest)
+simulated its extracted netlist (Magic, capacitance only), with the
+decoders, timing, periphery and reference supply as schematics. The cell,
+vref, vreftap, rowdec and hold rows are on the schematic. Every run took
+trapezoidal steps at reltol 1e-4 and trtol 14, which read the access time
+1.9 % long against a reltol 1e-5 reference (`doc/design_failures.rst`,
+note 14). Worst case over the corners, temperatures and samples of each row.
 
 | Row | Limit | Worst figure | Where | Netlist or run |
 |---|---|---|---|---|
@@ -61,26 +62,26 @@ case over the corners, temperatures and samples of each row.
 | unselected_flips | at most 0 cells | 0 | every corner, 0 C and 85 C | extracted column |
 | reference_flips | at most 0 cells | 0 | every corner, 0 C and 85 C | extracted column |
 | adjacent_reads | at most 0 bits | 0 | every corner, 0 C and 85 C | extracted column |
-| access_time, clock to Q at 1.08 V | at most 6 ns | 3.030 ns | slow, 0 C | extracted column |
-| bitline_read0, 24 mismatch samples | at least 60 mV | 101.4 mV | fast, sample 8 | extracted column |
-| bitline_read1, 24 mismatch samples | at least 60 mV | 125.1 mV | slow, sample 12 | extracted column |
+| access_time, clock to Q at 1.08 V | at most 6 ns | 3.069 ns | slow, 0 C | extracted column |
+| bitline_read0, 24 mismatch samples | at least 60 mV | 102.7 mV | sf, sample 8 | extracted column |
+| bitline_read1, 24 mismatch samples | at least 60 mV | 125.2 mV | slow, sample 12 | extracted column |
 | read_snm, mean minus 3 sigma of 40 | at least 90 mV | 146.7 mV | fs, 85 C, 1.08 V | schematic |
 | write_margin, mean minus 3 sigma of 40 | at least 150 mV | 182.2 mV | sf, 0 C, 1.08 V | schematic |
 | standby_leakage, per bit | at most 8 nA | 2.64 nA | fast (ff, 1.32 V, 85 C) | extracted column |
-| supply_current, 50 MHz read and write | at most 150 uA | 108.6 uA | typ | extracted column |
+| supply_current, 50 MHz read and write | at most 150 uA | 108.9 uA | typ | extracted column |
 | vref_settling, every code change | at most 20 ns | 8.56 ns | slow | schematic |
-| model_agreement | at most 15 % | 4.18 % | fast | `signoff sim ... model --corner typ,slow,fast,sf,fs` |
-| selftest_typical, March C- through d_cosim | at least 1 | 1 (PASS after 165 cycles, 4,254 CPU s) | typ | `signoff sim ... selftest --corner typ` |
-| logic_bench, missed cases of 315 | at most 0 | 0 | RTL | `signoff sim ... logic` |
-| logic_reset, unknown outputs | at most 0 | 0 | RTL | `signoff sim ... logic` |
-| flow_setup, routed controller | at least 0 ns | 12.35 ns | slow Liberty, 5 % derate | `signoff sim ... flow` |
-| flow_hold, routed controller | at least 0 ns | 0.087 ns | fast Liberty, 5 % derate | `signoff sim ... flow` |
-| flow_violations | at most 0 | 0 | detailed route and antenna | `signoff sim ... flow` |
-| model_code_typ (project), chosen margin code | exactly 0 (code 00) | 0 | typ | `signoff sim ... model --corner typ` |
-| hold_margin (project), macro input registers | at least 200 ps | 297 ps (we path) | fast, 0 C | `signoff sim ... hold --corner X`, kit cells and schematic |
+| model_agreement | at most 15 % | 2.52 % | sf | model against extracted column |
+| selftest_typical, March C- through d_cosim | at least 1 | 1 (PASS after 165 cycles, 2,435 CPU s) | typ | extracted column, controller in Icarus |
+| logic_bench, missed cases of 315 | at most 0 | 0 | RTL | model (functional) |
+| logic_reset, unknown outputs | at most 0 | 0 | RTL | Icarus |
+| flow_setup, routed controller | at least 0 ns | 12.35 ns | slow Liberty, 5 % derate | routed controller |
+| flow_hold, routed controller | at least 0 ns | 0.087 ns | fast Liberty, 5 % derate | routed controller |
+| flow_violations | at most 0 | 0 | detailed route and antenna | routed controller |
+| model_code_typ (project), chosen margin code | exactly 0 (code 00) | 0 | typ | model |
+| hold_margin (project), macro input registers | at least 200 ps | 297 ps (we path) | fast, 0 C | kit cells and schematic |
 | wm_reset (project), reset phase alone | at least 150 mV | 183.0 mV | sf, 0 C, 1.08 V | schematic |
 | wm_write (project), write phase alone | at least 150 mV | 173.8 mV | sf, 0 C, 1.08 V | schematic |
-| precharge_margin (project), word line shut to precharge | at least 100 ps | 116.9 ps | fast, 0 C, sample 16 | extracted column |
+| precharge_margin (project), word line shut to precharge | at least 100 ps | 118.6 ps | fast, 0 C, sample 16 | extracted column |
 | vref_order (project), code order 10, 00, 01, 11 | at least 20 mV a step | 34.5 mV | slow, sample 17 | schematic, operating point (vreftap) |
 | vref_taps (project), distance from intended tap | at most 5 mV | 2.67 mV | fast, sample 22 | schematic, operating point (vreftap) |
 | vref_droop (project), twenty reads at 50 MHz | at most 20 mV | 14.5 mV | fast | schematic |
@@ -98,12 +99,13 @@ unmet goals stay in `signoff/pending` with their figures. As drawn, the
 asymmetric cell is 8.487 um2 and the conventional cell 8.755 um2
 (`CELL.area_um2`, bounding boxes from `signoff/column.toml`).
 
-All four planted faults were caught in hand runs on patched copies: the
-predecoder that drops A2 fails rowdec_wrong_lines (4 wrong lines at every
-corner, also in the b0908b7 CI run), the column layout without one contact
-fails lvs, the reference cell with NA at half width moves the model's code
-to 01 (model_code_typ), and the March C- element run upward gives 286
-missed cases in logic_bench. Rows still missed, and parts not built yet,
+All four planted faults were caught in the CI run of ea23103 (faults 3 of
+3 in `signoff/nerve_split.toml`, 1 of 1 in `signoff/column.toml`) and in
+earlier hand runs on patched copies: the predecoder that drops A2 fails
+rowdec_wrong_lines (4 wrong lines at every corner), the column layout
+without one contact fails lvs, the reference cell with NA at half width
+moves the model's code to 01 (model_code_typ), and the March C- element
+run upward gives 286 missed cases in logic_bench. Rows still missed, and parts not built yet,
 are listed with their reasons in `signoff/pending`. The design review and
 its coverage are in `doc/design_review.rst`, failures met during design in
 `doc/design_failures.rst`, the crossing runs in `doc/corners.rst`, and the
@@ -150,36 +152,32 @@ sign-off must run first.
 
 ## Simulation cost
 
-A whole-macro clock cycle at typical cost 23.4 CPU s on the schematic
-column before this revision (hand run of eight pattern cycles,
-`doc/simcost.rst`). Seventeen recorded attempts at the integration
-settings did not bring it to the 12 s target; the lowest, 14.3 s, loosens
-the truncation tolerance, and the best candidate that was taken further
-(trapezoidal integration, vntol 1e-5) cut the Newton iterations of the
-disturb bench by 26 % to 29 % with identical counts, but its pattern runs
-and the convergence run at reltol 1e-5 were not finished, so it is not in
-use. With the column extracted, the pattern bench at typical took 1,863
-Newton iterations a cycle and 2,081 s of wall time for 64 cycles in the
-CI run below, where ten simulations shared eight cores, so a cycle costs at
-most 32.5 s there.
+A whole-macro clock cycle cost 23.4 CPU s on the schematic column with gear
+steps at reltol 1e-4 and trtol 7, and about 31 s on the extracted column,
+against the plan's 12 s. The run of `.ci/run` on commit 09ff50b took
+9,386 s with those settings, and the submission after it stopped at CI's
+7,200 s limit: signoff starts runs in the order of the locked rows, so the
+self-test, one core for 79 minutes, began about 4,400 s in. Two changes
+followed (`doc/design_failures.rst`, note 14; `doc/simcost.rst`,
+Section 4). The rows vref_order and vref_taps read operating points of the
+ladder (`benches/vreftap.sp`) instead of 120 transient runs. And every
+bench now takes trapezoidal steps at reltol 1e-4 and trtol 14, chosen from
+recorded attempts against a reltol 1e-5 reference: the access time reads
+1.9 % long, and a whole-macro cycle costs about 16 s in CI (the pattern
+bench at typical ran its 64 cycles in 1,053 s of wall time, eight runs on
+eight cores). trtol 20 was tried and dropped: it
+stopped the pattern bench at typical with a time step too small, and with
+xmu 0.4 it misread four bits. The 12 s target is still not met.
 
-The run of `.ci/run` on a clean clone of commit 09ff50b, with an empty
-HOME and `signoff run` at its default parallelism, took 9,386 s (156
-minutes) of wall time, over the plan's 45-minute budget and its 120-minute
-limit. The self-test bench is the long pole: one run of the whole March C-
-at typical took 4,758 CPU s there, and signoff dispatches runs in the order
-of the locked rows, so it started after most other runs. That run ended
-SIGNOFF FAIL on one row, bitline_latched, because its reference taps were
-one unit lower than those in use (`doc/design_failures.rst`, note 13);
-every other row was met, the goals stayed open, and all three faults of
-the configuration were caught. The taps were moved back afterwards, and
-no whole run of `.ci/run` was made on the final commit. The earlier run on
-commit b0908b7, with the taps in use and without the self-test, model,
-logic and flow benches, took 5,487 s. Each whole-macro bench allows twice
-its measured run time (`minutes` in `signoff/nerve_split.toml`). `.ci/run`
+The run of `.ci/run` on a clean clone of commit ea23103, with an empty
+HOME and `signoff run` at its default parallelism on eight cores, took
+5,084 s (85 minutes) of wall time and passed (exit 0): under the 120-minute
+limit, over the plan's 45-minute budget and its 30-minute aim. The
+self-test is still the long pole: it started 2,470 s in and its one run
+took 2,435 CPU s. Each whole-macro bench allows at least twice its
+measured run time (`minutes` in `signoff/nerve_split.toml`). `.ci/run`
 prints its wall time at the end.
 
-Every run uses gear integration at reltol 1e-4, the KLU solver, and
-rshunt = 1e12 (1 pA at 1 V on each node) so that the operating point is found
-at every corner; `doc/design_failures.rst` records why looser settings were
-dropped.
+Every run uses rshunt = 1e12 (1 pA at 1 V on each node) so that the
+operating point is found at every corner, and the KLU solver;
+`signoff/column.toml` keeps gear at trtol 7 for its one short bench.
