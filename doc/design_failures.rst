@@ -237,3 +237,8 @@ trap at trtol 14 ([spice] options, and xtrtol 14 in the selftest deck),
 1.9 % on the access time. The self-test stops 80 ns sooner, four cycles
 after its result. Note 4 still holds: reltol stays at 1e-4 and chgtol at
 its default.
+
+The CI run of commit ea23103 with these settings passed in 5,084 s: every
+row met, 256 bits at every pattern corner, no flip or misread in the
+disturb runs, and the self-test passed after 165 cycles and 2,435 CPU s,
+starting 2,470 s in.
