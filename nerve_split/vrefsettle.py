@@ -8,14 +8,12 @@ the folder defaults to $SIGNOFF_DIR. Either every figure is printed or none.
 """
 
 import itertools
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from nerve_split.waveform import WaveformError, crossings, print_figures, read_table, value_at
+from nerve_split.waveform import WaveformError, crossings, print_table_figures, read_table, value_at
 
 # ---------------------------------------------------------------- ladder
 # spice/ns_vref.sp chains UNITS identical rhigh units from the foot (unit
@@ -259,12 +257,7 @@ def figures(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("vrefsettle: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    return print_figures("vrefsettle", lambda: figures(Path(folder) / TABLE), "{:.3f}")
+    return print_table_figures("vrefsettle", argv, TABLE, figures, "{:.3f}")
 
 
 if __name__ == "__main__":

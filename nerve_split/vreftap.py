@@ -10,12 +10,10 @@ are those of nerve_split/vrefsettle.py on the same levels: order_step_mv,
 the smallest rise in the order 10, 00, 01, 11, and tap_error_mv, the largest
 distance from the tap that the ladder's ratio intends."""
 
-import os
 import sys
-from pathlib import Path
 
 from .vrefsettle import ORDER, order_step, tap_error
-from .waveform import WaveformError, print_figures, read_table
+from .waveform import WaveformError, print_table_figures, read_table
 
 TABLE   = "vreftap.txt"
 COLUMNS = ("v(mc1)", "v(mc0)", "v(vref)", "v(xdut.foot)", "v(vdd)")
@@ -56,12 +54,7 @@ def figures(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("vreftap: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    return print_figures("vreftap", lambda: figures(Path(folder) / TABLE), "{:.3f}")
+    return print_table_figures("vreftap", argv, TABLE, figures, "{:.3f}")
 
 
 if __name__ == "__main__":

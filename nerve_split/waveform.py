@@ -9,6 +9,7 @@ and one row of numbers for each point.
 """
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -103,3 +104,13 @@ def print_figures(tool, compute, number="{:.4g}"):
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {number.format(value)}")
     return 0
+
+
+def print_table_figures(tool, argv, table, figures, number="{:.4g}"):
+    """print_figures of figures(FOLDER/table), FOLDER the first argument or $SIGNOFF_DIR; 2 without either."""
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{tool}: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    return print_figures(tool, lambda: figures(Path(folder) / table), number)
