@@ -61,9 +61,9 @@ Rmc1 mc1_src mc1 1k
 Xdut mc0 mc1 vref vdd_ref 0 ns_vref
 
 * ---------------------------------------------------------------- reference word lines
-* The row decoder's own reference driver, ns_refdriver of ns_rowdec.sp.
-* REFE comes from an inverter the size of the timing block's output stage
-* and opens for 2 ns every 20 ns, reads at 50 MHz. A3 changes between reads,
+* The drivers and rows of benches/refrows.sp. REFE comes from an inverter
+* the size of the timing block's output stage and opens for 2 ns every
+* 20 ns, reads at 50 MHz. A3 changes between reads,
 * so the two lines take turns as in reads that alternate between the halves.
 * Twenty reads let the dip stop growing at the slow corner, where the
 * reservoirs recover slowest.
@@ -71,33 +71,8 @@ Vrefe refe_src 0 pulse({vdd} 0 {train} {edge} {edge} {open-edge} {period})
 Va3   a3_src   0 pulse(0 {vdd} {train+period/2} {edge} {edge} {period-edge} {2*period})
 Rrefe refe_src refe_in 1k
 Ra3   a3_src   a3      1k
-XDRE  refe_in  refe vdd 0 ns_inv wn=0.6u wp=0.9u $ the timing block's REFE stage
-XA3   a3       a3b  vdd 0 ns_inv                 $ the decoder's address complement
 
-XDA refe a3  rwla vref vdd 0 ns_refdriver
-XDB refe a3b rwlb vref vdd 0 ns_refdriver
-
-* Reference rows, eight cells each, bitlines held at VDD
-XRA0 vdd vdd rwla vdd 0 ns_refcell
-XRA1 vdd vdd rwla vdd 0 ns_refcell
-XRA2 vdd vdd rwla vdd 0 ns_refcell
-XRA3 vdd vdd rwla vdd 0 ns_refcell
-XRA4 vdd vdd rwla vdd 0 ns_refcell
-XRA5 vdd vdd rwla vdd 0 ns_refcell
-XRA6 vdd vdd rwla vdd 0 ns_refcell
-XRA7 vdd vdd rwla vdd 0 ns_refcell
-XRB0 vdd vdd rwlb vdd 0 ns_refcell
-XRB1 vdd vdd rwlb vdd 0 ns_refcell
-XRB2 vdd vdd rwlb vdd 0 ns_refcell
-XRB3 vdd vdd rwlb vdd 0 ns_refcell
-XRB4 vdd vdd rwlb vdd 0 ns_refcell
-XRB5 vdd vdd rwlb vdd 0 ns_refcell
-XRB6 vdd vdd rwlb vdd 0 ns_refcell
-XRB7 vdd vdd rwlb vdd 0 ns_refcell
-
-* Wire loads
-XWA rwla 0 cparasitic c=10f $ one row of eight columns and the run from the driver
-XWB rwlb 0 cparasitic c=10f
+.include refrows.sp
 
 * ---------------------------------------------------------------- run
 .tran 0.05n {train+reads*period} 0 0.05n

@@ -31,78 +31,36 @@ Rmc1 mc1_src mc1 1k
 Xdut mc0 mc1 vref vdd_ref 0 ns_vref
 
 * ---------------------------------------------------------------- reference word lines, closed
-* The same drivers and rows as benches/vref.sp, with REFE low.
+* The drivers and rows of benches/refrows.sp, with REFE low.
 Vrefe refe_src 0 {vdd}
 Va3   a3_src   0 0
 Rrefe refe_src refe_in 1k
 Ra3   a3_src   a3      1k
-XDRE  refe_in  refe vdd 0 ns_inv wn=0.6u wp=0.9u $ the timing block's REFE stage
-XA3   a3       a3b  vdd 0 ns_inv                 $ the decoder's address complement
 
-XDA refe a3  rwla vref vdd 0 ns_refdriver
-XDB refe a3b rwlb vref vdd 0 ns_refdriver
-
-XRA0 vdd vdd rwla vdd 0 ns_refcell
-XRA1 vdd vdd rwla vdd 0 ns_refcell
-XRA2 vdd vdd rwla vdd 0 ns_refcell
-XRA3 vdd vdd rwla vdd 0 ns_refcell
-XRA4 vdd vdd rwla vdd 0 ns_refcell
-XRA5 vdd vdd rwla vdd 0 ns_refcell
-XRA6 vdd vdd rwla vdd 0 ns_refcell
-XRA7 vdd vdd rwla vdd 0 ns_refcell
-XRB0 vdd vdd rwlb vdd 0 ns_refcell
-XRB1 vdd vdd rwlb vdd 0 ns_refcell
-XRB2 vdd vdd rwlb vdd 0 ns_refcell
-XRB3 vdd vdd rwlb vdd 0 ns_refcell
-XRB4 vdd vdd rwlb vdd 0 ns_refcell
-XRB5 vdd vdd rwlb vdd 0 ns_refcell
-XRB6 vdd vdd rwlb vdd 0 ns_refcell
-XRB7 vdd vdd rwlb vdd 0 ns_refcell
+.include refrows.sp
 
 * ---------------------------------------------------------------- run
 * Codes as MC1 MC0 in the order 10, 00, 01, 11; nerve_split/vreftap.py reads
 * each row's code back from the pins.
 .control
+compose mc1_of values 1 0 0 1
+compose mc0_of values 0 0 1 1
 echo "step v(mc1) v(mc0) v(vref) v(xdut.foot) v(vdd)" > vreftap.txt
-alterparam mc1 = 1
-alterparam mc0 = 0
-reset
-op
-let p1 = v(mc1)
-let p0 = v(mc0)
-let r = v(vref)
-let f = v(xdut.foot)
-let s = v(vdd)
-echo 0 $&p1 $&p0 $&r $&f $&s >> vreftap.txt
-alterparam mc1 = 0
-alterparam mc0 = 0
-reset
-op
-let p1 = v(mc1)
-let p0 = v(mc0)
-let r = v(vref)
-let f = v(xdut.foot)
-let s = v(vdd)
-echo 1 $&p1 $&p0 $&r $&f $&s >> vreftap.txt
-alterparam mc1 = 0
-alterparam mc0 = 1
-reset
-op
-let p1 = v(mc1)
-let p0 = v(mc0)
-let r = v(vref)
-let f = v(xdut.foot)
-let s = v(vdd)
-echo 2 $&p1 $&p0 $&r $&f $&s >> vreftap.txt
-alterparam mc1 = 1
-alterparam mc0 = 1
-reset
-op
-let p1 = v(mc1)
-let p0 = v(mc0)
-let r = v(vref)
-let f = v(xdut.foot)
-let s = v(vdd)
-echo 3 $&p1 $&p0 $&r $&f $&s >> vreftap.txt
+let step = 0
+while step < 4
+  let c1 = mc1_of[step]
+  let c0 = mc0_of[step]
+  alterparam mc1 = $&c1
+  alterparam mc0 = $&c0
+  reset
+  op
+  let p1 = v(mc1)
+  let p0 = v(mc0)
+  let r = v(vref)
+  let f = v(xdut.foot)
+  let s = v(vdd)
+  echo $&step $&p1 $&p0 $&r $&f $&s >> vreftap.txt
+  let step = step + 1
+end
 .endc
 .end

@@ -309,7 +309,7 @@ def subcircuit_lines(path, name):
 def test_bench_and_decoder_share_the_reference_driver():
     decoder = [words for words in subcircuit_lines("spice/ns_rowdec.sp", "ns_rowdec") if words[-1] == "ns_refdriver"]
     assert sorted(words[3] for words in decoder) == ["RWLB", "RWLT"]
-    bench = [line.split() for line in (ROOT / "benches" / "vref.sp").read_text().splitlines()]
+    bench = [line.split() for line in (ROOT / "benches" / "refrows.sp").read_text().splitlines()]
     drivers = [words for words in bench if words and words[-1] == "ns_refdriver"]
     assert sorted(words[3] for words in drivers) == ["rwla", "rwlb"]
     assert not [words for words in bench if len(words) > 5 and words[5].startswith("sg13_lv_")], "the bench has devices of its own"
