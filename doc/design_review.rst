@@ -121,10 +121,12 @@ as written, and each is covered by a bench case of the design.
      - Swapped or stuck margin-code switches leave every settling time
        unchanged, and no bench reads at another code.
      - serious
-     - The vref bench checks that the settled levels rise in the order 10,
-       00, 01, 11 and that each lies on its intended tap.
-     - project rows vref_order (order_step_mv) and vref_taps
-       (tap_error_mv). In a hand run at typical of a copy with the PMOS of
+     - The settled levels must rise in the order 10, 00, 01, 11 and each
+       lie on its intended tap; the vreftap bench reads them as the
+       operating point of each code, with the code read back from the pins.
+     - project rows vref_order (vreftap.order_step_mv) and vref_taps
+       (vreftap.tap_error_mv). In a hand run at typical, on the transient
+       vref bench that held these rows before, of a copy with the PMOS of
        the code 01 and 10 switches exchanged, vref_settling still passed
        (10.0 ns) while order_step_mv was -45.6 mV and tap_error_mv 91.6 mV.
    * - S4
