@@ -10,7 +10,7 @@ from pathlib import Path
 
 COLUMNS = 8
 ROWS = 16
-BLOCKS = ["ns_logic", "ns_cell", "ns_refcell", "ns_sense", "ns_column", "ns_colperiph", "ns_rowdec", "ns_vref", "ns_timing"]
+BLOCKS = ["ns_logic", "ns_cell", "ns_refcell", "ns_sense", "ns_column", "ns_colperiph", "ns_rowdec", "ns_vref", "ns_replica", "ns_timing"]
 
 # Wire estimates in fF: a column slice is about 3 um wide, a wire about 0.2 fF/um.
 ACROSS_ARRAY = 6.0

@@ -196,7 +196,7 @@ def latch_guesses(columns, top="xdut"):
     # The read loop, SAE to SEEN to the replica word line and back, takes
     # the idle state of every node along it.
     lines.append(f".nodeset v({top}.xtim.ds)={{vdd}} v({top}.xtim.dq)=0 v({top}.xtim.wlen)=0 v({top}.xtim.rdwl)=0")
-    lines.append(f".nodeset v({top}.xtim.seen)=0 v({top}.xtim.seenb)={{vdd}} v({top}.xtim.rbl)={{vdd}} v({top}.sae)=0")
+    lines.append(f".nodeset v({top}.xtim.seen)=0 v({top}.xtim.seenb)={{vdd}} v({top}.xtim.xrep.rbl)={{vdd}} v({top}.sae)=0")
     lines += [f".nodeset v({top}.xper{column}.ql)=0 v({top}.xper{column}.qlb)={{vdd}}" for column in columns]
     return lines
 

@@ -3,6 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .include ns_logic.sp
+.include ns_replica.sp
 
 .subckt ns_timing CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7
 + AQ0 AQ1 AQ2 AQ3 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7
@@ -135,36 +136,6 @@ XPC2 PCH0   DWLD  PCH1 VDD VSS ns_nor2 wn=0.4u wp=0.9u $ parallel NMOS keep the 
 XPC3 PCH1   PCHB       VDD VSS ns_inv wn=1.2u wp=1.8u $ twenty-five precharge gates
 
 * ---------------------------------------------------------------- replica bitline
-* Three replica cells discharge a copy of the half bitline, so SAE fires
-* at a fixed fraction of a data cell's swing at every corner.
-* The replica word line passes the same gates as a data word line.
-XRL1 RDWL  VSS  RL1  VDD VSS ns_nor2
-XRL2 RL1   RLA       VDD VSS ns_inv
-XRLA RLA   RLB       VDD VSS ns_inv $ the predecoder lines' wire delay
-XRLB RLB   RL2       VDD VSS ns_inv
-XRL3 RL2   VDD  VDD  RL3 VDD VSS ns_nand3
-XRL4 RL3   RL4       VDD VSS ns_inv
-XRL5 RL4   VDD  RL5  VDD VSS ns_nand2
-XRL6 RL5   RWL       VDD VSS ns_inv
-XRC0 RBL VDD  RWL VDD VSS ns_refcell
-XRC1 RBL VDD  RWL VDD VSS ns_refcell
-XRC2 RBL VDD  RWL VDD VSS ns_refcell
-XRC3 RBL VDD  VSS VDD VSS ns_refcell
-XRC4 RBL VDD  VSS VDD VSS ns_refcell
-XRC5 RBL VDD  VSS VDD VSS ns_refcell
-XRC6 RBL VDD  VSS VDD VSS ns_refcell
-XRC7 RBL VDD  VSS VDD VSS ns_refcell
-XRC8 RBL VDD  VSS VDD VSS ns_refcell
-XRP  RBL  PCHB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as a column's precharge
-XRPE RBL  VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ equaliser drain load, held off
-XRCP RBL  VSS cap_cmim w=3.14u l=13.4u $ as a column's bitline load
-XRWB RBL  VSS cparasitic c=9.8f $ wiring of an extracted half bitline, BLT and BLB alike (doc/layout.rst)
-XRSI VSS  RBL VSS VSS sg13_lv_nmos w=1.6u l=0.2u ad=0.544p as=0.544p pd=3.88u ps=3.88u $ sense input gate load
-XRWD RBL  VSS VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ write driver drain load
-
-* Sense enable
-XSE1 RBL  SE1  VDD VSS ns_inv wn=0.15u wp=0.9u $ trips high, so SAE fires before the lower input nears Vtn
-XSE2 SE1  SE2  VDD VSS ns_inv wn=0.6u wp=0.9u
-XSE3 SE2  SAE  VDD VSS ns_inv wn=1.2u wp=2.4u $ eight sense amplifier tails
+XREP RDWL PCHB SAE VDD VSS ns_replica
 
 .ends ns_timing
