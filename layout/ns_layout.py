@@ -26,6 +26,7 @@ WIDTHS = {
 BITLINE_CAP = {"w": 3.14, "l": 13.40}
 LENGTH = 0.13
 LENGTHS = {"MI1": 0.2, "MI2": 0.2}
+CROSSING = -0.265
 
 # ---------------------------------------------------------------------------
 # Layers (sg13g2.lyp)
@@ -430,8 +431,8 @@ def pad(sheet, xs, y, left=M1_END, right=M1_END):
 # and XPT, and beyond it each half's latch PMOS and resets. Right, an NMOS
 # stripe holds the tail (one finger each side) and the input pair (two
 # fingers each side), and beyond it each half's latch NMOS, whose gate poly
-# it shares with the latch PMOS. Only the cross-coupling lines break the
-# mirror: they run on neighbouring Metal2 tracks.
+# it shares with the latch PMOS. The cross-coupling lines swap tracks at
+# the axis, so each output sees the same wiring on its way.
 
 class Mirror:
     """Drawing in a half's own y, measured from the axis towards its array."""
@@ -462,7 +463,8 @@ def periphery(sheet, axis, width):
     x_bl = 0.46
     x_p = x_bl + 0.11
     x_sae = x_p + column["PT"] / 2 + POLY_ACT + PAD / 2
-    x_cross = {-1: x_sae + 0.48, 1: x_sae + 0.48 + MN_WIDTH + MN_SPACE}
+    x_cross = {-1: x_sae + 0.45, 1: x_sae + 0.45 + MN_WIDTH + MN_SPACE}
+    bridge = MN_WIDTH / 2 + MN_SPACE + VIA / 2 + VIA_END
     x_n = width - POLY_SPACE / 2 - GATE_END - finger / 2
     x_tail, x_node, x_in = x_n, x_n - 0.62, x_n - finger / 2 - GATE_END - PAD / 2 + 0.10
     if x_n - 1.04 < x_cross[1] - 1e-6:
@@ -621,19 +623,37 @@ def periphery(sheet, axis, width):
             half.box(METAL3, x_sae - MN_WIDTH / 2, y0, x_sae + MN_WIDTH / 2, landing_top)
         half.box(METAL4, x_sae - MN_WIDTH / 2, -via_end, x_sae + MN_WIDTH / 2, yv + via_end)
 
-        # Latch gate contact and the cross-coupling line to the other half
-        x_gate = x_cross[sign]
-        half.box(GATPOLY, x_gate - PAD / 2, latch[1] - PAD, x_gate + PAD / 2, latch[1])
+        # Latch gate contact on track B, output tap on track A, alike in both
+        # halves. The output's own line leaves on A and reaches the other
+        # half's gate on B, so the two lines cross at the axis.
+        x_a, x_b = x_cross[-1], x_cross[1]
+        half.box(GATPOLY, x_b - PAD / 2, latch[1] - PAD, x_b + PAD / 2, latch[1])
         y_gate = latch[1] - PAD / 2
-        half.contact(x_gate, y_gate)
-        half.box(METAL1, x_gate - 0.155, y_gate - 0.215, x_gate + 0.155, y_gate + HALF)
-        half.via(VIA1, x_gate, y_gate - 0.07)
+        half.contact(x_b, y_gate)
+        half.box(METAL1, x_b - 0.155, y_gate - 0.215, x_b + 0.155, y_gate + HALF)
+        half.via(VIA1, x_b, y_gate - 0.07)
         tap = y_out + 0.10
-        half.box(METAL1, x_cross[-sign] - wide - M1_END + VIA_M1, y_out - HALF, x_cross[-sign] + wide + M1_END - VIA_M1,
-                 tap + via_end)
-        half.via(VIA1, x_cross[-sign], tap)
-        half.box(METAL2, x_gate - MN_WIDTH / 2, -(tap + via_end), x_gate + MN_WIDTH / 2, y_gate - 0.07 + via_end)
-    return {"pre": pre, "nmos": nmos, "reach": reach, "x_p": x_p, "x_n": x_n}
+        half.box(METAL1, x_a - wide, y_out - HALF, x_a + wide + M1_END - VIA_M1, tap + via_end)
+        half.via(VIA1, x_a, tap)
+        reach_tap, reach_gate = tap + via_end, y_gate - 0.07 + via_end
+
+    # Crossing: OUTT turns from A to B on Metal2, and OUTB passes under it on
+    # Metal1 as a Z about the same centre
+    x_a, x_b = x_cross[-1], x_cross[1]
+    y_turn = axis + CROSSING
+    w = MN_WIDTH / 2
+    sheet.box(METAL2, x_a - w, y_turn - w, x_a + w, axis + reach_tap)
+    sheet.box(METAL2, x_a - w, y_turn - w, x_b + w, y_turn + w)
+    sheet.box(METAL2, x_b - w, axis - reach_gate, x_b + w, y_turn + w)
+    sheet.box(METAL2, x_a - w, axis - reach_tap, x_a + w, y_turn - bridge + via_end)
+    sheet.box(METAL2, x_b - w, y_turn + bridge - via_end, x_b + w, axis + reach_gate)
+    rail = VIA / 2 + VIA_M1
+    sheet.via(VIA1, x_a, y_turn - bridge)
+    sheet.via(VIA1, x_b, y_turn + bridge)
+    sheet.box(METAL1, x_a - rail, y_turn - bridge - via_end, x_a + rail, y_turn + rail)
+    sheet.box(METAL1, x_a - rail, y_turn - rail, x_b + rail, y_turn + rail)
+    sheet.box(METAL1, x_b - rail, y_turn - rail, x_b + rail, y_turn + bridge + via_end)
+    return {"pre": pre, "nmos": nmos, "reach": reach, "x_p": x_p, "x_n": x_n, "x_a": x_a, "x_b": x_b}
 
 
 # ---------------------------------------------------------------------------
@@ -760,8 +780,8 @@ def column(cell, reference):
     sheet.label(METAL2, "BLR", tracks["br"], axis + edge + 4.5 * height)
     sheet.label(METAL3, "SAE", width / 2, axis)
     sheet.label(METAL3, "PCHB", width / 2, axis + 0.41)
-    sheet.label(METAL2, "OUTT", 1.57, axis)
-    sheet.label(METAL2, "OUTB", 1.98, axis)
+    sheet.label(METAL2, "OUTT", (core["x_a"] + core["x_b"]) / 2, axis + CROSSING)
+    sheet.label(METAL1, "OUTB", (core["x_a"] + core["x_b"]) / 2, axis + CROSSING)
     sheet.label(METAL3, "VDD", width / 2, axis + edge - 0.14)
     sheet.label(METAL3, "VSS", width / 2, axis + edge - 0.55)
     sheet.box(BOUNDARY, 0, 0, width, top)
