@@ -19,14 +19,15 @@ import gdstk
 WIDTHS = {
     "ns_cell":   {"N1": 0.52, "NA": 0.39, "P1": 0.15, "P2": 0.15, "N2": 0.22, "NR": 0.38},
     "ns_conv6t": {"PD": 0.45, "PG": 0.30, "PU": 0.15},
-    "ns_sense":  {"MT": 1.2, "MI1": 1.6, "MI2": 1.6, "MN1": 0.6, "MN2": 0.6, "MP1": 0.6, "MP2": 0.6,
+    "ns_sense":  {"MT": 1.2, "MI1": 1.6, "MI2": 1.6, "MN1": 0.8, "MN2": 0.8, "MP1": 0.6, "MP2": 0.6,
                   "MR1": 0.3, "MR2": 0.3, "MR3": 0.3, "MR4": 0.3},
     "ns_column": {"PT": 0.6, "PB": 0.6, "PE": 0.3},
 }
 BITLINE_CAP = {"w": 3.14, "l": 13.40}
 LENGTH = 0.13
-LENGTHS = {"MI1": 0.2, "MI2": 0.2}
+LENGTHS = {"MI1": 0.2, "MI2": 0.2, "MN1": 0.3, "MN2": 0.3, "MP1": 0.3, "MP2": 0.3}
 CROSSING = -0.265
+ISLAND_BEYOND = 0.19   # top-plate tap beyond the array's outer end
 
 # ---------------------------------------------------------------------------
 # Layers (sg13g2.lyp)
@@ -539,13 +540,13 @@ def periphery(sheet, axis, width):
         latch_at = dummy[1] + POLY_ACT + end_region
         start = latch_at - (end_region + clear + LENGTH + CNT_GATE + CNT + CNT_GATE)
         start = max(local(pre.top if sign > 0 else pre.bottom) + ACT_SPACE, start)
-        items = [D(node, above=clear), G("SAE", sense[ends[4]]), "VDD", G(out_bar, sense[ends[5]]), out,
+        items = [D(node, above=clear), G("SAE", sense[ends[4]]), "VDD", G(out_bar, sense[ends[5]], LENGTHS[ends[5]]), out,
                  G("SAE", sense[ends[6]]), "VDD"]
         upper = Stack(sheet, x_p, items if sign > 0 else flipped(items), 0 if sign > 0 else 6,
                       half.y(start + CNT_ACT + HALF))
         latch = sorted(local(value) for value in upper.gate(out_bar)[:2])
         lower_start = latch[0] - end_region
-        items = [node, G(out_bar, sense[ends[7]]), out]
+        items = [node, G(out_bar, sense[ends[7]], LENGTHS[ends[7]]), out]
         if lower_start < dummy[1] + POLY_ACT - 1e-6:
             raise ValueError("the latch row overlaps the input pair's dummy gate")
         lower = Stack(sheet, x_n, items if sign > 0 else flipped(items), 0 if sign > 0 else 2,
@@ -577,12 +578,12 @@ def periphery(sheet, axis, width):
         half.box(METAL1, x_p - HALF - M1_END, y_p - HALF, x_node + HALF, y_p + HALF)
         pad(sheet, nmos.at(node)[1], nmos.at(node)[0])
         half.box(METAL1, x_node - HALF, y_a - HALF, x_n + HALF, y_a + HALF)
-        half.box(METAL1, x_node - HALF, y_b - HALF, x_n + HALF + M1_END, y_b + HALF)
+        half.box(METAL1, x_node - HALF, y_b - HALF, max(lower.at(node)[1]) + HALF + M1_END, y_b + HALF)
         half.box(METAL1, x_node - HALF, y_a - HALF, x_node + HALF, y_b + HALF)
 
         # Output: latch drains and the output reset
         y_out = local(upper.at(out)[0])
-        half.box(METAL1, x_p - HALF - M1_END, y_out - HALF, x_n + HALF + M1_END, y_out + HALF)
+        half.box(METAL1, x_p - HALF - M1_END, y_out - HALF, max(lower.at(out)[1]) + HALF + M1_END, y_out + HALF)
 
         # Input gate: both fingers joined on the left, tapped from the bitline on Metal3
         fingers = sorted(tuple(sorted((local(a), local(b)))) for a, b in [nmos.gate(gate_in, 0)[:2], nmos.gate(gate_in, 1)[:2]])
@@ -677,7 +678,7 @@ def column(cell, reference):
     frame, tracks, nodes = cell.frame, cell.tracks, cell.nodes
     width, height = frame["width"], frame["height"]
     rows = 9
-    edge = 4.40
+    edge = 4.60
     axis = rows * height + edge
     top = 2 * axis
     via_end = VIA / 2 + VIA_END
@@ -755,7 +756,7 @@ def column(cell, reference):
         while y + TOP_VIA / 2 + MIM_VIA <= near + cap_l + 1e-6:
             half.sheet.square(VMIM, width / 2, half.y(y), TOP_VIA)
             y += TOP_VIA + 0.84
-        island = plate + MN_WIDE_SPACE + TOP_VIA / 2 + TOP_VIA_M5
+        island = edge + rows * height + ISLAND_BEYOND
         x_island = x_top + TOP_VIA_TM1 + TOP_VIA / 2
         half.box(TOPMETAL1, x_top, start, x_top + top_width, island + TOP_VIA / 2 + TOP_VIA_TM1)
         half.box(METAL5, x_island - TOP_VIA / 2 - TOP_VIA_M5, island - TOP_VIA / 2 - TOP_VIA_M5,

@@ -14,10 +14,10 @@ XMI1  X1   INT TAIL VSS sg13_lv_nmos w=1.6u l=0.2u  ad=0.544p as=0.304p pd=3.88u
 XMI2  X2   INB TAIL VSS sg13_lv_nmos w=1.6u l=0.2u  ad=0.544p as=0.304p pd=3.88u ps=3.58u $ matched to XMI1
 
 * Cross-coupled latch
-XMN1  OUTT OUTB X1  VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ regeneration gain
-XMN2  OUTB OUTT X2  VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ matched to XMN1
-XMP1  OUTT OUTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ restores the high side
-XMP2  OUTB OUTT VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ matched to XMP1
+XMN1  OUTT OUTB X1  VSS sg13_lv_nmos w=0.8u l=0.3u  ad=0.272p as=0.272p pd=2.28u ps=2.28u $ its Vt mismatch dominates at a read '1' common mode; long to match
+XMN2  OUTB OUTT X2  VSS sg13_lv_nmos w=0.8u l=0.3u  ad=0.272p as=0.272p pd=2.28u ps=2.28u $ matched to XMN1
+XMP1  OUTT OUTB VDD VDD sg13_lv_pmos w=0.6u l=0.3u  ad=0.204p as=0.204p pd=1.88u ps=1.88u $ restores the high side; shares the NMOS gate's length
+XMP2  OUTB OUTT VDD VDD sg13_lv_pmos w=0.6u l=0.3u  ad=0.204p as=0.204p pd=1.88u ps=1.88u $ matched to XMP1
 
 * Reset
 XMR1  OUTT SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ resets the output between reads
