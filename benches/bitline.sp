@@ -13,11 +13,14 @@ nerve-split bitline bench, differential at sense enable in one column
 .include ../spice/ns_timing.sp
 .include stimulus/bitline.sp
 .include stimulus/bitline_array.sp
+* Reached through stimulus/, since the model's copy of this deck
+* (nerve_split/blockruns.py) makes only those includes whole paths.
+.include stimulus/../columnloads.sp
 
 * ---------------------------------------------------------------- slice
-* Column 0 with the whole control. The seven other columns are
-* estimated loads: per word line a cell gate of 0.75 fF and 0.5 fF of wire
-* each, per sense amplifier 3 fF on SAE, per precharge 2.5 fF on PCHB.
+* Column 0 with the whole control. The seven other columns load the row
+* and control lines with the wiring of the extracted column and the gates
+* of their own devices (benches/columnloads.sp).
 .subckt slice CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 MC0 MC1 Q0 VDD VSS
 XTIM CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7
 + AQ0 AQ1 AQ2 AQ3 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7
@@ -34,26 +37,9 @@ XCOL0 BLT0 BLB0 BLR0
 XPER0 BLT0 BLB0 BLR0 DB0 WT WB BLRC SEL SELB OUTT0 OUTB0 Q0 VDD VSS ns_colperiph
 
 * Seven more columns
-XCL0  WL0  VSS cparasitic c=8.75f
-XCL1  WL1  VSS cparasitic c=8.75f
-XCL2  WL2  VSS cparasitic c=8.75f
-XCL3  WL3  VSS cparasitic c=8.75f
-XCL4  WL4  VSS cparasitic c=8.75f
-XCL5  WL5  VSS cparasitic c=8.75f
-XCL6  WL6  VSS cparasitic c=8.75f
-XCL7  WL7  VSS cparasitic c=8.75f
-XCL8  WL8  VSS cparasitic c=8.75f
-XCL9  WL9  VSS cparasitic c=8.75f
-XCL10 WL10 VSS cparasitic c=8.75f
-XCL11 WL11 VSS cparasitic c=8.75f
-XCL12 WL12 VSS cparasitic c=8.75f
-XCL13 WL13 VSS cparasitic c=8.75f
-XCL14 WL14 VSS cparasitic c=8.75f
-XCL15 WL15 VSS cparasitic c=8.75f
-XCRT  RWLT VSS cparasitic c=8.75f
-XCRB  RWLB VSS cparasitic c=8.75f
-XCSA  SAE  VSS cparasitic c=27f
-XCPC  PCHB VSS cparasitic c=23.5f
+XLOADS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ WLR0 WLR1 WLR2 WLR3 WLR4 WLR5 WLR6 WLR7 WLR8 WLR9 WLR10 WLR11 WLR12 WLR13 WLR14 WLR15
++ RWLT RWLB SAE PCHB VDD VSS columnloads
 .ends slice
 
 VDD VDD 0 {vdd}

@@ -220,3 +220,37 @@ fault 2 s, with checks side by side).
 A copy of three slices side by side, the middle one mirrored, was also run
 through the kit's decks outside sign-off, with no violation, so the slice
 tiles at its pitch.
+
+7. Wiring loads of the other columns
+====================================
+
+The bitline bench simulates column 0 alone, and ``benches/columnloads.sp``
+stands in for the seven other columns on the word lines, reset word lines,
+reference rows, SAE and PCHB. Each line carries seven times one column's
+wiring as a ``cparasitic``, and seven of each device gate that a column puts
+on it. Drains and sources sit where they are when the line switches: the
+access devices as in cells holding '0' under precharged bitlines, the reset
+devices as in a write with BLR low, the precharge devices and the sense
+amplifier's resets on VDD, and its tail on VSS.
+
+The wiring below is the sum of every capacitor on the net, to VSS and to
+other nets, in ``build/extracted/ns_column.spice`` as written by ``signoff
+extract signoff/column.toml ns_column`` from the layout of commit ea6e860
+(Magic, capacitance only, typical values). Device gates are not included.
+
+===========================  ===============  ============  ==================
+Net                          Per column (fF)  To VSS (fF)   Seven columns (fF)
+===========================  ===============  ============  ==================
+WL0, WL8                     1.537            0.212         10.76
+WL1 to WL7, WL9 to WL15      1.517 to 1.519   0.212, 0.213  10.62, 10.63
+WLR0, WLR8                   1.843            0.269         12.90
+WLR1 to WLR6, WLR9 to WLR14  1.524, 1.525     0.232         10.67
+WLR7, WLR15                  1.526            0.783         10.68
+RWLT, RWLB                   1.160            0.817         8.12
+SAE                          5.636            1.322         39.45
+PCHB                         4.002            0.257         28.02
+===========================  ===============  ============  ==================
+
+Rows 0 and 8 lie next to the periphery, where WLR0 and WLR8 couple 0.85 fF
+to the VDD rail. Rows 7 and 15 lie next to the reference row, whose reset
+gate line is tied to VSS.
