@@ -31,9 +31,12 @@ XRC7 RBL VDD  VSS VDD VSS ns_refcell
 XRC8 RBL VDD  VSS VDD VSS ns_refcell
 XRP  RBL  PCHB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as a column's precharge
 XRPE RBL  VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ equaliser drain load, held off
+* XRSI's channel is on, unlike the sense input's, and with the schematic
+* drains it made RBL 4.6 to 7.0 % heavier than an extracted half bitline
+* over the corners (benches/replicaload.sp), so XRWB gives back 4.6 fF.
 XRCP RBL  VSS cap_cmim w=3.14u l=13.4u $ as a column's bitline load
-XRWB RBL  VSS cparasitic c=9.8f $ wiring of an extracted half bitline, BLT and BLB alike (doc/layout.rst)
-XRSI VSS  RBL VSS VSS sg13_lv_nmos w=1.6u l=0.2u ad=0.544p as=0.544p pd=3.88u ps=3.88u $ sense input gate load
+XRWB RBL  VSS cparasitic c=5.2f $ 9.8 fF of half-bitline wiring, less 4.6 fF for XRSI
+XRSI VSS  RBL VSS VSS sg13_lv_nmos w=1.6u l=0.2u ad=0.544p as=0.544p pd=3.88u ps=3.88u $ sense input gate load, heavier with its channel on
 XRWD RBL  VSS VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ write driver drain load
 
 
