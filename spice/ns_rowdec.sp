@@ -177,7 +177,7 @@ XDA4 VSS DWL VSS VSS sg13_lv_nmos w=0.39u l=0.13u ad=0.1326p as=0.1326p pd=1.46u
 XDA5 VSS DWL VSS VSS sg13_lv_nmos w=0.39u l=0.13u ad=0.1326p as=0.1326p pd=1.46u ps=1.46u
 XDA6 VSS DWL VSS VSS sg13_lv_nmos w=0.39u l=0.13u ad=0.1326p as=0.1326p pd=1.46u ps=1.46u
 XDA7 VSS DWL VSS VSS sg13_lv_nmos w=0.39u l=0.13u ad=0.1326p as=0.1326p pd=1.46u ps=1.46u
-XCDW DWL VSS cparasitic c=5f
+XCDW DWL VSS cparasitic c=12.3f $ eight columns of row wiring, 1.54 fF each in the extracted column
 
 * Reference word lines
 XRT REFE A3  RWLT VREF VDD VSS ns_refdriver
