@@ -110,11 +110,12 @@ with an error below that.
 The sense amplifier (``spice/ns_sense.sp``) and the precharge devices are
 drawn in two stripes. The left one, under the bitline track and in the NWell,
 holds XPB, XPE and XPT on one Activ, XPE's gate on the axis; beyond it each
-half has a stripe with its reset devices and latch PMOS. The right one holds
-the tail, one 0.6 um finger in each half around a shared VSS diffusion on the
-axis, and the input pair, two 0.8 um fingers in each half; beyond it each half
-has its latch NMOS, whose gate poly it shares with the latch PMOS. LVS merges
-the fingers into the schematic's single devices.
+half has a stripe with its reset devices and latch PMOS (0.6/0.3 um). The
+right one holds the tail, one 0.6 um finger in each half around a shared VSS
+diffusion on the axis, and the input pair, two 0.8 um fingers in each half;
+beyond it each half has its latch NMOS (0.8/0.3 um), whose gate poly it
+shares with the latch PMOS. LVS merges the fingers into the schematic's
+single devices.
 
 The matching measures are listed below.
 
@@ -127,9 +128,42 @@ row ends                    dummy gates beyond the input pair and both latch
 bitlines                    mirror images, same tracks and layers
 bitline capacitors          identical, one over each half
 reference cells             the data cell's GDS cell with two vias added
-cross-coupling              OUTT and OUTB on neighbouring Metal2 tracks, equal
-                            length; the only part that breaks the mirror
+cross-coupling              tap on track A and latch gate on track B in both
+                            halves, so each output runs on A in its own half
+                            and on B in the other; the two lines cross once
 ==========================  ===================================================
+
+Each output leaves its own half on Metal2 track A, 0.45 um right of the SAE
+and PCHB via stack, and reaches the other half's latch gate on track B,
+0.41 um further right. OUTT turns from A to B on Metal2, and OUTB passes
+under the turn on Metal1 as a Z about the same centre, so away from the
+crossing both outputs see the same tracks at the same distances. The
+crossing itself is the one part that cannot be mirrored: the Metal2 turn
+faces the Metal3 line above it, the Metal1 bridge does not, and the line
+above is SAE at the axis and PCHB 0.41 um to either side. Its place along
+the axis (``CROSSING`` in ``layout/ns_layout.py``, 0.265 um towards BLB)
+was chosen on the extracted column, where SAE's kick on the turn and the
+static load of PCHB, VDD and VSS cancel in the trip point. The table gives
+the offset bench (``benches/offset.sp``, no mismatch, typical) for the
+places tried, with the latch at its earlier 0.6/0.13 um.
+
+====================  ===========================  ==========================
+Crossing place (um)   OUTT less OUTB coupling      Trip point, read '0' /
+                      to SAE / PCHB (aF)           read '1' common mode (mV)
+====================  ===========================  ==========================
+straight tracks       +203 / +178                  +27.4 / +58.3
++0.615                +71 / -160                   +5.0 / +10.1
++0.41                 +63 / -116                   +1.7 / +3.8
++0.2                  +65 / -41                    +2.2 / +6.3
+0                     +35 / +25                    +3.4 / +7.5
+-0.2                  -22 / +138                   +1.3 / +2.8
+-0.265                -43 / +168                   +0.1 / +0.1
+-0.41                 -85 / +191                   -3.2 / -6.2
+====================  ===========================  ==========================
+
+With the latch at 0.8/0.3 um the same bench reads -0.1 / -0.1 mV at typ,
+-0.3 / -0.5 mV at slow and +1.3 / +2.1 mV at fast, and the sense trip bench
+of ``signoff/column.toml`` holds the trip point to 3 mV (Section 6).
 
 4. Bitline capacitors
 =====================
