@@ -5,6 +5,8 @@ nerve-split offset bench, sense amplifier trip point in place
 
 VDD vdd 0 {vdd}
 
+.include columnloads.sp
+
 * ---------------------------------------------------------------- read
 * The replica bitline is precharged at the operating point and released
 * before RDWL rises, as in a read. The column's own precharge stays off, so
@@ -30,24 +32,17 @@ RBLR vdd blr 1k
 COUTT outt 0 3f
 COUTB outb 0 3f
 
-* Seven more sense amplifiers on SAE, each deciding a fixed 50 mV near a
-* read '1'
-VLT lt 0 {vdd - 0.05}
-VLB lb 0 {vdd - 0.1}
-XSL1 lt lb sae lo1 lb1 vdd 0 ns_sense
-XSL2 lt lb sae lo2 lb2 vdd 0 ns_sense
-XSL3 lt lb sae lo3 lb3 vdd 0 ns_sense
-XSL4 lt lb sae lo4 lb4 vdd 0 ns_sense
-XSL5 lt lb sae lo5 lb5 vdd 0 ns_sense
-XSL6 lt lb sae lo6 lb6 vdd 0 ns_sense
-XSL7 lt lb sae lo7 lb7 vdd 0 ns_sense
-XWSA sae 0 cparasitic c=39.5f $ seven columns' SAE wiring, 5.64 fF each in the extracted column
+* Seven more columns on SAE, the other lines idle
+XLOAD
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 sae vdd vdd 0 columnloads
 
 .save v(vdd) v(sae) v(outt) v(outb)
 
 * ---------------------------------------------------------------- search
 * One transient finds SAE; each later one tests one differential, and the
-* trip point is bisected to 0.2 mV inside +-200 mV. The common modes are
+* trip point is bisected to 0.5 mV inside +-128 mV. The common modes are
 * those at SAE in the bitline bench at typical: a read '0' leaves the
 * inputs 256 mV below the supply on average, a read '1' 75 mV. Only the
 * sources are altered, so the sample's mismatch stays. Next to the trip point the latch may still be
@@ -74,12 +69,12 @@ while index < 2
     let common = supply - 0.075
   end
 
-  let low = -0.2
-  let high = 0.2
+  let low = -0.128
+  let high = 0.128
 
   * Bisection: OUTT falls when BLT is the higher input
   let step = 0
-  while step < 11
+  while step < 9
     let middle = (low + high) / 2
     let top = common + middle / 2
     let bottom = common - middle / 2
@@ -97,8 +92,8 @@ while index < 2
     end
     let step = step + 1
   end
-  if high - low > 0.399 or abs(low + high) > 0.399
-    echo "Error: the trip point lies outside +-200 mV"
+  if abs(low + high) > 0.255
+    echo "Error: the trip point lies outside +-128 mV"
     let failed = 1
   end
   let trip[index] = (low + high) / 2 * 1000
