@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/nerve_split.toml
 
-.PHONY: all netlists layout plots-layout plots-model plots model-params test pattern logic cellsizing tables flow signoff clean
+.PHONY: all netlists layout plots-layout plots-model plots model-params offset-campaign test pattern logic cellsizing tables flow signoff clean
 
 all: netlists layout test
 
@@ -32,6 +32,18 @@ model-params:
 
 plots-model:
 	$(PYTHON) -m nerve_split.modelplot doc/model_failure.png
+
+# ---------------------------------------------------------------- sense amplifier offset
+# 200 mismatch samples of the in-place offset bench at the two corners where
+# the offset sigma is largest against the bitline differential; the last
+# two numbers are the worst bitline differentials of read '0' and read '1'
+# over the corners (mV), and the samples that reach half of them are counted.
+OFFSET_CORNERS := fast,fs
+OFFSET_RUNS    := build/offset-campaign
+
+offset-campaign:
+	signoff sim $(CONFIG) offset --corner $(OFFSET_CORNERS) --samples 200 --out $(OFFSET_RUNS)
+	$(PYTHON) -m nerve_split.offsetstats $(OFFSET_RUNS) $(OFFSET_LIMITS)
 
 # ---------------------------------------------------------------- datasheet plots
 plots: plots-layout plots-model

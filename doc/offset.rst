@@ -1,0 +1,115 @@
+.. ---------------------------------------------------------------------------
+.. doc/offset.rst  sense amplifier offset in place and its sizing
+.. ---------------------------------------------------------------------------
+
+=====================================
+nerve-split sense amplifier offset
+=====================================
+
+1. Measurement in place
+=======================
+
+The StrongARM sense amplifier decides every read, so its input offset is
+measured where it works: ``benches/offset.sp`` holds the extracted column
+with its sense amplifier, the replica path ``ns_replica`` from the read
+word-line enable RDWL to SAE, and the SAE load of the seven other columns
+(``benches/columnloads.sp``). Both bitlines are driven through 10 kOhm, about
+a read cell's output impedance, so the kick of the input pair reaches them
+as in a read, and the column's own precharge stays off. The replica bitline
+is released 0.15 ns before RDWL rises, and SAE reaches its input with the
+replica driver's own edge.
+
+One transient finds the moment SAE fires; every later transient tests one
+differential V(BLT) - V(BLB), and the control block bisects it nine times
+inside +-128 mV, to 0.5 mV. Only the two bitline sources are altered between
+transients, so a mismatch sample keeps its draw. The search runs at the
+common mode of a read '0' and of a read '1' at SAE in the bitline bench at
+typical, 256 mV and 75 mV below the supply, and prints the two trip points
+``offset0_mv`` and ``offset1_mv``. A positive trip point means that BLT must
+exceed BLB by that much to read as the higher input. A trip point outside
+the search range prints an error and no figure.
+
+A sample costs 12.5 CPU s at typical (19 transients, ngspice alone, timed
+with ``/usr/bin/time`` on the deck that ``signoff sim`` wrote). CI runs 48
+samples at each of the five corners, 240 runs or about 3,000 CPU s.
+
+2. Systematic offset
+====================
+
+Without mismatch the trip point of the extracted column comes from the
+wiring of the two outputs (doc/layout.rst, Section 3). Two benches hold it.
+The offset bench above, run without samples, and the sense trip bench of
+``signoff/column.toml`` (``benches/sensetrip.sp``), which steps the
+differential in 0.5 mV steps from -10 mV to +10 mV and back at the read '1'
+common mode with SAE from a source of the replica's 130 ps edge, and whose
+rows ``sense_trip_up`` and ``sense_trip_down`` hold each direction to 3 mV.
+
+=======  ==========================  ===========================
+Corner   Offset bench, read '0' /    Sense trip bench, rising /
+         read '1' (mV)               falling (mV)
+=======  ==========================  ===========================
+typ      -0.25 / -0.25               -1.25 / -1.25
+slow     -0.3 / -0.5                 -1.0 / -1.0
+fast     +1.3 / +2.1                 -0.75 / -0.75
+=======  ==========================  ===========================
+
+The offset bench figures at slow and fast are from its 0.2 mV search with
+the seven sense amplifiers as SAE load, before the load became
+``columnloads.sp`` and the search 0.5 mV. With the 0.6/0.13 um latch and the
+straight crossing tracks of the earlier layout the same bench read +27.4 mV
+and +58.3 mV at typical.
+
+3. Sizing
+=========
+
+The first drawn amplifier had a 1.6/0.2 um input pair, 0.6/0.13 um latch
+devices, a 1.2 um tail and 0.3 um resets. In place on the extracted column,
+16 samples at typical gave a sigma of 24.1 mV at the read '0' common mode
+and 45.5 mV at the read '1' common mode, with samples at +92.3 mV and
+-86.6 mV, which explains the wrong read '1' with 157 mV at its input that an
+earlier bitline run latched with a systematic offset of the same sign on
+top.
+
+A 10 mV shift in one device's threshold (a source in series with its gate,
+schematic column, no mismatch, typical) moved the trip point as follows,
+which shows that the latch NMOS dominates at the high common mode of a read
+'1', where the input pair enters with a large overdrive and hands over to
+the latch early.
+
+=============  ===========================  ===========================
+Device         Shift, first sizing,         Shift, attempt 3 sizing,
+               read '0' / '1' (mV)          read '0' / '1' (mV)
+=============  ===========================  ===========================
+XMI1 input     -10.1 / -10.1                -10.1 / -10.1
+XMN1 latch N   -8.1 / -15.5                 -9.7 / -19.4
+XMP1 latch P   -0.9 / -1.3                  -0.3 / -0.5
+XMR1 reset     +0.3 / +0.3                  +0.1 / +0.3
+XMR3 reset     +0.1 / +0.1                  +0.1 / +0.1
+=============  ===========================  ===========================
+
+Every attempt below ran the offset bench on the schematic column
+(``signoff sim signoff/nerve_split.toml offset --corner typ --samples 16
+--schematic``, the same 16 seeds), with only the named sizes changed from
+the first sizing. Widths and lengths are in um.
+
+=========  =========  ==========  ==========  ======  ======================
+Attempt    Input      Latch N     Latch P     Tail    Sigma, read '0' /
+           pair                                       read '1' (mV)
+=========  =========  ==========  ==========  ======  ======================
+1          3.2/0.2    1.0/0.3     0.6/0.3     1.2     10.0 / 18.8
+2          1.6/0.2    1.0/0.4     0.6/0.4     1.2     11.0 / 18.0
+3          3.2/0.2    1.0/0.5     0.6/0.5     1.2     10.2 / 19.2
+4          2.4/0.3    1.0/0.4     0.6/0.4     0.8     10.3 / 19.0
+5          1.6/0.2    0.8/0.5     0.6/0.5     1.2     12.2 / 21.0
+6          1.6/0.2    0.8/0.7     0.6/0.7     1.2     12.6 / 22.5
+7          1.6/0.2    0.8/0.4     0.6/0.4     1.2     12.0 / 20.4
+8          1.6/0.2    0.8/0.3     0.6/0.3     1.2     12.2 / 20.7
+=========  =========  ==========  ==========  ======  ======================
+
+A longer latch lowers its threshold spread but slows regeneration, which
+gives the input's head start less weight, so beyond 0.3 um it lost. A
+wider input pair or a weaker tail moved the read '1' figure by less than
+the sampling error of 16 samples (18 %). A latch NMOS wider than 0.8 um does
+not fit the NMOS stripe inside the 3.79 um pitch without moving it, so
+attempt 8 was drawn: latch NMOS 0.8/0.3 um and latch PMOS 0.6/0.3 um on one
+gate poly, the rest as before. The column grew 0.4 um in height.
