@@ -40,6 +40,7 @@ plots-model:
 # over the corners (mV), and the samples that reach half of them are counted.
 OFFSET_CORNERS := fast,fs
 OFFSET_RUNS    := build/offset-campaign
+OFFSET_LIMITS  := 112.7 138.4
 
 offset-campaign:
 	signoff sim $(CONFIG) offset --corner $(OFFSET_CORNERS) --samples 200 --out $(OFFSET_RUNS)
