@@ -268,3 +268,51 @@ shows it.
      - R3 now quotes 64 fF, and doc/cell.rst says that the butterfly and
        the swept cell are separate instances with their own draws.
      - reading of R3 and doc/cell.rst, Section 3
+
+4. Findings on the complete macro
+=================================
+
+The complete macro was reviewed by running held-out sequences and a second
+mismatch draw on the extracted column and by reading the layout script, the
+model and its block runs. The findings on the read path are listed below,
+each with the run or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - OUTT and OUTB crossed on two Metal2 tracks at different distances
+       from the SAE and PCHB via stack (0.484 against 0.281 fF to SAE), so
+       the extracted amplifier tripped 27 mV (read '0' common mode) to
+       58 mV (read '1') off zero at typical, against read '1' on BLT.
+     - serious
+     - Each output taps track A in its own half and reaches the other
+       half's latch gate on track B, so both see the same tracks; the
+       lines cross once, beside the axis, where the remaining coupling of
+       the turn balances (doc/layout.rst, Section 3). Trip point -0.25 mV
+       at typical in place.
+     - rows sense_trip_up and sense_trip_down of signoff/column.toml
+       (3 mV either way at typ, slow and fast, sense trip bench); the
+       column bench at strobe 0.10n reads read '1' with 20.0 mV in both
+       halves right (doc/offset.rst, Section 2)
+   * - G2
+     - In place the first amplifier's offset sigma was 24.1 mV at the read
+       '0' common mode and 45.5 mV at the read '1' common mode (16 samples,
+       typical, extracted), with samples beyond 90 mV; the model's offset
+       came from schematic copies on ideal sources.
+     - serious
+     - The offset is measured in place by benches/offset.sp, and the latch,
+       which dominates at the read '1' common mode, was resized to 0.8/0.3
+       and 0.6/0.3 um after eight recorded attempts (doc/offset.rst,
+       Section 3). Sigma 10.2 to 15.5 mV for read '0' and 13.5 to 24.6 mV
+       for read '1' over the corners, at least 7.9 times below the worst
+       differential of the same read.
+     - rows offset_sigma0_CORNER and offset_sigma1_CORNER, 48 samples at
+       every corner; the 200-sample campaign at fast and fs
+       (make offset-campaign, doc/offset.rst, Section 5)

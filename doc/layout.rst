@@ -238,6 +238,23 @@ low_input_mv    780.9         875.5        641.4
 wrong_reads     0             0            0
 ==============  ============  ===========  ====================================
 
+The sense trip bench (``benches/sensetrip.sp``, post script
+``nerve_split/sensetrip.py``) steps the differential of the extracted
+column's bitlines through 10 kOhm in 0.5 mV steps from -10 mV to +10 mV and
+back, one SAE pulse with a 130 ps edge a step, at the read '1' common mode.
+Its rows ``sense_trip_up`` and ``sense_trip_down`` hold the trip point of
+each direction to 3 mV. The run of ``signoff run signoff/column.toml``
+after the latch resize gave SIGNOFF PASS with the figures above unchanged
+and trip points of -1.25, -1.0 and -0.75 mV at typ, slow and fast, equal in
+both directions.
+
+The column bench's strobe swept down to 0.10n (``signoff sim
+signoff/column.toml column --corner typ --at
+strobe=0.45n,0.20n,0.13n,0.10n,0.08n,0.06n``) reads all four values right
+at every strobe: at 0.10n read '1' is 19.96 mV on BLB and 19.97 mV on BLT,
+read '0' 32.8 mV on both, and at 0.06n the four reads are right with 6.7 mV
+and 15.2 mV.
+
 The strobe is fixed at every corner, so the slow corner, where the reference
 cell is weakest on its 0.77 VDD word line, is the tight one for read '1'. No
 mismatch was simulated on this row; the macro's mismatch rows stay in

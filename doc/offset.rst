@@ -113,3 +113,40 @@ the sampling error of 16 samples (18 %). A latch NMOS wider than 0.8 um does
 not fit the NMOS stripe inside the 3.79 um pitch without moving it, so
 attempt 8 was drawn: latch NMOS 0.8/0.3 um and latch PMOS 0.6/0.3 um on one
 gate poly, the rest as before. The column grew 0.4 um in height.
+
+4. Offset against the bitline differential
+==========================================
+
+The table gives the drawn amplifier (attempt 8) in place at every corner,
+48 samples each (``signoff sim signoff/nerve_split.toml offset --corner
+CORNER --samples 48``, extracted column, seeds 1 to 48), beside the worst
+differential of each read over the 24 samples of the bitline bench at the
+same corner (``signoff sim signoff/nerve_split.toml bitline --corner CORNER
+--samples 24``, extracted column, with the column loads of
+``benches/columnloads.sp``). Ratio is the worst differential over the
+sigma of the same read.
+
+=======  ================  ================  ===========  ===========  ========  ========
+Corner   Read '0' mean /   Read '1' mean /   Worst diff   Worst diff   Ratio     Ratio
+         sigma (mV)        sigma (mV)        '0' (mV)     '1' (mV)     '0'       '1'
+=======  ================  ================  ===========  ===========  ========  ========
+typ      -2.6 / 12.0       -2.6 / 17.7       139.2        170.9        11.6      9.7
+slow     -2.7 / 10.2       -2.9 / 13.5       145.5        138.4        14.3      10.3
+fast     -2.5 / 15.5       -2.4 / 24.6       123.0        206.7        7.9       8.4
+sf       -2.7 / 10.7       -2.8 / 15.0       112.7        142.8        10.5      9.5
+fs       -2.7 / 11.8       -2.8 / 17.7       156.9        147.8        13.3      8.4
+=======  ================  ================  ===========  ===========  ========  ========
+
+Each read's offset is compared with the differential of the same read,
+because the offset depends on the common mode, which a read '0' pulls much
+lower. The rows ``offset_sigma0_CORNER`` and ``offset_sigma1_CORNER`` hold
+each sigma to a sixth of its corner's worst differential in the table, and
+must be set again when the bitline figures move. Sample 7 is the worst at
+every corner (-31.7 mV and -42.3 mV at typical). The means of -2.4 to
+-2.9 mV lie within one standard error of the mean (2.6 mV at typical) of the
+bench's systematic -0.25 mV; the samples are the same draws at every
+corner, so the means move together.
+
+The fast corner has the smallest ratios, because its strong NMOS put the
+input pair in the largest overdrive, and fs follows for read '1'. They are
+the two corners of the campaign below.
