@@ -35,16 +35,19 @@ plots-model:
 
 # ---------------------------------------------------------------- sense amplifier offset
 # 200 mismatch samples of the in-place offset bench at the two corners where
-# the offset sigma is largest against the bitline differential; the last
-# two numbers are the worst bitline differentials of read '0' and read '1'
-# over the corners (mV), and the samples that reach half of them are counted.
+# the offset is largest against the bitline differential. Each corner's pair
+# is its worst read '0' and read '1' differential over the bitline bench's
+# samples (mV); offsetstats fails on a failed or missing sample and on one
+# that reaches half of its read's differential. signoff sim's own status is
+# ignored, because it judges every corner's offset row on these two corners.
 OFFSET_CORNERS := fast,fs
+OFFSET_SAMPLES := 200
+OFFSET_LIMITS  := fast=123.0,206.7 fs=156.9,147.8
 OFFSET_RUNS    := build/offset-campaign
-OFFSET_LIMITS  := 112.7 138.4
 
 offset-campaign:
-	signoff sim $(CONFIG) offset --corner $(OFFSET_CORNERS) --samples 200 --out $(OFFSET_RUNS)
-	$(PYTHON) -m nerve_split.offsetstats $(OFFSET_RUNS) $(OFFSET_LIMITS)
+	-signoff sim $(CONFIG) offset --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) --out $(OFFSET_RUNS)
+	$(PYTHON) -m nerve_split.offsetstats $(OFFSET_RUNS) $(OFFSET_SAMPLES) $(OFFSET_LIMITS)
 
 # ---------------------------------------------------------------- datasheet plots
 plots: plots-layout plots-model

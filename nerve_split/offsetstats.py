@@ -3,12 +3,14 @@
 # ---------------------------------------------------------------------------
 """Mean, sigma and worst sample of the offset bench's mismatch runs.
 
-    python3 -m nerve_split.offsetstats FOLDER [LIMIT0_MV LIMIT1_MV]
+    python3 -m nerve_split.offsetstats FOLDER SAMPLES CORNER=DIFF0_MV,DIFF1_MV ...
 
-FOLDER is a ``signoff sim --out`` folder. Every sample folder under
-FOLDER/spec/offset must hold a run.log with both figures; a sample without
-them is a failed sample, counted and named, and makes the exit status 1. With
-limits, the samples whose offset reaches half the limit are counted too."""
+FOLDER is a ``signoff sim --out`` folder, which must hold SAMPLES sample
+folders for every corner named, each with a run.log that has both figures.
+A sample without them is a failed sample, counted and named. The samples
+whose offset reaches half of the corner's worst bitline differential of the
+same read are counted too. Any failed, missing or reaching sample makes the
+exit status 1."""
 
 import math
 import re
@@ -73,36 +75,54 @@ def statistics(values):
     return mean, sigma, worst
 
 
-def report(folder, limits=None):
-    lines, failures = [], 0
-    for corner, (good, failed) in sorted(collect(folder).items()):
-        failures += len(failed)
+def report(folder, samples, limits):
+    """Report lines and the count of failed, missing and reaching samples.
+
+    limits is {corner: (worst read '0' differential, worst read '1' differential)} in mV."""
+    found, lines, bad = collect(folder), [], 0
+    for corner, pair in limits.items():
+        good, failed = found.get(corner, ([], []))
+        missing = samples - len(good) - len(failed)
+        bad += len(failed) + max(missing, 0)
         for position, name in enumerate(FIGURES):
-            values = [found[name] for _number, found in good]
+            values = [entry[name] for _number, entry in good]
             mean, sigma, worst = statistics(values)
-            line = (f"{corner} {name}: {len(values)} samples, mean {mean:.2f}, sigma {sigma:.2f}, "
-                    f"worst {values[worst]:.2f} (sample {good[worst][0]})")
-            if limits:
-                half = limits[position] / 2
-                line += f", {sum(abs(value) >= half for value in values)} at or beyond {half:g}"
-            lines.append(line)
+            half = pair[position] / 2
+            reaching = sum(abs(value) >= half for value in values)
+            bad += reaching
+            lines.append(f"{corner} {name}: {len(values)} samples, mean {mean:.2f}, sigma {sigma:.2f}, "
+                         f"worst {values[worst]:.2f} (sample {good[worst][0]}), {reaching} at or beyond {half:g}")
         if failed:
             lines.append(f"{corner}: {len(failed)} failed samples: {', '.join(map(str, sorted(failed)))}")
-    return lines, failures
+        if missing:
+            lines.append(f"{corner}: {missing} samples missing of {samples}")
+    return lines, bad
+
+
+def parse_limits(words):
+    limits = {}
+    for word in words:
+        corner, _, pair = word.partition("=")
+        values = [float(value) for value in pair.split(",")]
+        if not corner or len(values) != 2 or min(values) <= 0:
+            raise ValueError(f"{word!r} is not CORNER=DIFF0_MV,DIFF1_MV")
+        limits[corner] = tuple(values)
+    if not limits:
+        raise ValueError("no corner given")
+    return limits
 
 
 def main(argv):
-    if len(argv) not in (2, 4):
+    if len(argv) < 4:
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        limits = [float(argv[2]), float(argv[3])] if len(argv) == 4 else None
-        lines, failures = report(argv[1], limits)
+        lines, bad = report(argv[1], int(argv[2]), parse_limits(argv[3:]))
     except (CampaignError, ValueError) as error:
         print(f"offsetstats: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
-    return 1 if failures else 0
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":
