@@ -174,9 +174,9 @@ fs       '0'       +1.8         13.4         +40.8 (#69)   78.5, none
 fs       '1'       +2.8         20.5         +61.8 (#69)   73.9, none
 =======  ========  ===========  ===========  ============  ===========
 
-The 200-sample sigmas are 15 % and 11 % above the 48-sample ones at fast,
-and 13 % and 16 % above at fs, about two standard errors of the smaller
-draw. Against them the worst differential is 6.9 times the read '0' sigma
+The 200-sample sigmas are 14 % and 11 % above the 48-sample ones at fast,
+and 13 % and 16 % above at fs, one to one and a half standard errors of the
+smaller draw, whose 48 seeds are among the 200. Against them the worst differential is 6.9 times the read '0' sigma
 and 7.6 times the read '1' sigma at fast, and 11.7 and 7.2 times at fs, so
 the amplifier holds six sigma at both corners on the larger draw as well.
 Against the first form's limits four samples at fast reached half of the
