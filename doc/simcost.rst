@@ -147,3 +147,26 @@ bench, trtol 14 read all 256 bits. Every bench of
 which runs the whole-macro pattern bench at typical in 1,236 CPU s (19.3 s
 a cycle, against 31.4 s before). The 12 s target is still not met.
 ``signoff/column.toml`` keeps gear at trtol 7: its one bench is short.
+
+5. Read-path benches
+====================
+
+The benches added for the read path were timed before they joined CI, each
+on the deck that ``signoff sim`` wrote for it at typical, with ngspice alone
+under ``/usr/bin/time`` (one thread, other runs sharing the machine):
+
+==================================  ==========  =====================================
+Bench                               CPU s       Runs in CI
+==================================  ==========  =====================================
+offset (one mismatch sample)        12.5        48 samples at five corners, 240 runs
+sensetrip (``column.toml``)         17          one at typ, slow and fast
+replicaload                         under 1     one a corner, AC only
+==================================  ==========  =====================================
+
+The offset bench first took 25.8 CPU s a sample, with the differential a
+parameter changed by ``alterparam`` and ``reset``: every reset parsed and
+expanded the netlist again (0.8 s of the 1.1 s a step). Altering the two
+bitline sources instead keeps the parsed circuit. With that, a search of
+nine steps inside +-128 mV to 0.5 mV, and the seven other sense amplifiers
+on SAE replaced by their gate load, a sample takes 12.5 s. CI's 240 runs add about 3,000 CPU s, a little over six minutes on
+eight cores.
