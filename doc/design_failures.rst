@@ -242,3 +242,30 @@ The CI run of commit ea23103 with these settings passed in 5,084 s: every
 row met, 256 bits at every pattern corner, no flip or misread in the
 disturb runs, and the self-test passed after 165 cycles and 2,435 CPU s,
 starting 2,470 s in.
+
+15. Sense amplifier with a built-in offset
+==========================================
+
+The drawn column's cross-coupling ran OUTT and OUTB on two straight Metal2
+tracks at different distances from the SAE and PCHB via stack, so OUTT
+carried 0.484 fF to SAE and 0.206 fF to PCHB where OUTB carried 0.281 fF
+and 0.028 fF. The schematic tripped at 0 mV, the extracted column at
++27.4 mV and +58.3 mV (read '0' and read '1' common mode, offset bench,
+typical), always against read '1' on BLT, and no row saw it because the
+column bench's fixed strobe left 76 mV or more. Balancing the couplings in
+a copy of the netlist showed that SAE's kick alone set the offset. The
+outputs now swap tracks at one crossing, whose place was chosen on the
+extracted column (doc/layout.rst, Section 3), and the sense trip bench of
+``signoff/column.toml`` holds the trip point to 3 mV.
+
+16. Sense amplifier offset in place
+===================================
+
+The model's offset came from sixteen schematic amplifiers on ideal sources
+(24.7 mV rms), and in place the first sizing gave 24.1 mV and 45.5 mV
+sigma at the read '0' and read '1' common modes. Threshold shifts showed the
+latch NMOS, at 0.6/0.13 um, dominating at the high common mode of a read
+'1'. Eight sizings were tried (doc/offset.rst, Section 3), and the latch
+grew to 0.8/0.3 um (NMOS) and 0.6/0.3 um (PMOS), which brought the sigmas
+to 10.2 to 15.5 mV and 13.5 to 24.6 mV over the corners, at least 7.9
+times below the worst differential of the same read at each corner.
