@@ -29,11 +29,11 @@ ss_passive_bcs  ss       1.08 V  0 C     bcs
 
 Every figure below is from the schematic blocks with the column extracted
 from its layout, on the resized cell and the timing with the dummy row. The
-cell, bitline, leakage and access runs were made before the reference
-word-line driver was cut from 2.5 um to 1.25 um (Section 6). That change
-moved the nominal bitline differentials at the five corners by up to
-23 mV, read '1' down and read '0' up, and these crossings were not run
-again after it.
+cell, leakage and access runs were made before the reference word-line
+driver was cut from 2.5 um to 1.25 um (Section 6). That change moved the
+nominal bitline differentials at the five corners by up to 23 mV, read '1'
+down and read '0' up; the bitline crossings of Section 3 were run again
+after it and after the sense amplifier's resize, the others were not.
 No block stopped working at a crossing and no row was missed, so no crossing
 became a corner of ``signoff/nerve_split.toml``.
 
@@ -63,34 +63,41 @@ ff_cold_high and ff_passive_wcs,       171.8      419.2       ff_cold_high
 The passives do not enter the cell bench, so the two passive crossings
 repeat their device corners' figures.
 
-3. Bitline
-==========
+3. Bitline and sense amplifier
+==============================
 
 Made by::
 
     signoff sim benches/crossings.toml bitline --corner ss_cold_low,ff_hot_low,ff_cold_high,ff_passive_wcs,ss_passive_bcs --samples 24
+    signoff sim benches/crossings.toml offset --corner ss_cold_low,ff_hot_low,ff_cold_high,ff_passive_wcs,ss_passive_bcs --samples 24
 
-The table gives the least figure over 24 mismatch samples at each
-crossing's own temperature (the row limits are 60 mV for both
-differentials, 100 ps for the precharge margin and no wrong read).
+These runs were made on the sense amplifier with its 0.8/0.3 um latch, the
+crossing outputs, the column loads of ``benches/columnloads.sp`` and the
+dummy row's extracted wiring. The table gives the least figure over 24
+mismatch samples at each crossing's own temperature (the row limits are
+60 mV for both differentials, 100 ps for the precharge margin and no wrong
+read); the precharge margin is the lesser of the crossing's temperature and
+0 C, and the offset is the in-place sigma over the same 24 seeds.
 
-==============  ========  ========  ============  ===========  =======
-Corner          diff0     diff1     lower input   precharge    wrong
-                (mV)      (mV)      (mV)          margin (ps)  reads
-==============  ========  ========  ============  ===========  =======
-ss_cold_low     110.7     144.3     653.7         287.8        0
-ff_hot_low      84.6      148.2     734.2         159.4        0
-ff_cold_high    111.4     188.1     910.9         115.3        0
-ff_passive_wcs  105.9     183.6     932.3         118.2        0
-ss_passive_bcs  102.5     154.4     646.0         291.4        0
-==============  ========  ========  ============  ===========  =======
+==============  ========  ========  ============  ===========  =======  ===============
+Corner          diff0     diff1     lower input   precharge    wrong    offset sigma
+                (mV)      (mV)      (mV)          margin (ps)  reads    '0' / '1' (mV)
+==============  ========  ========  ============  ===========  =======  ===============
+ss_cold_low     140.3     148.1     677.4         314.7        0        11.9 / 16.1
+ff_hot_low      110.4     155.5     730.4         152.0        0        15.0 / 23.0
+ff_cold_high    143.3     191.9     896.0         104.9        0        16.9 / 23.6
+ff_passive_wcs  135.5     185.6     918.3         118.7        0        18.4 / 26.4
+ss_passive_bcs  131.5     161.0     669.9         302.5        0        11.9 / 16.3
+==============  ========  ========  ============  ===========  =======  ===============
 
-The smallest read '0' differential, 84.6 mV, is at ff_hot_low, where fast
+The smallest read '0' differential, 110.4 mV, is at ff_hot_low, where fast
 devices at the low supply discharge the bitline fastest against the
-replica's fixed share of swing. The precharge margin is smallest at the
-fast devices and high supply, cold (115.3 ps). A second pass that the
-precharge row's 0 C setting started was stopped after 13 samples of
-ss_cold_low, which repeat the first pass exactly.
+replica's fixed share of swing. The worst differential is at least 6.8
+times the offset sigma of the same read at every crossing, the least at
+ff_hot_low for read '1' (155.5 mV against 23.0 mV). The precharge margin is
+smallest at fast devices, high supply and cold (104.9 ps), 4.9 ps above its
+limit, which the 48-sample and 200-sample draws of the locked corners do not
+reach.
 
 4. Leakage
 ==========
