@@ -96,8 +96,7 @@ replica's fixed share of swing. The worst differential is at least 6.8
 times the offset sigma of the same read at every crossing, the least at
 ff_hot_low for read '1' (155.5 mV against 23.0 mV). The precharge margin is
 smallest at fast devices, high supply and cold (104.9 ps), 4.9 ps above its
-limit, which the 48-sample and 200-sample draws of the locked corners do not
-reach.
+limit.
 
 4. Leakage
 ==========
