@@ -26,10 +26,6 @@ NOMINAL     = "00"
 HALF_ROWS   = 8
 BOLTZMANN   = 1.380649e-23
 
-# The vref bench holds a read's dip on VREF to 20 mV and measured at most
-# 14.5 mV over the corners, so every read '1' is judged 15 mV low.
-DROOP = 15e-3
-
 PARAMETERS = Path(__file__).with_name("model_typ.toml")
 
 
@@ -87,11 +83,11 @@ class Parameters:
 
 # ---------------------------------------------------------------- equations
 
-def tap_voltage(parameters, code, droop=0.0):
-    """VREF = V_foot + n / 30 (VDD - V_foot) - droop, n the code's unit node."""
+def tap_voltage(parameters, code):
+    """VREF = V_foot + n / 30 (VDD - V_foot), n the code's unit node."""
     if code not in TAPS:
         raise ModelError(f"margin code {code!r} is not one of {', '.join(CODES)}")
-    return parameters.foot + TAPS[code] / UNITS * (parameters.vdd - parameters.foot) - droop
+    return parameters.foot + TAPS[code] / UNITS * (parameters.vdd - parameters.foot)
 
 
 def read_current(k, vt, alpha, wordline):
@@ -109,18 +105,18 @@ def cell_current(parameters):
     return read_current(parameters.cell_k, parameters.cell_vt, parameters.cell_alpha, parameters.vdd)
 
 
-def reference_current(parameters, code, droop=0.0):
-    return read_current(parameters.ref_k, parameters.ref_vt, parameters.ref_alpha, tap_voltage(parameters, code, droop))
+def reference_current(parameters, code):
+    return read_current(parameters.ref_k, parameters.ref_vt, parameters.ref_alpha, tap_voltage(parameters, code))
 
 
 def reference_time(parameters, code):
     return getattr(parameters, f"t_ref_{code}")
 
 
-def reference_spread(parameters, code, droop=0.0):
+def reference_spread(parameters, code):
     """Relative spread of I_ref: a threshold spread gives alpha sigma_Vt / (V_WL - vt), scaled from code 00."""
     p = parameters
-    nominal, level = tap_voltage(p, NOMINAL) - p.ref_vt, tap_voltage(p, code, droop) - p.ref_vt
+    nominal, level = tap_voltage(p, NOMINAL) - p.ref_vt, tap_voltage(p, code) - p.ref_vt
     if level <= 0:
         raise ModelError(f"code {code} puts the reference word line below the cell's threshold")
     return p.sigma_ref * nominal / level
@@ -161,7 +157,7 @@ class Read:
         return 0.5 * math.erfc(self.margin / math.sqrt(2.0))
 
 
-def read(parameters, bit, code, top=True, droop=0.0, pattern=None):
+def read(parameters, bit, code, top=True, pattern=None):
     """Differential at SAE for a read of bit in the top or bottom half.
 
     The data bitline drops by the cell's charge (a '0' only) and the leakage
@@ -179,7 +175,7 @@ def read(parameters, bit, code, top=True, droop=0.0, pattern=None):
     p = parameters
     data_cap, ref_cap = (p.cap_top, p.cap_bottom) if top else (p.cap_bottom, p.cap_top)
     data_leakers, ref_leakers = pattern or (WORST_READ1 if bit else WORST_READ0)
-    i_cell, i_ref = cell_current(p), reference_current(p, code, droop)
+    i_cell, i_ref = cell_current(p), reference_current(p, code)
     t_ref = reference_time(p, code)
 
     ref_drop = swing(i_ref, t_ref, ref_cap, p.ref_lambda) + ref_leakers * p.leak * p.t_strobe / ref_cap
@@ -189,7 +185,7 @@ def read(parameters, bit, code, top=True, droop=0.0, pattern=None):
     mean = data_drop - ref_drop if bit == 0 else ref_drop - data_drop
 
     # Spread: offset, current mismatch, strobe timing and kT/C of both bitlines
-    ref_spread = reference_spread(p, code, droop) * i_ref * t_ref / ref_cap
+    ref_spread = reference_spread(p, code) * i_ref * t_ref / ref_cap
     rate = i_ref / ref_cap
     variance = p.sigma_offset ** 2 + ref_spread ** 2
     if bit == 0:
@@ -200,14 +196,14 @@ def read(parameters, bit, code, top=True, droop=0.0, pattern=None):
     return Read(mean, math.sqrt(variance))
 
 
-def worst_read(parameters, bit, code, droop=0.0):
+def worst_read(parameters, bit, code):
     """The read of bit in the half with the smaller margin, worst stored pattern."""
-    return min((read(parameters, bit, code, top, droop) for top in (True, False)), key=lambda found: found.margin)
+    return min((read(parameters, bit, code, top) for top in (True, False)), key=lambda found: found.margin)
 
 
 def reads(parameters, code):
-    """(read '0', read '1') at their worst: VREF at its level for a '0', after the droop for a '1'."""
-    return worst_read(parameters, 0, code), worst_read(parameters, 1, code, DROOP)
+    """(read '0', read '1') at their worst."""
+    return worst_read(parameters, 0, code), worst_read(parameters, 1, code)
 
 
 def choose_code(parameters):
@@ -345,12 +341,12 @@ def fit(vdd, temp, currents, caps, strobe, code_lines, strobes, offsets, cells, 
 
 
 def bench_differentials(parameters, code=NOMINAL):
-    """Model (diff0, diff1) for the bitline bench's reads and stored pattern, no droop."""
+    """Model (diff0, diff1) for the bitline bench's reads and stored pattern."""
     found = {0: [], 1: []}
     for _moment, address, word in sequence.expected_reads(*_bench_sequence()):
         bit = word & 1
         pattern = leakers(sequence.BITLINE_MEMORY, address)
-        found[bit].append(read(parameters, bit, code, address < HALF_ROWS, 0.0, pattern).mean)
+        found[bit].append(read(parameters, bit, code, address < HALF_ROWS, pattern).mean)
     return min(found[0]), min(found[1])
 
 

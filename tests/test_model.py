@@ -43,7 +43,6 @@ def test_tap_voltage_follows_the_ladder():
     p = linear_cells(foot=0.5)
     for code, unit in TAPS.items():
         assert model.tap_voltage(p, code) == pytest.approx(0.5 + unit / UNITS * 0.7)
-    assert model.tap_voltage(p, "00", droop=0.015) == pytest.approx(model.tap_voltage(p, "00") - 0.015)
     with pytest.raises(model.ModelError):
         model.tap_voltage(p, "22")
 
@@ -57,6 +56,14 @@ def test_differentials_on_known_currents():
     assert read0.mean == pytest.approx((i_cell * 300e-12 - i_ref * 350e-12) / 100e-15)
     assert read1.mean == pytest.approx(i_ref * 350e-12 / 100e-15)
     assert read0.mean > 0 and read1.mean > 0
+
+
+def test_read_one_is_judged_at_the_tap_level():
+    # The strobe deck's reference line carries the droop in t_ref, so reads() takes no more off.
+    p = linear_cells(ref_k=20e-6)
+    i_ref = 20e-6 * model.tap_voltage(p, "00")
+    _read0, read1 = model.reads(p, "00")
+    assert read1.mean == pytest.approx(i_ref * 350e-12 / 100e-15)
 
 
 def test_each_half_uses_its_own_capacitance():
@@ -147,12 +154,17 @@ def test_read_failure_rejects_bad_inputs():
 
 # ---------------------------------------------------------------- typical table
 
-def test_typical_table_is_generated_and_balanced():
+def test_typical_table_is_generated():
     text = model.PARAMETERS.read_text().splitlines()
     assert "make model-params" in text[1]
+    assert max(model.read_failure(1.2, "00")) < 1e-7
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with the droop counted once the typical table "
+                                       "balances at code 10; the taps move after the sense amplifier is resized")
+def test_typical_table_balances_at_the_nominal_code():
     at_nominal = [point for point in model.load_parameters() if abs(point.vdd - 1.2) < 1e-6]
     assert at_nominal and model.choose_code(at_nominal[0]) == "00"
-    assert max(model.read_failure(1.2, "00")) < 1e-7
 
 
 def test_missing_or_garbled_parameter_table_raises(tmp_path):
