@@ -39,18 +39,26 @@ only a cell that holds '0' leaks through its NA into a precharged bitline. The
 worst stored pattern is n_d = 1 (the data half's own reference cell) and
 n_r = 8 for read '0', and n_d = 8 and n_r = 0 for read '1'.
 
-The differential is spread by the sense amplifier's offset, by the mismatch
-of the two read currents, by the spread of the SAE time (strobe jitter) times
-the rate at which the differential grows, and by the kT/C noise of both
-bitlines:
+The latch compares V(BLT) - V(BLB) with its trip point V_os, which has a
+mean and a spread at the common mode of each read (V_os0, sigma_os0 for a
+read '0', V_os1, sigma_os1 for a read '1'). A read whose correct outcome
+makes BLT the higher line (read '1' in the top half, read '0' in the bottom
+half) keeps diff - V_os, the other reads diff + V_os. The margin is further
+spread by the mismatch of the two read currents, by the spread of the SAE
+time (strobe jitter) times the rate at which the differential grows, and by
+the kT/C noise of both bitlines:
 
 .. code-block:: text
 
-   sigma0^2 = sigma_os^2 + (sigma_cell I_cell t_cell / C_data)^2 + (sigma_ref I_ref t_ref / C_ref)^2
-            + ((I_cell / C_data - I_ref / C_ref) sigma_t)^2 + kT (1 / C_data + 1 / C_ref)
-   sigma1^2 = sigma_os^2 + (sigma_ref I_ref t_ref / C_ref)^2 + (I_ref / C_ref sigma_t)^2
-            + kT (1 / C_data + 1 / C_ref)
-   p_fail   = 0.5 erfc(diff / (sqrt(2) sigma))
+   m        = diff - V_os   (BLT the higher line)   or   diff + V_os   (BLB the higher line)
+   s0^2     = (sigma_cell I_cell t_cell / C_data)^2 + (sigma_ref I_ref t_ref / C_ref)^2
+            + ((I_cell / C_data - I_ref / C_ref) sigma_t)^2
+   s1^2     = (sigma_ref I_ref t_ref / C_ref)^2 + (I_ref / C_ref sigma_t)^2
+   sigma^2  = s^2 + sigma_os^2 + kT (1 / C_data + 1 / C_ref)
+   p_fail   = 0.5 erfc(m / (sqrt(2) sigma))
+
+s is the spread of the bitline differential alone, which Section 3 compares
+with the bitline bench's mismatch samples.
 
 The relative current spread of the reference cell is measured at code 00 and
 scaled to the other codes as a threshold spread, by (VREF_00 - V_t) /
@@ -91,8 +99,11 @@ strobe            ns_timing, ns_rowdec and ns_vref with the column's      t_s, t
                   loads, one read of row 3; a second copy drives one
                   reference-row driver per code
 jitter            six copies of the strobe circuit, kit mismatch, seed 7  sigma_t
-mismatch          sixteen ns_sense on an input staircase of 4 mV steps,   sigma_os (rms), sigma_cell,
-                  sixteen data and reference cells, kit mismatch, seed 7  sigma_ref
+mismatch          52 data and reference cells at fixed lines, kit         sigma_cell, sigma_ref
+                  mismatch, seed 7
+offset            ``benches/offset.sp``: extracted column, replica path,  V_os0, V_os1 (mean), sigma_os0,
+                  bisection of the trip point at each read's common       sigma_os1 (standard deviation)
+                  mode; 52 samples, kit mismatch, seeds 7 to 58
 bitline           the bitline bench's slice with the extracted column,    transistor diff0 and diff1
                   its four reads, no mismatch
 ================  ======================================================  =====================================

@@ -33,16 +33,10 @@ BITLINE_DROP     = 0.3        # V, second bitline level of the sweeps, below VDD
 FIT_FLOOR        = 0.6        # share of VDD, lowest word line of the alpha-power fit
 CAP_BIAS_DROP    = 0.1        # V, bitline bias below VDD for the capacitance
 CAP_FREQUENCY    = 10e6       # Hz
-SENSE_COPIES     = 16         # sense amplifiers in the offset run, one draw each
-CELL_COPIES      = 16         # data and reference cells in the current mismatch run
+CELL_COPIES      = 52         # data and reference cells in the current mismatch run
 STROBE_COPIES    = 6          # replica paths in the jitter run
-MISMATCH_SEED    = 7          # fixed seed of every mismatch run
-OFFSET_SPAN      = 0.1        # V, input differential from -span to +span
-OFFSET_STEP      = 0.004      # V
-SENSE_PERIOD     = 2e-9       # s, one decision per period, three times as long below 1 V
-SENSE_DELAY      = 0.5e-9     # s, SAE rises this long into each period
-UNRESOLVED       = 4          # decisions next to the offset that may still be deciding
-SENSE_COMMON     = 0.15       # V, input common mode below VDD at the strobe
+OFFSET_SAMPLES   = 52         # mismatch samples of the offset bench
+MISMATCH_SEED    = 7          # fixed seed of every mismatch run, and of the first offset sample
 READ_ADDRESS     = 3          # top-half read of the strobe deck; its reference row is RWLB
 RUN_TIMEOUT_S    = 600
 
@@ -326,91 +320,100 @@ def effective_time(time, wordline, sweep_v, sweep_i, full_current):
 
 
 # ---------------------------------------------------------------- mismatch
-# Sixteen sense amplifiers see one input staircase, and each flips its
-# decision at its own offset. Sixteen data and reference cells under
-# fixed word lines give the spread of the read currents.
+# Data and reference cells under fixed word lines give the spread of the
+# read currents, one kit mismatch draw each.
 
-def sense_period(vdd):
-    return SENSE_PERIOD if vdd >= 1.0 else 3 * SENSE_PERIOD
-
-
-def offset_steps():
-    count = int(round(2 * OFFSET_SPAN / OFFSET_STEP)) + 1
-    return np.linspace(-OFFSET_SPAN, OFFSET_SPAN, count)
+def sigma_error(count):
+    """Relative standard error of a standard deviation from count samples."""
+    return 1.0 / math.sqrt(2.0 * (count - 1))
 
 
 def mismatch_deck(header_text, netlist, vdd, vref):
-    steps, common, period = offset_steps(), vdd - SENSE_COMMON, sense_period(vdd)
-    half = period / 2
-    top, bottom = ["0 {:.5f}".format(common + steps[0] / 2)], ["0 {:.5f}".format(common - steps[0] / 2)]
-    for index, step in enumerate(steps[1:], start=1):
-        moment = index * period - 0.3e-9
-        top += [f"{moment - 50e-12:.4e} {common + steps[index - 1] / 2:.5f}", f"{moment:.4e} {common + step / 2:.5f}"]
-        bottom += [f"{moment - 50e-12:.4e} {common - steps[index - 1] / 2:.5f}", f"{moment:.4e} {common - step / 2:.5f}"]
-    lines = ["nerve-split model: sense offset and read-current spread",
+    lines = ["nerve-split model: read-current spread",
              header_text, f".include {netlist}",
-             f"VDD vdd 0 {vdd}",
-             f"VINT int 0 PWL({' '.join(top)})",
-             f"VINB inb 0 PWL({' '.join(bottom)})",
-             f"VSAE sae 0 PULSE(0 {vdd} {SENSE_DELAY:.4e} 50p 50p {half - 50e-12:.4e} {period:.4e})",
-             f"VWL wl 0 {vdd}", f"VRWL rwl 0 {vref}", f"VRS rs 0 {vdd}"]
+             f"VDD vdd 0 {vdd}", f"VWL wl 0 {vdd}", f"VRWL rwl 0 {vref}", f"VRS rs 0 {vdd}"]
     nodes = []
-    for copy in range(SENSE_COPIES):
-        lines += [f"XSA{copy} int inb sae outt{copy} outb{copy} vdd 0 ns_sense",
-                  f"XLT{copy} outt{copy} 0 cparasitic c=2f", f"XLB{copy} outb{copy} 0 cparasitic c=2f"]
-        nodes += [f"v(outt{copy})", f"v(outb{copy})"]
     for copy in range(CELL_COPIES):
         lines += [f"VC{copy} blc{copy} 0 {vdd - BITLINE_DROP / 2}", f"XC{copy} blc{copy} rs wl 0 vdd 0 ns_cell",
                   f".nodeset v(xc{copy}.q)=0 v(xc{copy}.qb)={vdd}",
                   f"VR{copy} blr{copy} 0 {vdd - BITLINE_DROP / 2}", f"XR{copy} blr{copy} rs rwl vdd 0 ns_refcell"]
         nodes += [f"i(vc{copy})", f"i(vr{copy})"]
-    stop = len(steps) * period
-    lines += [".save v(sae) " + " ".join(nodes), f".tran 10p {stop:.4e} 0 50p",
-              control("run", "wrdata mismatch.txt v(sae) " + " ".join(nodes))]
+    lines += [".save " + " ".join(nodes), ".tran 10p 200p",
+              control("run", "wrdata mismatch.txt " + " ".join(nodes))]
     return "\n".join(lines)
 
 
-def sense_offsets(time, sae, outputs, vdd, steps=None):
-    """Input offset (V) of each sense amplifier from its decisions over the staircase.
-
-    outputs is [(OUTT, OUTB)]; OUTT falls when INT is the higher input, so a
-    decision of '1' means the differential cleared the offset. Each decision is
-    read just before SAE falls."""
-    steps = offset_steps() if steps is None else np.asarray(steps)
-    period = sense_period(vdd)
-    moments = [index * period + SENSE_DELAY + 0.9 * period / 2 for index in range(len(steps))]
-    if time[-1] < moments[-1] or np.interp(moments[0], time, sae) < vdd / 2:
-        raise BlockRunError("the offset run ends before its last decision")
-    offsets = []
-    for number, (outt, outb) in enumerate(outputs):
-        decisions, unresolved = [], 0
-        for moment in moments:
-            high_t, high_b = np.interp(moment, time, outt), np.interp(moment, time, outb)
-            # Next to its offset the latch may still be deciding; its sign stands.
-            unresolved += abs(high_t - high_b) < vdd / 2
-            decisions.append(bool(high_t < high_b))
-        if unresolved > UNRESOLVED:
-            raise BlockRunError(f"sense amplifier {number} left {unresolved} decisions unresolved")
-        flips = [index for index in range(1, len(decisions)) if decisions[index] != decisions[index - 1]]
-        if len(flips) != 1 or decisions[0] or not decisions[-1]:
-            raise BlockRunError(f"sense amplifier {number} does not flip once within +-{OFFSET_SPAN * 1e3:g} mV")
-        index = flips[0]
-        offsets.append(float((steps[index - 1] + steps[index]) / 2))
-    return np.array(offsets)
-
-
-def read_mismatch(folder, vdd):
-    wanted = ["v(sae)"] + [f"v(out{side}{copy})" for copy in range(SENSE_COPIES) for side in "tb"]
-    wanted += [f"i(v{kind}{copy})" for copy in range(CELL_COPIES) for kind in "cr"]
+def read_mismatch(folder):
+    wanted = [f"i(v{kind}{copy})" for copy in range(CELL_COPIES) for kind in "cr"]
     found = table(Path(folder) / "mismatch.txt", wanted)
-    time = found["scale"]
-    outputs = [(found[f"v(outt{copy})"], found[f"v(outb{copy})"]) for copy in range(SENSE_COPIES)]
-    offsets = sense_offsets(time, found["v(sae)"], outputs, vdd)
     cells = np.array([-float(np.median(found[f"i(vc{copy})"])) for copy in range(CELL_COPIES)])
     references = np.array([-float(np.median(found[f"i(vr{copy})"])) for copy in range(CELL_COPIES)])
     if np.any(cells <= 0) or np.any(references <= 0):
         raise BlockRunError("a cell of the mismatch run draws no read current")
-    return offsets, cells, references
+    return cells, references
+
+
+# ---------------------------------------------------------------- sense offset in place
+# benches/offset.sp bisects the sense amplifier's trip point in the column
+# with SAE from the replica path, one mismatch sample a run, and prints it
+# at the common mode of a read '0' and of a read '1'.
+
+OFFSET_DECK  = ROOT / "benches" / "offset.sp"
+OFFSET_NAMES = ("offset0_mv", "offset1_mv")
+OFFSET_SPAN  = 0.2            # V, the deck's bisection window
+
+
+def offset_deck(header, netlist, source=OFFSET_DECK):
+    if not Path(source).is_file():
+        raise BlockRunError(f"{source}: no offset bench")
+    lines = Path(source).read_text().splitlines()
+    if len(lines) < 2 or not any(line.strip().lower() == ".control" for line in lines):
+        raise BlockRunError(f"{source}: not an offset bench with a control block")
+    kept = [line for line in lines[1:] if not line.startswith(".include ../spice/")]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *kept]) + "\n"
+
+
+def read_offset_log(path):
+    """(trip point at read '0', at read '1') in V from one offset run's log.
+
+    Each name must be printed once, as ngspice prints a vector; a missing,
+    doubled or garbled line raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockRunError(f"{path}: no offset log")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split("=")
+        name = words[0].strip().lower()
+        if name not in OFFSET_NAMES:
+            continue
+        if name in found:
+            raise BlockRunError(f"{path}:{number}: {name} printed twice")
+        try:
+            value = float(words[1]) if len(words) == 2 else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value) or abs(value) * 1e-3 >= OFFSET_SPAN:
+            raise BlockRunError(f"{path}:{number}: {name} is not a trip point within +-{OFFSET_SPAN * 1e3:g} mV")
+        found[name] = value * 1e-3
+    missing = [name for name in OFFSET_NAMES if name not in found]
+    if missing:
+        raise BlockRunError(f"{path}: no {', '.join(missing)}")
+    return tuple(found[name] for name in OFFSET_NAMES)
+
+
+def run_offsets(folder, header_text, netlist, count=OFFSET_SAMPLES, run=None, source=OFFSET_DECK):
+    """Trip points (V) of count mismatch samples, seeds MISMATCH_SEED onwards, as rows (read '0', read '1')."""
+    run = run or run_deck
+    place = Path(folder) / "offset"
+    place.mkdir(exist_ok=True)
+    found = []
+    for sample in range(count):
+        header = place / f"header{sample}.spice"
+        header.write_text(mismatch_header(header_text, MISMATCH_SEED + sample))
+        log = run(place, f"offset{sample}", offset_deck(header, netlist, source))
+        found.append(read_offset_log(log))
+    return np.array(found)
 
 
 # ---------------------------------------------------------------- transistor bitline

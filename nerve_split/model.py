@@ -59,7 +59,10 @@ class Parameters:
     t_ref_00: float
     t_ref_01: float
     t_ref_11: float
-    sigma_offset: float      # sense amplifier input offset, rms
+    offset_mean0: float      # sense amplifier trip point V(BLT) - V(BLB), mean, at a read '0''s common mode
+    offset_mean1: float      # the same at a read '1''s common mode
+    sigma_offset0: float     # standard deviation of the trip point about its mean, read '0'
+    sigma_offset1: float     # the same, read '1'
     sigma_strobe: float      # SAE time after the word line, standard deviation
     sigma_cell: float        # relative spread of the data cell's read current
     sigma_ref: float         # relative spread of the reference cell's read current, code 00
@@ -69,7 +72,7 @@ class Parameters:
             if not math.isfinite(value):
                 raise ModelError(f"parameter {name} is not a finite number")
         positive = ["vdd", "cell_k", "cell_alpha", "ref_k", "ref_alpha", "cap_top", "cap_bottom",
-                    "t_strobe", "t_cell", "t_ref_10", "t_ref_00", "t_ref_01", "t_ref_11", "sigma_offset"]
+                    "t_strobe", "t_cell", "t_ref_10", "t_ref_00", "t_ref_01", "t_ref_11", "sigma_offset0", "sigma_offset1"]
         for name in positive:
             if not getattr(self, name) > 0:
                 raise ModelError(f"parameter {name} must be positive")
@@ -143,10 +146,16 @@ WORST_READ1 = (HALF_ROWS, 0)
 
 @dataclass
 class Read:
-    """Mean differential at SAE (V, positive is a correct read) and its standard deviation."""
+    """One read at SAE: bitline differential, its margin at the latch, and their spreads (V).
 
+    difference is positive for a correct read. mean is the differential less
+    the latch's trip point in the read's direction, sigma the spread of mean,
+    and spread that of the bitlines alone (no offset, no kT/C)."""
+
+    difference: float
     mean: float
     sigma: float
+    spread: float
 
     @property
     def margin(self):
@@ -170,7 +179,10 @@ def read(parameters, bit, code, top=True, pattern=None):
 
     t_cell and t_ref are the times at full current that carry each cell's
     charge from its line's rise to SAE, and t is the word line's half-swing
-    to SAE's.
+    to SAE's. The latch decides V(BLT) - V(BLB) against its trip point
+    V_os at the read's common mode, so the margin is diff - V_os where a
+    correct read makes BLT the higher line (read '1' on top, read '0' below)
+    and diff + V_os otherwise.
     """
     p = parameters
     data_cap, ref_cap = (p.cap_top, p.cap_bottom) if top else (p.cap_bottom, p.cap_top)
@@ -182,18 +194,23 @@ def read(parameters, bit, code, top=True, pattern=None):
     data_drop = data_leakers * p.leak * p.t_strobe / data_cap
     if bit == 0:
         data_drop += swing(i_cell, p.t_cell, data_cap, p.cell_lambda)
-    mean = data_drop - ref_drop if bit == 0 else ref_drop - data_drop
+    difference = data_drop - ref_drop if bit == 0 else ref_drop - data_drop
 
-    # Spread: offset, current mismatch, strobe timing and kT/C of both bitlines
+    # Latch trip point at the read's common mode
+    trip, sigma_offset = (p.offset_mean1, p.sigma_offset1) if bit else (p.offset_mean0, p.sigma_offset0)
+    blt_higher = (bit == 1) == top
+    mean = difference - trip if blt_higher else difference + trip
+
+    # Spread: current mismatch and strobe timing on the bitlines, then offset and kT/C
     ref_spread = reference_spread(p, code) * i_ref * t_ref / ref_cap
     rate = i_ref / ref_cap
-    variance = p.sigma_offset ** 2 + ref_spread ** 2
+    bitlines = ref_spread ** 2
     if bit == 0:
-        variance += (p.sigma_cell * i_cell * p.t_cell / data_cap) ** 2
+        bitlines += (p.sigma_cell * i_cell * p.t_cell / data_cap) ** 2
         rate = i_cell / data_cap - rate
-    variance += (rate * p.sigma_strobe) ** 2
-    variance += BOLTZMANN * (p.temp + 273.15) * (1.0 / data_cap + 1.0 / ref_cap)
-    return Read(mean, math.sqrt(variance))
+    bitlines += (rate * p.sigma_strobe) ** 2
+    variance = bitlines + sigma_offset ** 2 + BOLTZMANN * (p.temp + 273.15) * (1.0 / data_cap + 1.0 / ref_cap)
+    return Read(difference, mean, math.sqrt(variance), math.sqrt(bitlines))
 
 
 def worst_read(parameters, bit, code):
@@ -294,7 +311,7 @@ class FunctionalMemory:
 # ---------------------------------------------------------------- fitting
 
 def fit(vdd, temp, currents, caps, strobe, code_lines, strobes, offsets, cells, references):
-    """Parameters from the block runs of one corner and supply."""
+    """Parameters from the block runs of one corner and supply; offsets as rows (read '0', read '1')."""
     wordline = currents.wordline
     cell = blockruns.fit_alpha_power(wordline, currents.cell_high, vdd)
     ref = blockruns.fit_alpha_power(wordline, currents.reference_high, vdd)
@@ -323,6 +340,9 @@ def fit(vdd, temp, currents, caps, strobe, code_lines, strobes, offsets, cells, 
     t_ref = {code: anchor + shifted[code] - shifted[NOMINAL] for code in CODES}
 
     delays = np.array([found.delay for found in strobes])
+    offsets = np.asarray(offsets, float)
+    if offsets.ndim != 2 or offsets.shape[1] != 2 or offsets.shape[0] < 2:
+        raise ModelError("the offset samples must be rows of (read '0', read '1'), two rows at least")
     return Parameters(
         vdd=vdd, temp=temp, foot=currents.foot,
         cell_k=cell[0], cell_vt=cell[1], cell_alpha=cell[2],
@@ -333,7 +353,8 @@ def fit(vdd, temp, currents, caps, strobe, code_lines, strobes, offsets, cells, 
         cap_top=caps[0], cap_bottom=caps[1],
         t_strobe=strobe.delay, t_cell=t_cell,
         t_ref_10=t_ref["10"], t_ref_00=t_ref["00"], t_ref_01=t_ref["01"], t_ref_11=t_ref["11"],
-        sigma_offset=float(np.sqrt(np.mean(np.square(offsets)))),
+        offset_mean0=float(np.mean(offsets[:, 0])), offset_mean1=float(np.mean(offsets[:, 1])),
+        sigma_offset0=float(np.std(offsets[:, 0], ddof=1)), sigma_offset1=float(np.std(offsets[:, 1], ddof=1)),
         sigma_strobe=float(np.std(delays, ddof=1)) if delays.size > 1 else 0.0,
         sigma_cell=float(np.std(cells, ddof=1) / np.mean(cells)),
         sigma_ref=float(np.std(references, ddof=1) / np.mean(references)),
@@ -346,7 +367,7 @@ def bench_differentials(parameters, code=NOMINAL):
     for _moment, address, word in sequence.expected_reads(*_bench_sequence()):
         bit = word & 1
         pattern = leakers(sequence.BITLINE_MEMORY, address)
-        found[bit].append(read(parameters, bit, code, address < HALF_ROWS, pattern).mean)
+        found[bit].append(read(parameters, bit, code, address < HALF_ROWS, pattern).difference)
     return min(found[0]), min(found[1])
 
 
@@ -415,7 +436,7 @@ def bench():
     strobe, loaded = blockruns.read_strobes(folder, vdd, 2)
     code_lines = blockruns.read_code_lines(folder, loaded.fire)
 
-    # Mismatch runs, fixed seed
+    # Mismatch runs, fixed seeds
     mismatch = blockruns.mismatch_header(header.read_text())
     jitter = folder / "jitter"
     jitter.mkdir(exist_ok=True)
@@ -424,7 +445,8 @@ def bench():
     strobes = blockruns.read_strobes(jitter, vdd, blockruns.STROBE_COPIES)
     nominal_vref = currents.foot + TAPS[NOMINAL] / UNITS * (vdd - currents.foot)
     run(folder, "mismatch", blockruns.mismatch_deck(mismatch, netlist, vdd, nominal_vref))
-    offsets, cells, references = blockruns.read_mismatch(folder, vdd)
+    cells, references = blockruns.read_mismatch(folder)
+    offsets = blockruns.run_offsets(folder, header.read_text(), netlist)
 
     parameters = fit(vdd, temp, currents, caps, strobe, code_lines, strobes, offsets, cells, references)
     write_parameters([parameters], folder / "model_params.toml", "the model bench (nerve_split/model.py bench)")
@@ -463,7 +485,10 @@ def bench():
         "cap_ff":            min(parameters.cap_top, parameters.cap_bottom) * 1e15,
         "strobe_ps":         parameters.t_strobe * 1e12,
         "jitter_ps":         parameters.sigma_strobe * 1e12,
-        "offset_mv":         parameters.sigma_offset * 1e3,
+        "offset0_mv":        parameters.offset_mean0 * 1e3,
+        "offset1_mv":        parameters.offset_mean1 * 1e3,
+        "offset_sigma0_mv":  parameters.sigma_offset0 * 1e3,
+        "offset_sigma1_mv":  parameters.sigma_offset1 * 1e3,
     }
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")

@@ -21,7 +21,8 @@ def linear_cells(**changes):
                   leak=0.0, cap_top=100e-15, cap_bottom=100e-15,
                   t_strobe=400e-12, t_cell=300e-12,
                   t_ref_10=350e-12, t_ref_00=350e-12, t_ref_01=350e-12, t_ref_11=350e-12,
-                  sigma_offset=10e-3, sigma_strobe=0.0, sigma_cell=0.0, sigma_ref=0.0)
+                  offset_mean0=0.0, offset_mean1=0.0, sigma_offset0=10e-3, sigma_offset1=10e-3,
+                  sigma_strobe=0.0, sigma_cell=0.0, sigma_ref=0.0)
     values.update(changes)
     return model.Parameters(**values).check()
 
@@ -93,19 +94,52 @@ def test_leakers_of_the_bitline_bench():
 
 
 def test_spread_adds_in_quadrature():
-    p = linear_cells(sigma_offset=3e-3, sigma_strobe=10e-12, sigma_ref=0.05)
+    p = linear_cells(sigma_offset0=7e-3, sigma_offset1=3e-3, sigma_strobe=10e-12, sigma_ref=0.05)
     i_ref = 40e-6 * model.tap_voltage(p, "00")
     thermal = model.BOLTZMANN * 300.15 * 2 / 100e-15
     expected = math.sqrt(3e-3 ** 2 + (i_ref / 100e-15 * 10e-12) ** 2 + (0.05 * i_ref * 350e-12 / 100e-15) ** 2 + thermal)
     assert model.read(p, 1, "00").sigma == pytest.approx(expected, rel=1e-9)
+    bitlines = math.sqrt((i_ref / 100e-15 * 10e-12) ** 2 + (0.05 * i_ref * 350e-12 / 100e-15) ** 2)
+    assert model.read(p, 1, "00").spread == pytest.approx(bitlines, rel=1e-9)
+
+
+def test_each_read_takes_the_offset_sigma_of_its_common_mode():
+    p = linear_cells(sigma_offset0=30e-3, sigma_offset1=5e-3)
+    thermal = model.BOLTZMANN * 300.15 * 2 / 100e-15
+    assert model.read(p, 0, "00").sigma == pytest.approx(math.sqrt(30e-3 ** 2 + thermal))
+    assert model.read(p, 1, "00").sigma == pytest.approx(math.sqrt(5e-3 ** 2 + thermal))
+
+
+def test_trip_point_against_the_line_that_must_be_higher():
+    # A trip point of +20 mV at read '1' and -30 mV at read '0' (V(BLT) - V(BLB))
+    p = linear_cells(offset_mean0=-30e-3, offset_mean1=20e-3)
+    for bit in (0, 1):
+        for top in (True, False):
+            found = model.read(p, bit, "00", top, pattern=(0, 0))
+            trip = 20e-3 if bit else -30e-3
+            blt_higher = (bit == 1) == top
+            assert found.mean == pytest.approx(found.difference - trip if blt_higher else found.difference + trip)
+    # read '1' on BLT loses 20 mV, on BLB gains it; read '0' on BLT loses 30 mV, on BLB gains it
+    assert model.read(p, 1, "00", True).mean == pytest.approx(model.read(p, 1, "00", True).difference - 0.020)
+    assert model.read(p, 1, "00", False).mean == pytest.approx(model.read(p, 1, "00", False).difference + 0.020)
+    assert model.read(p, 0, "00", True).mean == pytest.approx(model.read(p, 0, "00", True).difference - 0.030)
+    assert model.read(p, 0, "00", False).mean == pytest.approx(model.read(p, 0, "00", False).difference + 0.030)
 
 
 def test_failure_probability_of_a_known_margin():
-    assert model.Read(0.03, 0.01).p_fail == pytest.approx(1.3499e-3, rel=1e-3)
-    assert model.Read(-0.01, 0.01).p_fail == pytest.approx(0.8413, rel=1e-3)
+    assert model.Read(0.05, 0.03, 0.01, 0.005).p_fail == pytest.approx(1.3499e-3, rel=1e-3)
+    assert model.Read(0.01, -0.01, 0.01, 0.005).p_fail == pytest.approx(0.8413, rel=1e-3)
 
 
 # ---------------------------------------------------------------- worst picks
+
+def test_worst_half_from_the_trip_point_in_both_orders():
+    # A trip point against read '1' on BLT makes the top half the worse for read '1'; its mirror the bottom.
+    against_top, against_bottom = linear_cells(offset_mean1=25e-3), linear_cells(offset_mean1=-25e-3)
+    assert model.worst_read(against_top, 1, "00").mean == pytest.approx(model.read(against_top, 1, "00", True).mean)
+    assert model.worst_read(against_bottom, 1, "00").mean == pytest.approx(model.read(against_bottom, 1, "00", False).mean)
+    assert model.worst_read(against_top, 1, "00").mean == pytest.approx(model.worst_read(against_bottom, 1, "00").mean)
+
 
 def test_worst_half_in_both_orders():
     one, other = linear_cells(cap_top=80e-15, cap_bottom=120e-15), linear_cells(cap_top=120e-15, cap_bottom=80e-15)
@@ -129,7 +163,7 @@ def test_chosen_code_balances_the_reads():
 
 
 def test_failure_moves_with_code_in_opposite_directions():
-    p = linear_cells(sigma_offset=25e-3)
+    p = linear_cells(sigma_offset0=25e-3, sigma_offset1=25e-3)
     order = ("10", "00", "01", "11")
     read0 = [model.read_failure(1.2, code, p)[0] for code in order]
     read1 = [model.read_failure(1.2, code, p)[1] for code in order]
@@ -190,7 +224,7 @@ def test_missing_or_garbled_block_runs_raise(tmp_path):
     with pytest.raises(blockruns.BlockRunError):
         blockruns.read_strobes(tmp_path, 1.2, 1)
     with pytest.raises(blockruns.BlockRunError):
-        blockruns.read_mismatch(tmp_path, 1.2)
+        blockruns.read_mismatch(tmp_path)
 
 
 def test_alpha_power_fit_recovers_a_known_law():
@@ -217,30 +251,66 @@ def test_effective_time_of_a_step_and_a_ramp():
     assert blockruns.effective_time(time, ramp, sweep_v, sweep_i, 1.2e-4) == pytest.approx(0.8e-9, rel=1e-3)
 
 
-def staircase(offsets, vdd=1.2):
-    """OUTT and OUTB of sense amplifiers with the given offsets over the offset run."""
-    steps = blockruns.offset_steps()
-    time = np.arange(0, len(steps) * blockruns.SENSE_PERIOD, 10e-12)
-    index = np.minimum((time // blockruns.SENSE_PERIOD).astype(int), len(steps) - 1)
-    sae = np.where(time % blockruns.SENSE_PERIOD > blockruns.SENSE_DELAY, vdd, 0.0)
-    outputs = []
-    for offset in offsets:
-        one = steps[index] > offset
-        outputs.append((np.where(one, 0.0, vdd), np.where(one, vdd, 0.0)))
-    return time, sae, outputs
+def offset_log(path, *lines):
+    path.write_text("\n".join(["Circuit: nerve-split offset bench", "", *lines]) + "\n")
+    return path
 
 
-def test_sense_offsets_keep_their_sign():
-    time, sae, outputs = staircase([0.010, -0.030])
-    found = blockruns.sense_offsets(time, sae, outputs, 1.2)
-    assert found[0] == pytest.approx(0.010, abs=blockruns.OFFSET_STEP)
-    assert found[1] == pytest.approx(-0.030, abs=blockruns.OFFSET_STEP)
+def test_offset_log_known_answer(tmp_path):
+    log = offset_log(tmp_path / "offset.log", "offset0_mv = -1.23450e+01", "offset1_mv = 4.350000e+01")
+    assert blockruns.read_offset_log(log) == pytest.approx((-12.345e-3, 43.5e-3))
 
 
-def test_sense_offset_out_of_span_raises():
-    time, sae, outputs = staircase([0.5])
+@pytest.mark.parametrize("lines", [
+    ["offset0_mv = -1.23450e+01"],
+    ["offset1_mv = 4.350000e+01"],
+    [],
+    ["offset0_mv = -1.2x450e+01", "offset1_mv = 4.350000e+01"],
+    ["offset0_mv = nan", "offset1_mv = 4.350000e+01"],
+    ["offset0_mv = ", "offset1_mv = 4.350000e+01"],
+    ["offset0_mv = 1.0e+00", "offset1_mv = 4.350000e+01", "offset1_mv = 4.350000e+01"],
+    ["offset0_mv = 2.5e+02", "offset1_mv = 4.350000e+01"],
+])
+def test_offset_log_missing_or_garbled_raises(tmp_path, lines):
     with pytest.raises(blockruns.BlockRunError):
-        blockruns.sense_offsets(time, sae, outputs, 1.2)
+        blockruns.read_offset_log(offset_log(tmp_path / "offset.log", *lines))
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.read_offset_log(tmp_path / "none.log")
+
+
+def test_offset_runs_take_one_seed_a_sample(tmp_path):
+    header = ".lib /kit/cornerMOSlv.lib mos_tt\n.option seed=1 method=trap\n.param vdd=1.2\n"
+    seen = []
+
+    def run(place, name, text):
+        title, included_header, included_netlist = text.splitlines()[:3]
+        seen.append((Path(included_header.split()[1]).read_text(), included_netlist, title))
+        index = len(seen) - 1
+        return offset_log(place / f"{name}.log", f"offset0_mv = {-10.0 - index}", f"offset1_mv = {20.0 + 2 * index}")
+
+    deck = tmp_path / "offset.sp"
+    deck.write_text("offset title\n.control\nprint offset0_mv offset1_mv\n.endc\n.end\n")
+    found = blockruns.run_offsets(tmp_path, header, "/cells.spice", count=3, run=run, source=deck)
+    assert found == pytest.approx(np.array([[-10e-3, 20e-3], [-11e-3, 22e-3], [-12e-3, 24e-3]]))
+    seeds = [text.split("seed=")[1].split()[0] for text, _netlist, _title in seen]
+    assert seeds == [str(blockruns.MISMATCH_SEED + index) for index in range(3)]
+    assert all("mos_tt_mismatch" in text for text, _netlist, _title in seen)
+    assert all(netlist == ".include /cells.spice" for _text, netlist, _title in seen)
+
+
+def test_offset_deck_includes_header_and_netlist_after_its_title(tmp_path):
+    source = tmp_path / "offset.sp"
+    source.write_text("offset title\n.include ../spice/ns_sense.sp\nVDD vdd 0 {vdd}\n.control\nprint offset0_mv\n.endc\n.end\n")
+    lines = blockruns.offset_deck("/h.spice", "/c.spice", source).splitlines()
+    assert lines[:4] == ["offset title", ".include /h.spice", ".include /c.spice", "VDD vdd 0 {vdd}"]
+    with pytest.raises(blockruns.BlockRunError):
+        blockruns.offset_deck("/h.spice", "/c.spice", tmp_path / "missing.sp")
+
+
+def test_samples_resolve_sigma_to_ten_percent():
+    for count in (blockruns.OFFSET_SAMPLES, blockruns.CELL_COPIES):
+        assert blockruns.sigma_error(count) < 0.1
+    assert blockruns.sigma_error(51) >= 0.1
 
 
 def test_mismatch_header():
@@ -272,7 +342,7 @@ def march(memory):
 
 
 def test_functional_memory_is_reproducible():
-    p = linear_cells(sigma_offset=40e-3)
+    p = linear_cells(sigma_offset0=40e-3, sigma_offset1=40e-3)
     first, second = model.FunctionalMemory(params=p, seed=5), model.FunctionalMemory(params=p, seed=5)
     assert [march(first)] == [march(second)] and first.injected == second.injected > 0
     other = model.FunctionalMemory(params=p, seed=6)
@@ -281,7 +351,7 @@ def test_functional_memory_is_reproducible():
 
 
 def test_injection_rate_matches_the_failure_probability():
-    p = linear_cells(sigma_offset=60e-3)
+    p = linear_cells(sigma_offset0=60e-3, sigma_offset1=60e-3)
     memory = model.FunctionalMemory(params=p, seed=3)
     p0, p1 = memory.p_read0, memory.p_read1
     assert 0.01 < p0 < 0.5 and 0.01 < p1 < 0.5
