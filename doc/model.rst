@@ -141,13 +141,18 @@ margins linearly between those supplies and refuses a supply outside them.
 3. Agreement with the transistors
 =================================
 
-The bench prints ``model.bl_diff_error_pct``, the worse of read '0' and read
-'1' of the model's differential against the transistor slice's, in percent
-of the transistor figure. The model is evaluated for the bitline bench's own
-reads and stored pattern at code 00. The table lists the runs
-of ``signoff sim signoff/nerve_split.toml model --corner X`` on the final
-taps. The transistor figures are from the extracted column, the model's
-parameters from schematic cells and the extracted column's capacitance.
+The bench prints ``model.bl_diff_error_pct``, the largest error
+|model - transistor| / transistor over the paired reads, in percent. The
+transistor slice of the bitline bench runs twice, at code 00 and at code 11
+(MC0 and MC1 high, the tap farthest from the nominal one), and each of its
+four reads (read '0' and read '1' in each half) is paired with the model's
+read of the same address and stored pattern at the same code. Each pair's
+error is printed as ``error_<code>_a<address>_pct`` beside the two
+differentials (``model_...`` and ``tran_..._mv``). The tables below are from
+before this change and give the worse of read '0' and read '1' of the
+minimum differentials at code 00. The transistor figures are from the
+extracted column, the model's parameters from schematic cells and the
+extracted column's capacitance.
 
 ======  =======  ====  ==========  ==========  ==========  ==========  =======  ====  ==========  ==========
 Corner  VDD (V)  T(C)  Model       Transistor  Model       Transistor  Error    Code  p_fail '0'  p_fail '1'

@@ -422,13 +422,16 @@ def run_offsets(folder, header_text, netlist, count=OFFSET_SAMPLES, run=None, so
 TRANSISTOR_STOP = sequence.rising_edge(4) + 0.5e-9
 
 
-def transistor_deck(header, netlist):
+def transistor_deck(header, netlist, stimulus=None):
+    """The bitline bench on header and netlist, with stimulus in place of its own (for another margin code)."""
     source = (ROOT / "benches" / "bitline.sp").read_text().splitlines()
     lines = [source[0], f".include {header}", f".include {netlist}"]
     for line in source[1:]:
         if line.startswith(".include ../spice/"):
             continue
-        if line.startswith(".include stimulus/"):
+        if line.startswith(".include stimulus/bitline.sp") and stimulus is not None:
+            line = f".include {stimulus}"
+        elif line.startswith(".include stimulus/"):
             line = f".include {ROOT / 'benches' / line.split()[1]}"
         if line.startswith(".tran"):
             line = f".tran 0.1n {TRANSISTOR_STOP * 1e9:g}n 0 0.5n"

@@ -361,29 +361,37 @@ def fit(vdd, temp, currents, caps, strobe, code_lines, strobes, offsets, cells, 
     ).check()
 
 
-def bench_differentials(parameters, code=NOMINAL):
-    """Model (diff0, diff1) for the bitline bench's reads and stored pattern."""
-    found = {0: [], 1: []}
-    for _moment, address, word in sequence.expected_reads(*_bench_sequence()):
-        bit = word & 1
-        pattern = leakers(sequence.BITLINE_MEMORY, address)
-        found[bit].append(read(parameters, bit, code, address < HALF_ROWS, pattern).difference)
-    return min(found[0]), min(found[1])
+# The transistor slice runs at the nominal code and at the code whose tap
+# lies farthest from it, so the per-code reference timing is compared too.
+OUTER = "11"
+AGREEMENT_CODES = (NOMINAL, OUTER)
 
 
-def agreement_error(modelled, measured):
-    """Worse of read '0' and read '1' of |model - transistor| / transistor, in percent."""
-    errors = []
-    for model_value, transistor_value in zip(modelled, measured, strict=True):
-        if not transistor_value > 0:
-            raise ModelError("the transistor differential must be positive to be compared")
-        errors.append(abs(model_value - transistor_value) / transistor_value * 100)
-    return max(errors)
-
-
-def _bench_sequence():
+def bench_sequence():
     make, memory = sequence.SEQUENCES["bitline"]
     return make(), memory
+
+
+def bench_reads(parameters, code):
+    """{address: Read} for the bitline bench's reads and stored pattern."""
+    cycles, memory = bench_sequence()
+    found = {}
+    for _moment, address, word in sequence.expected_reads(cycles, memory):
+        pattern = leakers(memory, address)
+        found[address] = read(parameters, word >> bitline.BIT & 1, code, address < HALF_ROWS, pattern)
+    return found
+
+
+def paired_errors(modelled, measured):
+    """{read: |model - transistor| / transistor in percent} over reads present in both."""
+    if set(modelled) != set(measured):
+        raise ModelError("the model and the transistor slice do not hold the same reads")
+    errors = {}
+    for key, transistor in measured.items():
+        if not transistor > 0:
+            raise ModelError(f"read {key}: the transistor differential must be positive to be compared")
+        errors[key] = abs(modelled[key] - transistor) / transistor * 100
+    return errors
 
 
 # ---------------------------------------------------------------- parameter table
@@ -451,33 +459,30 @@ def bench():
     parameters = fit(vdd, temp, currents, caps, strobe, code_lines, strobes, offsets, cells, references)
     write_parameters([parameters], folder / "model_params.toml", "the model bench (nerve_split/model.py bench)")
 
-    # Transistor bitline
-    run(folder, "bitline", blockruns.transistor_deck(header, netlist))
-    cycles, memory = _bench_sequence()
-    table = blockruns.table(folder / "bitline.txt", ["v(vdd)", "v(q0)", "v(xdut.sae)", "v(xdut.blt0)", "v(xdut.blb0)"])
-    try:
-        measured = bitline.figures(bitline.sense_points(table, cycles, memory))
-    except WaveformError as error:
-        raise ModelError(f"transistor bitline: {error}") from error
-    tran0, tran1 = measured["diff0_mv"] * 1e-3, measured["diff1_mv"] * 1e-3
-    if tran0 <= 0 or tran1 <= 0:
-        raise ModelError("the transistor bitline reads wrong, so no agreement can be formed")
+    # Transistor bitline, read by read
+    measured, modelled = {}, {}
+    for code in AGREEMENT_CODES:
+        for address, difference in transistor_reads(folder / f"code{code}", header, netlist, code).items():
+            measured[code, address] = difference
+        for address, found in bench_reads(parameters, code).items():
+            modelled[code, address] = found.difference
+    errors = paired_errors(modelled, measured)
 
-    model0, model1 = bench_differentials(parameters)
     code = choose_code(parameters)
     read0, read1 = reads(parameters, NOMINAL)
-    error = agreement_error((model0, model1), (tran0, tran1))
     figures = {
-        "bl_diff_error_pct": error,
+        "bl_diff_error_pct": max(errors.values()),
         "code":              CODE_NUMBER[code],
         "p_fail0":           read0.p_fail,
         "p_fail1":           read1.p_fail,
         "margin0_sigma":     read0.margin,
         "margin1_sigma":     read1.margin,
-        "bl_diff0_mv":       model0 * 1e3,
-        "bl_diff1_mv":       model1 * 1e3,
-        "tran_diff0_mv":     tran0 * 1e3,
-        "tran_diff1_mv":     tran1 * 1e3,
+    }
+    for (code, address), error in errors.items():
+        figures[f"error_{code}_a{address}_pct"] = error
+        figures[f"model_{code}_a{address}_mv"] = modelled[code, address] * 1e3
+        figures[f"tran_{code}_a{address}_mv"] = measured[code, address] * 1e3
+    figures.update({
         "cell_ua":           cell_current(parameters) * 1e6,
         "ref_ua":            reference_current(parameters, NOMINAL) * 1e6,
         "vref_mv":           tap_voltage(parameters, NOMINAL) * 1e3,
@@ -489,9 +494,25 @@ def bench():
         "offset1_mv":        parameters.offset_mean1 * 1e3,
         "offset_sigma0_mv":  parameters.sigma_offset0 * 1e3,
         "offset_sigma1_mv":  parameters.sigma_offset1 * 1e3,
-    }
+    })
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+
+
+def transistor_reads(folder, header, netlist, code):
+    """{address: differential V} of the bitline bench's slice at one margin code."""
+    folder.mkdir(exist_ok=True)
+    cycles, memory = bench_sequence()
+    stimulus = folder / "stimulus.sp"
+    stimulus.write_text(sequence.stimulus("bitline", cycles, CODE_NUMBER[code]))
+    blockruns.run_deck(folder, "bitline", blockruns.transistor_deck(header, netlist, stimulus))
+    table = blockruns.table(folder / "bitline.txt", ["v(vdd)", "v(q0)", "v(xdut.sae)", "v(xdut.blt0)", "v(xdut.blb0)"])
+    try:
+        points = bitline.sense_points(table, cycles, memory)
+    except WaveformError as error:
+        raise ModelError(f"transistor bitline at code {code}: {error}") from error
+    addresses = [address for _moment, address, _word in sequence.expected_reads(cycles, memory)]
+    return {address: difference for address, (_bit, difference, _low, _out) in zip(addresses, points, strict=True)}
 
 
 def main(argv):

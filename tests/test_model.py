@@ -148,11 +148,49 @@ def test_worst_half_in_both_orders():
         assert model.worst_read(one, bit, "00").margin == min(model.read(one, bit, "00", top).margin for top in (True, False))
 
 
-def test_agreement_takes_the_worse_read_in_both_orders():
-    assert model.agreement_error((0.110, 0.190), (0.100, 0.200)) == pytest.approx(10.0)
-    assert model.agreement_error((0.195, 0.090), (0.200, 0.100)) == pytest.approx(10.0)
+def test_agreement_takes_the_worst_paired_read_in_both_orders():
+    transistor = {("00", 3): 0.100, ("00", 4): 0.200, ("11", 3): 0.050, ("11", 4): 0.250}
+    one = {("00", 3): 0.110, ("00", 4): 0.190, ("11", 3): 0.051, ("11", 4): 0.250}
+    other = {("00", 3): 0.101, ("00", 4): 0.190, ("11", 3): 0.045, ("11", 4): 0.250}
+    errors = model.paired_errors(one, transistor)
+    assert errors[("00", 3)] == pytest.approx(10.0) and errors[("00", 4)] == pytest.approx(5.0)
+    assert max(errors.values()) == pytest.approx(10.0)
+    assert max(model.paired_errors(other, transistor).values()) == pytest.approx(10.0)
+    # An error in one half is not hidden by a smaller differential in the other
+    hidden = {("00", 3): 0.100, ("00", 4): 0.240, ("11", 3): 0.050, ("11", 4): 0.250}
+    assert max(model.paired_errors(hidden, transistor).values()) == pytest.approx(20.0)
+
+
+def test_agreement_refuses_unpaired_or_wrong_reads():
     with pytest.raises(model.ModelError):
-        model.agreement_error((0.1, 0.1), (0.1, 0.0))
+        model.paired_errors({("00", 3): 0.1}, {("00", 3): 0.1, ("00", 4): 0.1})
+    with pytest.raises(model.ModelError):
+        model.paired_errors({("00", 3): 0.1}, {("00", 3): -0.02})
+
+
+def test_bench_reads_follow_the_bitline_bench():
+    p = linear_cells(cap_top=80e-15, cap_bottom=120e-15, leak=1e-9)
+    found = model.bench_reads(p, "00")
+    assert sorted(found) == [3, 4, 11, 12]
+    memory = sequence.BITLINE_MEMORY
+    for address, bit in ((3, 0), (4, 1), (11, 0), (12, 1)):
+        top = address < 8
+        expected = model.read(p, bit, "00", top, pattern=model.leakers(memory, address))
+        assert found[address].difference == pytest.approx(expected.difference)
+    # A top read '1' discharges the larger bottom half, so its differential is the smaller
+    assert found[4].difference < found[12].difference
+
+
+def test_transistor_deck_takes_the_outer_code_stimulus(tmp_path):
+    cycles, _memory = model.bench_sequence()
+    stimulus = tmp_path / "stimulus.sp"
+    stimulus.write_text(sequence.stimulus("bitline", cycles, model.CODE_NUMBER[model.OUTER]))
+    text = blockruns.transistor_deck(tmp_path / "header.spice", tmp_path / "cells.spice", stimulus)
+    assert f".include {stimulus}" in text and "stimulus/bitline.sp" not in text
+    assert "bitline_array.sp" in text
+    assert "VMC0 SMC0 0 {vdd}" in stimulus.read_text() and "VMC1 SMC1 0 {vdd}" in stimulus.read_text()
+    nominal = blockruns.transistor_deck(tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert str(blockruns.ROOT / "benches" / "stimulus" / "bitline.sp") in nominal
 
 
 def test_chosen_code_balances_the_reads():
