@@ -21,14 +21,18 @@ plots-layout: layout
 	$(PYTHON_EXE) layout/plot.py build/gds doc
 
 # ---------------------------------------------------------------- read-failure model
-# The model bench at typical over the supply grid; each run leaves its fitted
-# parameters, and collect merges them into the committed table.
+# The model bench at typical over the supply grid and at the other corners
+# on their own conditions; each run leaves its fitted parameters, and
+# collect writes one committed table a corner.
 MODEL_SUPPLIES := 0.8,0.9,1.0,1.08,1.2,1.32
+MODEL_CORNERS  := slow,fast,sf,fs
 MODEL_RUNS     := build/model-params
 
 model-params:
-	signoff sim $(CONFIG) model --corner typ --at vdd=$(MODEL_SUPPLIES) -j 2 --out $(MODEL_RUNS)
-	$(PYTHON) -m nerve_split.model collect nerve_split/model_typ.toml $(MODEL_RUNS)
+	rm -rf $(MODEL_RUNS)
+	signoff sim $(CONFIG) model --corner typ --at vdd=$(MODEL_SUPPLIES) -j 2 --out $(MODEL_RUNS)/typ
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out $(MODEL_RUNS)/corners
+	$(PYTHON) -m nerve_split.model collect nerve_split $(MODEL_RUNS)
 
 plots-model:
 	$(PYTHON) -m nerve_split.modelplot doc/model_failure.png

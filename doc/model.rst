@@ -148,7 +148,23 @@ transistor slice of the bitline bench runs twice, at code 00 and at code 11
 four reads (read '0' and read '1' in each half) is paired with the model's
 read of the same address and stored pattern at the same code. Each pair's
 error is printed as ``error_<code>_a<address>_pct`` beside the two
-differentials (``model_...`` and ``tran_..._mv``). The tables below are from
+differentials (``model_...`` and ``tran_..._mv``).
+
+The spread is compared through committed tables. ``make model-params``
+writes one parameter table a corner (``nerve_split/model_<corner>.toml``:
+typical over the supply grid, the other corners at their own supply and
+temperature). The model bench prints ``model.table_error_pct``, the largest
+move of any read (every code, bit and half) of its own fit from the table's
+point at its corner, as a share of the table's sigma for the read's mean and
+sigma and of the table's bitline spread for that spread, and the row
+``model_table`` holds it to 10 %. The bitline bench's post script divides
+each read's differential by the table's bitline spread s of the same read
+(``bitline.diff_a<address>_norm``), so that the sigma of that figure over
+the bench's 24 mismatch samples is the bench's spread over the model's. The
+rows ``model_spread_*`` hold each of the four reads between 0.55 and 1.5,
+about three standard errors of a sigma from 24 samples (15 %) either side of
+1, which a factor of 2 in any spread leaves. The bench's transient carries
+neither the sense offset nor kT/C, so s leaves both out. The tables below are from
 before this change and give the worse of read '0' and read '1' of the
 minimum differentials at code 00. The transistor figures are from the
 extracted column, the model's parameters from schematic cells and the

@@ -73,6 +73,26 @@ def figures(points):
             "low_input_mv": min(low for _bit, _difference, low, _out in points) * 1e3, "wrong_reads": wrong}
 
 
+def spread_figures(points, cycles, memory, environment=os.environ):
+    """Each read's differential over the model's spread of it, from the committed table at the run's corner.
+
+    Their sigma over the mismatch samples is the bench's spread over the
+    model's. Without a committed point there are none, and a row that reads
+    them fails."""
+    from . import model
+
+    try:
+        parameters = model.committed_point(environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_VDD"]),
+                                           float(environment["SIGNOFF_TEMP"]))
+    except (KeyError, ValueError, model.ModelError) as error:
+        print(f"bitline: no model spread to scale by ({error})", file=sys.stderr)
+        return {}
+    spreads = model.bench_reads(parameters, model.NOMINAL)
+    addresses = [address for _moment, address, _word in sequence.expected_reads(cycles, memory)]
+    return {f"diff_a{address}_norm": difference / spreads[address].spread
+            for address, (_bit, difference, _low, _out) in zip(addresses, points, strict=True)}
+
+
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     make, memory = sequence.SEQUENCES["bitline"]
@@ -82,8 +102,10 @@ def main(argv):
         lines = sorted({word_line(cycle.address) for cycle in cycles if cycle.operation != "idle"})
         table = read_table(folder / "bitline.txt",
                            ["v(vdd)", "v(q0)", "v(xdut.sae)", "v(xdut.blt0)", "v(xdut.blb0)", "v(xdut.pchb)", *lines])
-        found = figures(sense_points(table, cycles, memory))
+        points = sense_points(table, cycles, memory)
+        found = figures(points)
         found["pch_margin_ps"] = min(precharge_margins(table, cycles)) * 1e12
+        found.update(spread_figures(points, cycles, memory))
         return found
 
     return print_figures("bitline", compute)

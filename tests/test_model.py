@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nerve_split import blockruns, model, sequence
+from nerve_split import bitline, blockruns, model, sequence
 from nerve_split.vrefsettle import TAPS, UNITS
 
 CASES = Path(__file__).parent / "cases"
@@ -246,6 +246,95 @@ def test_missing_or_garbled_parameter_table_raises(tmp_path):
         model.load_parameters(CASES / "model_params_garbled.toml")
     with pytest.raises(model.ModelError):
         model.load_parameters(CASES / "model_params_missing.toml")
+
+
+# ---------------------------------------------------------------- committed tables
+
+def spread_cells(**changes):
+    values = dict(sigma_offset0=20e-3, sigma_offset1=15e-3, sigma_strobe=8e-12, sigma_cell=0.04, sigma_ref=0.05)
+    values.update(changes)
+    return linear_cells(**values)
+
+
+def test_committed_point_by_corner_supply_and_temperature(tmp_path):
+    path = tmp_path / "model_slow.toml"
+    model.write_parameters([spread_cells(vdd=1.08, temp=0.0)], path, "a test", "slow")
+    assert model.committed_point("slow", 1.08, 0.0, path).vdd == 1.08
+    for corner, vdd, temp in (("slow", 1.2, 0.0), ("slow", 1.08, 85.0), ("fast", 1.08, 0.0)):
+        with pytest.raises(model.ModelError):
+            model.committed_point(corner, vdd, temp, path)
+
+
+def test_every_committed_table_names_its_corner():
+    for path in sorted(model.PARAMETERS.parent.glob("model_*.toml")):
+        corner = path.stem.removeprefix("model_")
+        assert model.load_parameters(path, corner)
+
+
+def test_table_deviation_known_answers_in_both_orders():
+    base = spread_cells()
+    assert model.table_deviation(base, base) == 0.0
+    # read '1' moves by a tenth of its sigma, the same at every code without current spread
+    plain = linear_cells(sigma_offset1=15e-3)
+    sigma = model.read(plain, 1, "00", True).sigma
+    moved = linear_cells(sigma_offset1=15e-3, offset_mean1=0.1 * sigma)
+    assert model.table_deviation(moved, plain) == pytest.approx(10.0, rel=1e-6)
+    assert model.table_deviation(plain, moved) == pytest.approx(10.0, rel=1e-6)
+    # a factor of 2 in a current spread fails the tolerance either way round
+    for changed in (spread_cells(sigma_ref=0.10), spread_cells(sigma_cell=0.08), spread_cells(sigma_strobe=16e-12),
+                    spread_cells(sigma_offset0=40e-3)):
+        assert model.table_deviation(changed, base) > model.TABLE_TOLERANCE_PCT
+        assert model.table_deviation(base, changed) > model.TABLE_TOLERANCE_PCT
+
+
+def test_collect_writes_a_table_a_corner(tmp_path):
+    runs = tmp_path / "runs"
+    for name, corner, point in (("a", "typ", spread_cells(vdd=1.2)), ("b", "typ", spread_cells(vdd=0.9)),
+                                ("c", "fs", spread_cells(vdd=1.08, temp=85.0))):
+        (runs / name).mkdir(parents=True)
+        model.write_parameters([point], runs / name / "model_params.toml", "a test", corner)
+    found = model.collect(tmp_path, [runs])
+    assert found == {"fs": [(1.08, 85.0)], "typ": [(0.9, 27.0), (1.2, 27.0)]}
+    assert [point.vdd for point in model.load_parameters(tmp_path / "model_typ.toml", "typ")] == [0.9, 1.2]
+    assert model.committed_point("fs", 1.08, 85.0, tmp_path / "model_fs.toml").temp == 85.0
+    assert "make model-params" in (tmp_path / "model_fs.toml").read_text().splitlines()[1]
+
+
+def test_collect_refuses_a_run_without_corner(tmp_path):
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "model_params.toml").write_text("[[point]]\nvdd = 1.2\n")
+    with pytest.raises(model.ModelError):
+        model.collect(tmp_path, [tmp_path / "run"])
+    with pytest.raises(model.ModelError):
+        model.collect(tmp_path, [tmp_path / "empty"])
+
+
+def test_bitline_differentials_over_the_model_spread(tmp_path, monkeypatch):
+    p = spread_cells(cap_top=80e-15, cap_bottom=120e-15)
+    path = tmp_path / "model_sf.toml"
+    model.write_parameters([p], path, "a test", "sf")
+    monkeypatch.setattr(model, "corner_table", lambda corner: tmp_path / f"model_{corner}.toml")
+    cycles, memory = model.bench_sequence()
+    spreads = {address: found.spread for address, found in model.bench_reads(p, "00").items()}
+    assert spreads[3] != spreads[11] and spreads[4] != spreads[12]
+    # each read carries three of its own spreads
+    points = [(word & 1, 3 * spreads[address], 1.0, 0.0) for _moment, address, word in sequence.expected_reads(cycles, memory)]
+    environment = {"SIGNOFF_CORNER": "sf", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}
+    found = bitline.spread_figures(points, cycles, memory, environment)
+    assert found == pytest.approx({"diff_a3_norm": 3.0, "diff_a4_norm": 3.0, "diff_a11_norm": 3.0, "diff_a12_norm": 3.0})
+    # the halves are not interchangeable
+    swapped = [points[2], points[3], points[0], points[1]]
+    assert bitline.spread_figures(swapped, cycles, memory, environment)["diff_a3_norm"] != pytest.approx(3.0)
+
+
+def test_bitline_spread_figures_need_a_committed_point(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(model, "corner_table", lambda corner: tmp_path / f"model_{corner}.toml")
+    cycles, memory = model.bench_sequence()
+    points = [(0, 0.1, 1.0, 0.0)] * 4
+    assert bitline.spread_figures(points, cycles, memory, {"SIGNOFF_CORNER": "fast", "SIGNOFF_VDD": "1.32",
+                                                           "SIGNOFF_TEMP": "0"}) == {}
+    assert bitline.spread_figures(points, cycles, memory, {}) == {}
+    assert "no model spread" in capsys.readouterr().err
 
 
 # ---------------------------------------------------------------- block-run readers
