@@ -295,21 +295,19 @@ with ``nerve_split/modelplot.py``.
 6. Functional mode
 ==================
 
-``read_failure(vdd, code, params=None)`` returns the per-bit failure
-probabilities of read '0' and read '1', and ``FunctionalMemory`` stores words
-and returns each read with every bit flipped at the probability of its
-stored value, from a seeded numpy Generator. Its attribute ``injected``
-counts the flipped bits. With ``params=None`` both use the typical table.
+``read_failure(vdd, code, params=None, corner="typ")`` returns the per-bit
+failure probabilities of read '0' and read '1', and ``FunctionalMemory``
+stores words and reads them back as one die would. With ``params=None`` both
+read the committed table of the corner, which the row ``model_table`` holds
+to the model bench's own run at that corner (Section 3). The typical table's
+points at other supplies than 1.2 V are checked only when ``make
+model-params`` reruns them.
 
-At the typical table, 1.2 V and code 00, read '0' fails with 5.6e-10 and
-read '1' with 7.9e-10 per bit, so a March C- over the 128 bits (640 bit
-reads) sees no failure. The highest failure probability in the table is
-4.5e-3 per bit, for read '0' at 0.8 V and code 11, which is below the 1e-2
-that would make a failure certain in one March pass. With seed 1 a March
-C- over 16 words of 8 bits at 0.8 V and code 11 reads 2 wrong words
-(``tests/test_model.py``), and seeds 2 to 5 give 1, 4, 5 and 5. A single
-run of the self-test at that setting can therefore pass by chance (about
-one in six), and a bench that must see failures should use a fixed seed.
+Each bit of a ``FunctionalMemory`` is drawn once, from its seed, weak for a
+read of '0' with the probability of read '0' and weak for a read of '1' with
+that of read '1', because the sense offset and the cell mismatch that make a
+read fail are fixed on a die. A weak bit fails every read of its weak value,
+and ``injected`` counts the flipped bits read. ``weak`` holds the two maps.
 
 7. Planted fault
 ================

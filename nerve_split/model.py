@@ -292,14 +292,15 @@ def table_deviation(found, committed):
     return worst * 100
 
 
-def read_failure(vdd, code, params=None):
+def read_failure(vdd, code, params=None, corner="typ"):
     """(p_fail_read0, p_fail_read1) per bit at supply vdd and margin code.
 
     params is one Parameters (its own supply), a list of them over supply
-    (margins interpolated linearly), or None for the typical table."""
+    (margins interpolated linearly), or None for the corner's committed
+    table, which the model bench holds to its own run."""
     if code not in CODES:
         raise ValueError(f"margin code {code!r} is not one of {', '.join(CODES)}")
-    points = load_parameters() if params is None else params
+    points = load_parameters(corner_table(corner), corner) if params is None else params
     if isinstance(points, Parameters):
         points = [points]
     points = sorted(points, key=lambda point: point.vdd)
@@ -318,12 +319,18 @@ def read_failure(vdd, code, params=None):
 # ---------------------------------------------------------------- functional memory
 
 class FunctionalMemory:
-    """Words that read back with each bit flipped at its read-failure probability."""
+    """Words whose weak bits read back wrong, as on one die.
 
-    def __init__(self, vdd=1.2, code="00", seed=1, params=None, words=16, bits=8):
+    Each bit is drawn once, from the seed, weak for a read of '0' with
+    p_fail0 and weak for a read of '1' with p_fail1, since the offset and the
+    cell mismatch that make it fail are fixed on a die. A weak bit then
+    fails every read of that value."""
+
+    def __init__(self, vdd=1.2, code="00", seed=1, params=None, words=16, bits=8, corner="typ"):
         self.vdd, self.code, self.words, self.bits = vdd, code, words, bits
-        self.p_read0, self.p_read1 = read_failure(vdd, code, params)
-        self.generator = np.random.default_rng(seed)
+        self.p_read0, self.p_read1 = read_failure(vdd, code, params, corner)
+        draws = np.random.default_rng(seed).random((2, words, bits))
+        self.weak = (draws[0] < self.p_read0, draws[1] < self.p_read1)
         self.storage = [0] * words
         self.injected = 0
 
@@ -339,11 +346,9 @@ class FunctionalMemory:
 
     def read(self, address):
         self._check(address)
-        stored, draws = self.storage[address], self.generator.random(self.bits)
-        word = stored
+        stored = word = self.storage[address]
         for bit in range(self.bits):
-            chance = self.p_read1 if stored >> bit & 1 else self.p_read0
-            if draws[bit] < chance:
+            if self.weak[stored >> bit & 1][address, bit]:
                 word ^= 1 << bit
                 self.injected += 1
         return word

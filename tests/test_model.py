@@ -473,27 +473,32 @@ def test_functional_memory_is_reproducible():
     first, second = model.FunctionalMemory(params=p, seed=5), model.FunctionalMemory(params=p, seed=5)
     assert [march(first)] == [march(second)] and first.injected == second.injected > 0
     other = model.FunctionalMemory(params=p, seed=6)
-    march(other)
-    assert other.injected != first.injected or other.storage != first.storage
+    assert not all(np.array_equal(mine, theirs) for mine, theirs in zip(first.weak, other.weak))
 
 
-def test_injection_rate_matches_the_failure_probability():
+def test_a_weak_bit_fails_every_read_of_its_value():
     p = linear_cells(sigma_offset0=60e-3, sigma_offset1=60e-3)
     memory = model.FunctionalMemory(params=p, seed=3)
+    weak0, weak1 = memory.weak
+    address = int(np.flatnonzero(weak0.any(axis=1))[0])
+    memory.write(address, 0x00)
+    first = memory.read(address)
+    assert first != 0 and all(memory.read(address) == first for _ in range(20))
+    assert first == sum(1 << bit for bit in range(8) if weak0[address, bit])
+    assert memory.injected == 21 * bin(first).count("1")
+    memory.write(address, 0xFF)
+    assert memory.read(address) == 0xFF ^ sum(1 << bit for bit in range(8) if weak1[address, bit])
+
+
+def test_weak_bits_come_at_the_failure_probability():
+    p = linear_cells(sigma_offset0=60e-3, sigma_offset1=60e-3)
+    memory = model.FunctionalMemory(params=p, seed=3, words=4096)
     p0, p1 = memory.p_read0, memory.p_read1
-    assert 0.01 < p0 < 0.5 and 0.01 < p1 < 0.5
-    reads = 2000
-    for address, word in ((0, 0x00), (1, 0xFF)):
-        memory.write(address, word)
-    for _ in range(reads):
-        memory.read(0)
-    zeros = memory.injected
-    for _ in range(reads):
-        memory.read(1)
-    ones = memory.injected - zeros
-    for count, chance in ((zeros, p0), (ones, p1)):
-        expected = reads * 8 * chance
-        assert abs(count - expected) < 5 * math.sqrt(expected)
+    assert 0.01 < p0 < 0.5 and 0.01 < p1 < 0.5 and abs(p0 - p1) > 0.01
+    bits = 4096 * 8
+    for weak, chance in zip(memory.weak, (p0, p1)):
+        expected = bits * chance
+        assert abs(int(weak.sum()) - expected) < 5 * math.sqrt(expected)
 
 
 def test_functional_memory_at_typical():
@@ -504,6 +509,17 @@ def test_functional_memory_at_typical():
     noisy = model.FunctionalMemory(vdd=lowest, code="11", seed=1)
     assert noisy.p_read0 > 1e-3
     assert march(noisy) > 0 and noisy.injected > 0
+
+
+def test_functional_memory_reads_the_table_of_its_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "corner_table", lambda corner: tmp_path / f"model_{corner}.toml")
+    model.write_parameters([linear_cells(vdd=1.08, temp=0.0, sigma_offset0=60e-3)], tmp_path / "model_slow.toml",
+                           "a test", "slow")
+    memory = model.FunctionalMemory(vdd=1.08, code="00", corner="slow")
+    expected = model.read_failure(1.08, "00", linear_cells(vdd=1.08, temp=0.0, sigma_offset0=60e-3))
+    assert (memory.p_read0, memory.p_read1) == pytest.approx(expected) and expected[0] > 1e-3
+    with pytest.raises(model.ModelError):
+        model.FunctionalMemory(vdd=1.08, code="00", corner="fast")
 
 
 def test_functional_memory_checks_its_ports():
