@@ -90,9 +90,10 @@ are listed below.
 ================  ======================================================  =====================================
 Run               Circuit                                                 Parameters
 ================  ======================================================  =====================================
-currents          ns_cell holding '0', ns_refcell, ns_vref; word line     k, V_t, alpha and lambda of both
-                  swept from 0 V to VDD at bitlines of VDD and VDD-0.3 V  cells, I_leak (word line at 0 V),
-                                                                          V_foot
+currents          extracted ns_column, bitlines held by sources,          k, V_t, alpha and lambda of both
+                  precharge off, row 3 holding '0' and the others '1';    cells, I_leak (word line at 0 V,
+                  WL3 and RWLB swept together from 0 V to VDD at          top half less bottom half),
+                  bitlines of VDD and VDD-0.3 V; ns_vref                  V_foot
 capacitance       extracted ns_column with ns_colperiph, lines idle, AC   C_top, C_bottom
                   current into each half bitline at 10 MHz
 strobe            ns_timing, ns_rowdec and ns_vref with the column's      t_s, t_cell, t_ref for each code

@@ -91,29 +91,34 @@ def table(path, wanted):
 
 
 # ---------------------------------------------------------------- read currents
-# One data cell holding '0' and one reference cell share the word-line
-# source, and the reference supply sits beside them for its foot and tap.
+# The drawn column with its bitlines held by sources and precharge off.
+# Row READ_ADDRESS holds '0' and every other row '1'; one source sweeps its
+# word line and the other half's reference row together, so BLT carries the
+# data cell's current and BLB the reference cell's. The reference supply
+# sits beside them for its foot and tap.
 
 def currents_deck(header, netlist, vdd):
     low = vdd - BITLINE_DROP
-    return "\n".join([
-        "nerve-split model: read currents against word-line voltage",
-        f".include {header}", f".include {netlist}",
-        f"VDD  vdd  0 {vdd}",
-        "VWL  wl   0 0",
-        f"VBLC blc  0 {vdd}",
-        f"VBLR blr  0 {vdd}",
-        f"VRS  rs   0 {vdd}",
-        "XCELL blc rs wl 0 vdd 0 ns_cell",
-        "XREF  blr rs wl vdd 0 ns_refcell",
-        "XVREF 0 0 vref vdd 0 ns_vref",
-        f".nodeset v(xcell.q)=0 v(xcell.qb)={vdd}",
-        control(f"dc VWL 0 {vdd} {SWEEP_STEP}",
-                "wrdata currents_high.txt i(vblc) i(vblr) v(xvref.foot) v(vref)",
-                f"alter VBLC dc={low}", f"alter VBLR dc={low}",
-                f"dc VWL 0 {vdd} {SWEEP_STEP}",
-                "wrdata currents_low.txt i(vblc) i(vblr)"),
-    ])
+    words = " ".join("wl" if row == READ_ADDRESS else "0" for row in range(sequence.WORDS))
+    resets = " ".join(["0"] * sequence.WORDS)
+    lines = ["nerve-split model: read currents against word-line voltage",
+             f".include {header}", f".include {netlist}",
+             f"VDD  vdd 0 {vdd}",
+             "VWL  wl  0 0",
+             f"VBLT blt 0 {vdd}",
+             f"VBLB blb 0 {vdd}",
+             f"VBLR blr 0 {vdd}",
+             f"XCOL blt blb blr {words} {resets} 0 wl vdd 0 outt outb vdd 0 ns_column",
+             "XVREF 0 0 vref vdd 0 ns_vref"]
+    for row in range(sequence.WORDS):
+        zero = row == READ_ADDRESS
+        lines.append(f".nodeset v(xcol.xc{row}_q)={0 if zero else vdd} v(xcol.xc{row}_qb)={vdd if zero else 0}")
+    lines.append(control(f"dc VWL 0 {vdd} {SWEEP_STEP}",
+                         "wrdata currents_high.txt i(vblt) i(vblb) v(xvref.foot) v(vref)",
+                         f"alter VBLT dc={low}", f"alter VBLB dc={low}",
+                         f"dc VWL 0 {vdd} {SWEEP_STEP}",
+                         "wrdata currents_low.txt i(vblt) i(vblb)"))
+    return "\n".join(lines)
 
 
 @dataclass
@@ -127,17 +132,26 @@ class Currents:
     reference_low: np.ndarray
     foot: float
     vref: float
+    leak: float
 
 
 def read_currents(folder, vdd):
-    high = table(Path(folder) / "currents_high.txt", ["i(vblc)", "i(vblr)", "v(xvref.foot)", "v(vref)"])
-    low = table(Path(folder) / "currents_low.txt", ["i(vblc)", "i(vblr)"])
+    """The sweeps of the currents deck.
+
+    At a word line of 0 V the top half holds the data cell at '0', its
+    reference cell and seven cells at '1', the bottom half its reference
+    cell and eight cells at '1'. Their difference is the leakage that a cell
+    holding '0' adds over one holding '1', which the model counts."""
+    high = table(Path(folder) / "currents_high.txt", ["i(vblt)", "i(vblb)", "v(xvref.foot)", "v(vref)"])
+    low = table(Path(folder) / "currents_low.txt", ["i(vblt)", "i(vblb)"])
     wordline = high["scale"]
     if not np.allclose(wordline, low["scale"]) or wordline[0] > 1e-6 or abs(wordline[-1] - vdd) > 1e-3:
         raise BlockRunError("the current sweeps do not run from 0 V to VDD on one grid")
     # ngspice counts a source's current into its positive terminal
-    found = Currents(wordline, -high["i(vblc)"], -high["i(vblr)"], -low["i(vblc)"], -low["i(vblr)"],
-                     float(np.median(high["v(xvref.foot)"])), float(np.median(high["v(vref)"])))
+    cell_high, reference_high = -high["i(vblt)"], -high["i(vblb)"]
+    found = Currents(wordline, cell_high, reference_high, -low["i(vblt)"], -low["i(vblb)"],
+                     float(np.median(high["v(xvref.foot)"])), float(np.median(high["v(vref)"])),
+                     max(float(cell_high[0] - reference_high[0]), 0.0))
     if found.cell_high[-1] <= 0 or found.reference_high[-1] <= 0 or not 0 < found.foot < found.vref < vdd:
         raise BlockRunError("a read current or the reference supply is out of range")
     return found

@@ -2,15 +2,21 @@
 # tests/test_model.py  read-failure model, block-run readers, functional mode
 # ---------------------------------------------------------------------------
 import math
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from nerve_split import bitline, blockruns, model, sequence
+
+import synthetic
 from nerve_split.vrefsettle import TAPS, UNITS
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
 
 
 def linear_cells(**changes):
@@ -354,6 +360,41 @@ def test_missing_or_garbled_block_runs_raise(tmp_path):
         blockruns.read_mismatch(tmp_path)
 
 
+def test_currents_deck_sweeps_a_zero_row_and_the_other_half_reference_row():
+    text = blockruns.currents_deck("/h.spice", "/c.spice", 1.2)
+    column = next(line for line in text.splitlines() if line.startswith("XCOL"))
+    nets = column.split()[1:]
+    assert nets[:3] == ["blt", "blb", "blr"] and nets[-1] == "ns_column"
+    words, resets, rwlt, rwlb, pchb, sae = nets[3:19], nets[19:35], nets[35], nets[36], nets[37], nets[38]
+    assert [row for row, net in enumerate(words) if net == "wl"] == [blockruns.READ_ADDRESS]
+    assert blockruns.READ_ADDRESS < model.HALF_ROWS
+    assert set(resets) == {"0"} and (rwlt, rwlb, pchb, sae) == ("0", "wl", "vdd", "0")
+    assert f".nodeset v(xcol.xc{blockruns.READ_ADDRESS}_q)=0 v(xcol.xc{blockruns.READ_ADDRESS}_qb)=1.2" in text
+    assert ".nodeset v(xcol.xc11_q)=1.2 v(xcol.xc11_qb)=0" in text
+
+
+def sweep_table(path, names, columns):
+    synthetic.write(path, {"v-sweep": np.linspace(0, 1.2, 121), **dict(zip(names, columns))})
+
+
+def test_read_currents_known_answer(tmp_path):
+    wordline = np.linspace(0, 1.2, 121)
+    cell = 1e-4 * np.clip(wordline - 0.5, 0, None) + 30e-12
+    reference = 0.6e-4 * np.clip(wordline - 0.5, 0, None) + 20e-12
+    flat = np.ones_like(wordline)
+    sweep_table(tmp_path / "currents_high.txt", ["i(vblt)", "i(vblb)", "v(xvref.foot)", "v(vref)"],
+                [-cell, -reference, 0.5 * flat, 0.92 * flat])
+    sweep_table(tmp_path / "currents_low.txt", ["i(vblt)", "i(vblb)"], [-0.9 * cell, -0.8 * reference])
+    found = blockruns.read_currents(tmp_path, 1.2)
+    assert found.cell_high[-1] == pytest.approx(0.7e-4 + 30e-12) and found.reference_high[-1] == pytest.approx(0.42e-4 + 20e-12)
+    assert found.cell_low[-1] == pytest.approx(0.9 * found.cell_high[-1])
+    assert found.leak == pytest.approx(10e-12) and found.foot == pytest.approx(0.5) and found.vref == pytest.approx(0.92)
+    # the halves swapped read a reference stronger than the cell and no leakage
+    sweep_table(tmp_path / "currents_high.txt", ["i(vblt)", "i(vblb)", "v(xvref.foot)", "v(vref)"],
+                [-reference, -cell, 0.5 * flat, 0.92 * flat])
+    assert blockruns.read_currents(tmp_path, 1.2).leak == 0.0
+
+
 def test_alpha_power_fit_recovers_a_known_law():
     wordline = np.arange(0, 1.2001, 0.01)
     current = 1.5e-4 * np.clip(wordline - 0.45, 0, None) ** 1.3
@@ -448,6 +489,46 @@ def test_mismatch_header():
     assert "dio_ss\n" in found and "seed=7" in found
     with pytest.raises(blockruns.BlockRunError):
         blockruns.mismatch_header(".lib /kit/cornerDIO.lib dio_ss\n")
+
+
+# ---------------------------------------------------------------- planted fault
+
+def reference_and_data_active(folder):
+    """Active area (um2) of the drawn reference cell and of the data cell."""
+    import gdstk
+
+    areas = {}
+    for cell in gdstk.read_gds(str(folder / "ns_column.gds")).cells:
+        if cell.name in ("ns_refcell", "ns_cell"):
+            polygons = cell.get_polygons(layer=1, datatype=0)
+            areas[cell.name] = sum(polygon.area() for polygon in polygons)
+    return areas["ns_refcell"], areas["ns_cell"]
+
+
+def test_reference_na_fault_halves_only_the_reference_cell(tmp_path):
+    copy = tmp_path / "copy"
+    for name in ("layout/ns_layout.py", "spice/ns_refcell.sp", "spice/ns_cell.sp"):
+        (copy / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, copy / name)
+    subprocess.run([sys.executable, "layout/ns_layout.py", str(tmp_path / "clean")], cwd=copy, check=True)
+    subprocess.run(["git", "apply", str(ROOT / "tests/faults/refcell_na_half.patch")], cwd=copy, check=True)
+    subprocess.run([sys.executable, "layout/ns_layout.py", str(tmp_path / "fault")], cwd=copy, check=True)
+
+    clean_reference, clean_data = reference_and_data_active(tmp_path / "clean")
+    fault_reference, fault_data = reference_and_data_active(tmp_path / "fault")
+    assert clean_reference == pytest.approx(clean_data) and fault_data == pytest.approx(clean_data)
+    # NA narrows by 0.195 um over its gate and the stretch to the Q contact region
+    assert 0.02 < clean_reference - fault_reference < 0.2
+    text = (copy / "spice/ns_refcell.sp").read_text()
+    assert "XNA BL  WL  Q   VSS sg13_lv_nmos w=0.195u" in text
+    assert (copy / "spice/ns_cell.sp").read_text() == (ROOT / "spice/ns_cell.sp").read_text()
+
+
+def test_reference_na_fault_stays_out_of_the_periphery():
+    patch = (ROOT / "tests/faults/refcell_na_half.patch").read_text()
+    assert patch.startswith("Deliberate test bug")
+    layout = patch.split("+++ b/layout/ns_layout.py")[1].split("diff --git")[0]
+    assert "def refcell(cell):" in layout and "periphery" not in layout
 
 
 # ---------------------------------------------------------------- functional memory
