@@ -343,6 +343,106 @@ def test_bitline_spread_figures_need_a_committed_point(tmp_path, monkeypatch, ca
     assert "no model spread" in capsys.readouterr().err
 
 
+# ---------------------------------------------------------------- fit on synthetic block runs
+# Known laws and waveforms stand in for each block run; every fitted
+# parameter is checked against its known answer, with unequal values
+# wherever two could be exchanged.
+
+VDD, FOOT = 1.2, 0.5
+CELL_LAW, REFERENCE_LAW = (1.5e-4, 0.45, 1.3), (1.2e-4, 0.47, 1.25)
+SLOPES, LEAK = (0.15, 0.20), 8e-12
+WORD, REFERENCE, STROBE, LOADED = 6.00e-9, 5.95e-9, 6.34e-9, 6.36e-9
+CODE_STARTS = {"10": 5.93e-9, "00": 5.95e-9, "01": 5.98e-9, "11": 6.02e-9}
+JITTER = np.array([-10, -5, 0, 5, 10, 15]) * 1e-12
+EVEN = np.tile([1.0, -1.0], 26) * math.sqrt(51 / 52)      # mean 0, standard deviation 1 over 52
+
+
+def level(code):
+    return FOOT + TAPS[code] / UNITS * (VDD - FOOT)
+
+
+def synthetic_runs(folder, caps=(80e-15, 120e-15)):
+    """The block runs of one corner as the bench reads them back."""
+    synthetic.currents_tables(folder, CELL_LAW, REFERENCE_LAW, SLOPES, LEAK, FOOT, 0.92)
+    synthetic.capacitance_table(folder, *caps)
+    synthetic.strobe_table(folder, [(WORD, REFERENCE, STROBE), (WORD, REFERENCE, LOADED)], level("00"),
+                           codes={code: (start, level(code)) for code, start in CODE_STARTS.items()})
+    jitter = folder / "jitter"
+    jitter.mkdir()
+    synthetic.strobe_table(jitter, [(WORD, REFERENCE, STROBE + delay) for delay in JITTER], level("00"))
+    synthetic.mismatch_table(folder, 90e-6 * (1 + 0.04 * EVEN), 45e-6 * (1 + 0.05 * EVEN))
+    offsets = np.column_stack([-30e-3 + 8e-3 * EVEN, 20e-3 + 4e-3 * EVEN])
+
+    currents = blockruns.read_currents(folder, VDD)
+    strobe, loaded = blockruns.read_strobes(folder, VDD, 2)
+    code_lines = blockruns.read_code_lines(folder, loaded.fire)
+    strobes = blockruns.read_strobes(jitter, VDD, len(JITTER))
+    cells, references = blockruns.read_mismatch(folder)
+    return model.fit(VDD, 27.0, currents, blockruns.read_capacitance(folder), strobe, code_lines, strobes,
+                     offsets, cells, references)
+
+
+def test_fit_recovers_the_synthetic_block_runs(tmp_path):
+    p = synthetic_runs(tmp_path)
+    assert (p.cell_vt, p.ref_vt) == pytest.approx((0.45, 0.47), abs=0.004)
+    assert (p.cell_alpha, p.ref_alpha) == pytest.approx((1.3, 1.25), abs=0.02)
+    assert (p.cell_k, p.ref_k) == pytest.approx((1.5e-4, 1.2e-4), rel=0.03)
+    assert (p.cell_lambda, p.ref_lambda) == pytest.approx(SLOPES, rel=0.01)
+    assert p.leak == pytest.approx(LEAK) and p.foot == pytest.approx(FOOT)
+    assert (p.cap_top, p.cap_bottom) == pytest.approx((80e-15, 120e-15))
+    assert p.t_strobe == pytest.approx(STROBE - WORD, abs=0.1e-12)
+    # a 10 ps ramp carries a little less than half its time at full current
+    assert p.t_cell == pytest.approx(STROBE - WORD, abs=8e-12) and p.t_cell < STROBE - WORD
+    anchor = STROBE - REFERENCE
+    for code, start in CODE_STARTS.items():
+        assert model.reference_time(p, code) == pytest.approx(anchor + CODE_STARTS["00"] - start, abs=8e-12)
+    assert p.t_ref_10 > p.t_ref_00 > p.t_ref_01 > p.t_ref_11
+    assert (p.offset_mean0, p.offset_mean1) == pytest.approx((-30e-3, 20e-3))
+    assert (p.sigma_offset0, p.sigma_offset1) == pytest.approx((8e-3, 4e-3))
+    assert p.sigma_strobe == pytest.approx(float(np.std(JITTER, ddof=1)), rel=1e-3)
+    assert (p.sigma_cell, p.sigma_ref) == pytest.approx((0.04, 0.05), rel=1e-6)
+
+
+def test_fit_keeps_each_half_in_both_orders(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    one, other = synthetic_runs(tmp_path / "a", (80e-15, 120e-15)), synthetic_runs(tmp_path / "b", (120e-15, 80e-15))
+    assert (one.cap_top, one.cap_bottom) == pytest.approx((80e-15, 120e-15))
+    assert (other.cap_top, other.cap_bottom) == pytest.approx((120e-15, 80e-15))
+    # a top read discharges the bottom half's reference line
+    assert model.read(one, 1, "00", True).difference == pytest.approx(model.read(other, 1, "00", False).difference)
+    assert model.read(one, 1, "00", True).difference < model.read(one, 1, "00", False).difference
+
+
+def test_read_spread_known_answer_for_every_term():
+    p = linear_cells(cap_top=80e-15, cap_bottom=120e-15, sigma_offset0=9e-3, sigma_offset1=4e-3,
+                     sigma_strobe=10e-12, sigma_cell=0.04, sigma_ref=0.05)
+    i_cell, i_ref = 50e-6 * 1.2, 40e-6 * model.tap_voltage(p, "00")
+    thermal = model.BOLTZMANN * 300.15 * (1 / 80e-15 + 1 / 120e-15)
+    # read '0' in the top half: data on 80 fF, reference on 120 fF
+    cell = 0.04 * i_cell * 300e-12 / 80e-15
+    reference = 0.05 * i_ref * 350e-12 / 120e-15
+    jitter = (i_cell / 80e-15 - i_ref / 120e-15) * 10e-12
+    found = model.read(p, 0, "00", True)
+    assert found.spread == pytest.approx(math.sqrt(cell ** 2 + reference ** 2 + jitter ** 2), rel=1e-9)
+    assert found.sigma == pytest.approx(math.sqrt(cell ** 2 + reference ** 2 + jitter ** 2 + 9e-3 ** 2 + thermal), rel=1e-9)
+    # read '1' in the bottom half: reference on 80 fF
+    reference = 0.05 * i_ref * 350e-12 / 80e-15
+    jitter = i_ref / 80e-15 * 10e-12
+    found = model.read(p, 1, "00", False)
+    assert found.spread == pytest.approx(math.sqrt(reference ** 2 + jitter ** 2), rel=1e-9)
+    assert found.sigma == pytest.approx(math.sqrt(reference ** 2 + jitter ** 2 + 4e-3 ** 2 + thermal), rel=1e-9)
+
+
+def test_per_code_shift_moves_the_reference_charge_its_own_way():
+    p = linear_cells(t_ref_10=330e-12, t_ref_00=350e-12, t_ref_01=365e-12, t_ref_11=380e-12)
+    for code in model.CODES:
+        i_ref = 40e-6 * model.tap_voltage(p, code)
+        assert model.read(p, 1, code, pattern=(0, 0)).difference == pytest.approx(
+            i_ref * model.reference_time(p, code) / 100e-15)
+    assert model.reference_time(p, "11") == 380e-12 and model.reference_time(p, "10") == 330e-12
+
+
 # ---------------------------------------------------------------- block-run readers
 
 def test_missing_or_garbled_block_runs_raise(tmp_path):
