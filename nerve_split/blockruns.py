@@ -220,8 +220,17 @@ def read_capacitance(folder):
 
 # ---------------------------------------------------------------- strobe
 # Timing, decoder and reference supply of the bitline bench, with the
-# column replaced by the loads that it puts on WL, RWL, SAE and PCHB
-# (the bitline bench's estimates for eight columns).
+# column replaced by the loads that it puts on WL, RWL, SAE and PCHB.
+
+# ---------------------------------------------------------------- column loads
+# Estimates of the eight columns' loads. benches/columnloads.sp (subckt
+# columnloads on WL0..15, WLR0..15, RWLT, RWLB, SAE, PCHB) replaces them once
+# it lands.
+COLUMN_LOADS = "".join(f"XCL{row} WL{row} VSS cparasitic c=10f\n" for row in range(16)) + """XCRT RWLT VSS cparasitic c=10f
+XCRB RWLB VSS cparasitic c=10f
+XCSA SAE  VSS cparasitic c=30f
+XCPC PCHB VSS cparasitic c=26.5f
+"""
 
 STROBE_CELL = """.subckt strobe CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 MC0 MC1 VDD VSS REFE
 XTIM CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7
@@ -232,11 +241,7 @@ XDEC AQ0 AQ1 AQ2 AQ3 WLE WLED WRE REFE
 + WLR0 WLR1 WLR2 WLR3 WLR4 WLR5 WLR6 WLR7 WLR8 WLR9 WLR10 WLR11 WLR12 WLR13 WLR14 WLR15
 + RWLT RWLB DWL VREF VDD VSS ns_rowdec
 XREF MC0 MC1 VREF VDD VSS ns_vref
-""" + "".join(f"XCL{row} WL{row} VSS cparasitic c=10f\n" for row in range(16)) + """XCRT RWLT VSS cparasitic c=10f
-XCRB RWLB VSS cparasitic c=10f
-XCSA SAE  VSS cparasitic c=30f
-XCPC PCHB VSS cparasitic c=26.5f
-.ends strobe
+""" + COLUMN_LOADS + """.ends strobe
 """
 
 # SAE fires about 1.4 ns after the clock edge at typical. The transient

@@ -228,9 +228,31 @@ def reads(parameters, code):
     return worst_read(parameters, 0, code), worst_read(parameters, 1, code)
 
 
+def code_margins(parameters):
+    """{code: (margin of read '0', margin of read '1')}, in sigma."""
+    return {code: tuple(found.margin for found in reads(parameters, code)) for code in CODES}
+
+
 def choose_code(parameters):
     """The margin code whose worse read has the larger margin."""
-    return max(CODES, key=lambda code: min(found.margin for found in reads(parameters, code)))
+    margins = code_margins(parameters)
+    return max(CODES, key=lambda code: min(margins[code]))
+
+
+def crossing(points):
+    """First x at which y changes sign, linear between the (x, y) points in order; None if it never does."""
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if y0 == 0:
+            return x0
+        if y0 * y1 < 0 or y1 == 0:
+            return x0 + (x1 - x0) * y0 / (y0 - y1)
+    return None
+
+
+def balanced_unit(parameters):
+    """Ladder unit at which read '0' and read '1' have equal margins, between the taps in use."""
+    margins = code_margins(parameters)
+    return crossing([(TAPS[code], margins[code][0] - margins[code][1]) for code in sorted(CODES, key=TAPS.get)])
 
 
 # ---------------------------------------------------------------- failure probability
@@ -533,6 +555,16 @@ def bench():
         "margin0_sigma":     read0.margin,
         "margin1_sigma":     read1.margin,
     }
+
+    # Balance of the two reads at every code
+    for found, (margin0, margin1) in code_margins(parameters).items():
+        figures[f"margin0_{found}_sigma"] = margin0
+        figures[f"margin1_{found}_sigma"] = margin1
+    unit = balanced_unit(parameters)
+    if unit is None:
+        print("model: read '0' and read '1' do not balance between the taps in use", file=sys.stderr)
+    else:
+        figures["balanced_unit"] = unit
     for (code, address), error in errors.items():
         figures[f"error_{code}_a{address}_pct"] = error
         figures[f"model_{code}_a{address}_mv"] = modelled[code, address] * 1e3

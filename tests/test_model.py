@@ -206,6 +206,35 @@ def test_chosen_code_balances_the_reads():
     assert model.choose_code(linear_cells(ref_k=5e-6)) == "11"
 
 
+def test_code_margins_are_the_worse_reads():
+    p = linear_cells(ref_k=30e-6, offset_mean1=10e-3, sigma_offset0=20e-3, sigma_offset1=12e-3)
+    for code, (margin0, margin1) in model.code_margins(p).items():
+        read0, read1 = model.reads(p, code)
+        assert (margin0, margin1) == (read0.margin, read1.margin)
+        assert margin1 == min(model.read(p, 1, code, top).margin for top in (True, False))
+
+
+def test_crossing_in_both_directions():
+    assert model.crossing([(16, 3.0), (18, 1.0), (20, -1.0), (22, -3.0)]) == pytest.approx(19.0)
+    assert model.crossing([(16, -2.0), (18, 2.0), (20, 6.0)]) == pytest.approx(17.0)
+    assert model.crossing([(16, 0.0), (18, 1.0)]) == 16
+    assert model.crossing([(16, 1.0), (18, 0.5), (20, 0.25)]) is None
+
+
+def test_balanced_unit_lies_where_the_margins_cross():
+    for ref_k in (20e-6, 30e-6, 40e-6):
+        p = linear_cells(ref_k=ref_k, sigma_offset0=20e-3, sigma_offset1=20e-3)
+        unit = model.balanced_unit(p)
+        if unit is None:
+            continue
+        # between the two taps that bracket it, read '0' leads below and read '1' above
+        below = max((code for code in model.CODES if TAPS[code] <= unit), key=TAPS.get)
+        above = min((code for code in model.CODES if TAPS[code] >= unit), key=TAPS.get)
+        margins = model.code_margins(p)
+        assert margins[below][0] >= margins[below][1] and margins[above][0] <= margins[above][1]
+    assert model.balanced_unit(linear_cells(ref_k=30e-6, sigma_offset0=20e-3, sigma_offset1=20e-3)) is not None
+
+
 def test_failure_moves_with_code_in_opposite_directions():
     p = linear_cells(sigma_offset0=25e-3, sigma_offset1=25e-3)
     order = ("10", "00", "01", "11")
