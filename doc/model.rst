@@ -25,7 +25,7 @@ leakage of its unselected cells:
    diff1       = s(I_ref, t_ref, C_ref)    + n_r I_leak t_s / C_ref
                - n_d I_leak t_s / C_data
    I           = k (V_WL - V_t)^alpha
-   VREF        = V_foot + n / 30 (VDD - V_foot) - droop
+   VREF        = V_foot + n / 30 (VDD - V_foot)
 
 I_cell is the data cell's current at V_WL = VDD and I_ref the reference
 cell's at V_WL = VREF, each fitted to a DC word-line sweep. The bitline slope
@@ -39,29 +39,42 @@ only a cell that holds '0' leaks through its NA into a precharged bitline. The
 worst stored pattern is n_d = 1 (the data half's own reference cell) and
 n_r = 8 for read '0', and n_d = 8 and n_r = 0 for read '1'.
 
-The differential is spread by the sense amplifier's offset, by the mismatch
-of the two read currents, by the spread of the SAE time (strobe jitter) times
-the rate at which the differential grows, and by the kT/C noise of both
-bitlines:
+The latch compares V(BLT) - V(BLB) with its trip point V_os, which has a
+mean and a spread at the common mode of each read (V_os0, sigma_os0 for a
+read '0', V_os1, sigma_os1 for a read '1'). A read whose correct outcome
+makes BLT the higher line (read '1' in the top half, read '0' in the bottom
+half) keeps diff - V_os, the other reads diff + V_os. The margin is further
+spread by the mismatch of the two read currents, by the spread of the SAE
+time (strobe jitter) times the rate at which the differential grows, and by
+the kT/C noise of both bitlines:
 
 .. code-block:: text
 
-   sigma0^2 = sigma_os^2 + (sigma_cell I_cell t_cell / C_data)^2 + (sigma_ref I_ref t_ref / C_ref)^2
-            + ((I_cell / C_data - I_ref / C_ref) sigma_t)^2 + kT (1 / C_data + 1 / C_ref)
-   sigma1^2 = sigma_os^2 + (sigma_ref I_ref t_ref / C_ref)^2 + (I_ref / C_ref sigma_t)^2
-            + kT (1 / C_data + 1 / C_ref)
-   p_fail   = 0.5 erfc(diff / (sqrt(2) sigma))
+   m        = diff - V_os   (BLT the higher line)   or   diff + V_os   (BLB the higher line)
+   s0^2     = (sigma_cell I_cell t_cell / C_data)^2 + (sigma_ref I_ref t_ref / C_ref)^2
+            + ((I_cell / C_data - I_ref / C_ref) sigma_t)^2
+   s1^2     = (sigma_ref I_ref t_ref / C_ref)^2 + (I_ref / C_ref sigma_t)^2
+   sigma^2  = s^2 + sigma_os^2 + kT (1 / C_data + 1 / C_ref)
+   p_fail   = 0.5 erfc(m / (sqrt(2) sigma))
+
+s is the spread of the bitline differential alone, which Section 3 compares
+with the bitline bench's mismatch samples.
 
 The relative current spread of the reference cell is measured at code 00 and
 scaled to the other codes as a threshold spread, by (VREF_00 - V_t) /
 (VREF - V_t). ngspice's devices are silent in a transient and it has no
 periodic noise analysis, so the thermal term is an estimate from kT/C of the
 two half bitlines. No .noise run was made for it, and at 80 fF it adds
-0.3 mV against a sense offset of about 25 mV. Read '1' is judged with VREF
-15 mV low, the read's dip on the reference supply (``doc/vref.rst`` measures
-at most 14.5 mV over the corners). Each read is taken in the half with the
-smaller margin diff / sigma. The chosen margin code is the one whose worse
-read has the larger margin.
+0.3 mV against a sense offset of about 25 mV.
+
+The dip of VREF under a read is counted once, in t_ref. The strobe deck
+simulates the reference supply, its row driver and the loaded reference
+line, and t_ref integrates the swept reference current over that line's
+waveform, so a read's droop already lowers the reference cell's charge.
+The model takes nothing more off VREF.
+
+Each read is taken in the half with the smaller margin diff / sigma. The
+chosen margin code is the one whose worse read has the larger margin.
 
 2. Parameters and block runs
 ============================
@@ -77,17 +90,21 @@ are listed below.
 ================  ======================================================  =====================================
 Run               Circuit                                                 Parameters
 ================  ======================================================  =====================================
-currents          ns_cell holding '0', ns_refcell, ns_vref; word line     k, V_t, alpha and lambda of both
-                  swept from 0 V to VDD at bitlines of VDD and VDD-0.3 V  cells, I_leak (word line at 0 V),
-                                                                          V_foot
+currents          extracted ns_column, bitlines held by sources,          k, V_t, alpha and lambda of both
+                  precharge off, row 3 holding '0' and the others '1';    cells, I_leak (word line at 0 V,
+                  WL3 and RWLB swept together from 0 V to VDD at          top half less bottom half),
+                  bitlines of VDD and VDD-0.3 V; ns_vref                  V_foot
 capacitance       extracted ns_column with ns_colperiph, lines idle, AC   C_top, C_bottom
                   current into each half bitline at 10 MHz
 strobe            ns_timing, ns_rowdec and ns_vref with the column's      t_s, t_cell, t_ref for each code
                   loads, one read of row 3; a second copy drives one
                   reference-row driver per code
 jitter            six copies of the strobe circuit, kit mismatch, seed 7  sigma_t
-mismatch          sixteen ns_sense on an input staircase of 4 mV steps,   sigma_os (rms), sigma_cell,
-                  sixteen data and reference cells, kit mismatch, seed 7  sigma_ref
+mismatch          52 data and reference cells at fixed lines, kit         sigma_cell, sigma_ref
+                  mismatch, seed 7
+offset            ``benches/offset.sp``: extracted column, replica path,  V_os0, V_os1 (mean), sigma_os0,
+                  bisection of the trip point at each read's common       sigma_os1 (standard deviation)
+                  mode; 52 samples, kit mismatch, seeds 7 to 58
 bitline           the bitline bench's slice with the extracted column,    transistor diff0 and diff1
                   its four reads, no mismatch
 ================  ======================================================  =====================================
@@ -125,13 +142,34 @@ margins linearly between those supplies and refuses a supply outside them.
 3. Agreement with the transistors
 =================================
 
-The bench prints ``model.bl_diff_error_pct``, the worse of read '0' and read
-'1' of the model's differential against the transistor slice's, in percent
-of the transistor figure. The model is evaluated for the bitline bench's own
-reads and stored pattern at code 00 without droop. The table lists the runs
-of ``signoff sim signoff/nerve_split.toml model --corner X`` on the final
-taps. The transistor figures are from the extracted column, the model's
-parameters from schematic cells and the extracted column's capacitance.
+The bench prints ``model.bl_diff_error_pct``, the largest error
+|model - transistor| / transistor over the paired reads, in percent. The
+transistor slice of the bitline bench runs twice, at code 00 and at code 11
+(MC0 and MC1 high, the tap farthest from the nominal one), and each of its
+four reads (read '0' and read '1' in each half) is paired with the model's
+read of the same address and stored pattern at the same code. Each pair's
+error is printed as ``error_<code>_a<address>_pct`` beside the two
+differentials (``model_...`` and ``tran_..._mv``).
+
+The spread is compared through committed tables. ``make model-params``
+writes one parameter table a corner (``nerve_split/model_<corner>.toml``:
+typical over the supply grid, the other corners at their own supply and
+temperature). The model bench prints ``model.table_error_pct``, the largest
+move of any read (every code, bit and half) of its own fit from the table's
+point at its corner, as a share of the table's sigma for the read's mean and
+sigma and of the table's bitline spread for that spread, and the row
+``model_table`` holds it to 10 %. The bitline bench's post script divides
+each read's differential by the table's bitline spread s of the same read
+(``bitline.diff_a<address>_norm``), so that the sigma of that figure over
+the bench's 24 mismatch samples is the bench's spread over the model's. The
+rows ``model_spread_*`` hold each of the four reads between 0.55 and 1.5,
+about three standard errors of a sigma from 24 samples (15 %) either side of
+1, which a factor of 2 in any spread leaves. The bench's transient carries
+neither the sense offset nor kT/C, so s leaves both out. The tables below are from
+before this change and give the worse of read '0' and read '1' of the
+minimum differentials at code 00. The transistor figures are from the
+extracted column, the model's parameters from schematic cells and the
+extracted column's capacitance.
 
 ======  =======  ====  ==========  ==========  ==========  ==========  =======  ====  ==========  ==========
 Corner  VDD (V)  T(C)  Model       Transistor  Model       Transistor  Error    Code  p_fail '0'  p_fail '1'
@@ -211,7 +249,8 @@ therefore not used, and code 00 is held as the best code, which the row
 model_code_typ checks.
 
 The margins of each code on the taps in use are listed below (worst stored
-pattern, read '1' with the 15 mV droop), from the model's typical table.
+pattern, read '1' with the 15 mV droop that the model took off then), from
+the model's typical table.
 
 ====  ========  ===========  ===========
 Code  VREF      p_fail '0'   p_fail '1'
@@ -226,7 +265,8 @@ Code  VREF      p_fail '0'   p_fail '1'
 ==============================================
 
 The table gives the failure probability per bit of read '0' and read '1'
-(worst stored pattern, read '1' with the droop) from the typical table, and
+(worst stored pattern, read '1' with the 15 mV droop that the model took off
+then) from the typical table, and
 the code that the model chooses at each supply. It was generated by ``make
 model-params`` on the taps in use. The runs at 0.7 V failed twice, because
 some of the sixteen sense amplifiers of the offset run had not resolved
@@ -256,21 +296,19 @@ with ``nerve_split/modelplot.py``.
 6. Functional mode
 ==================
 
-``read_failure(vdd, code, params=None)`` returns the per-bit failure
-probabilities of read '0' and read '1', and ``FunctionalMemory`` stores words
-and returns each read with every bit flipped at the probability of its
-stored value, from a seeded numpy Generator. Its attribute ``injected``
-counts the flipped bits. With ``params=None`` both use the typical table.
+``read_failure(vdd, code, params=None, corner="typ")`` returns the per-bit
+failure probabilities of read '0' and read '1', and ``FunctionalMemory``
+stores words and reads them back as one die would. With ``params=None`` both
+read the committed table of the corner, which the row ``model_table`` holds
+to the model bench's own run at that corner (Section 3). The typical table's
+points at other supplies than 1.2 V are checked only when ``make
+model-params`` reruns them.
 
-At the typical table, 1.2 V and code 00, read '0' fails with 5.6e-10 and
-read '1' with 7.9e-10 per bit, so a March C- over the 128 bits (640 bit
-reads) sees no failure. The highest failure probability in the table is
-4.5e-3 per bit, for read '0' at 0.8 V and code 11, which is below the 1e-2
-that would make a failure certain in one March pass. With seed 1 a March
-C- over 16 words of 8 bits at 0.8 V and code 11 reads 2 wrong words
-(``tests/test_model.py``), and seeds 2 to 5 give 1, 4, 5 and 5. A single
-run of the self-test at that setting can therefore pass by chance (about
-one in six), and a bench that must see failures should use a fixed seed.
+Each bit of a ``FunctionalMemory`` is drawn once, from its seed, weak for a
+read of '0' with the probability of read '0' and weak for a read of '1' with
+that of read '1', because the sense offset and the cell mismatch that make a
+read fail are fixed on a die. A weak bit fails every read of its weak value,
+and ``injected`` counts the flipped bits read. ``weak`` holds the two maps.
 
 7. Planted fault
 ================
@@ -299,7 +337,6 @@ spread of six, both with the kit's mismatch at one fixed seed, so each
 sigma carries a sampling error of about 18 % and 32 % (one standard
 deviation). The cell currents are fitted on the schematic cells, while the
 bitline capacitance and the transistor comparison use the extracted column.
-The thermal term is kT/C and was not taken from a .noise run. The droop of
-VREF is a fixed 15 mV for every read '1' at every supply, and the worst
-stored pattern is assumed for every read. Supplies below 0.8 V are not
+The thermal term is kT/C and was not taken from a .noise run, and the
+worst stored pattern is assumed for every read. Supplies below 0.8 V are not
 covered (Section 5).

@@ -4,7 +4,7 @@
 """Read-failure model of the split bitline, fitted to block runs.
 
     python3 -m nerve_split.model bench              command bench of signoff (one corner)
-    python3 -m nerve_split.model collect OUT RUNS...  typical parameter table from bench runs
+    python3 -m nerve_split.model collect FOLDER RUNS...  a parameter table for each corner from bench runs
 """
 
 import math
@@ -26,11 +26,12 @@ NOMINAL     = "00"
 HALF_ROWS   = 8
 BOLTZMANN   = 1.380649e-23
 
-# The vref bench holds a read's dip on VREF to 20 mV and measured at most
-# 14.5 mV over the corners, so every read '1' is judged 15 mV low.
-DROOP = 15e-3
-
 PARAMETERS = Path(__file__).with_name("model_typ.toml")
+
+# The committed table may stray from the run at its corner by this much:
+# a read's mean or sigma by a share of the table's sigma, its bitline
+# spread by a share of the table's spread.
+TABLE_TOLERANCE_PCT = 10.0
 
 
 class ModelError(Exception):
@@ -63,7 +64,10 @@ class Parameters:
     t_ref_00: float
     t_ref_01: float
     t_ref_11: float
-    sigma_offset: float      # sense amplifier input offset, rms
+    offset_mean0: float      # sense amplifier trip point V(BLT) - V(BLB), mean, at a read '0''s common mode
+    offset_mean1: float      # the same at a read '1''s common mode
+    sigma_offset0: float     # standard deviation of the trip point about its mean, read '0'
+    sigma_offset1: float     # the same, read '1'
     sigma_strobe: float      # SAE time after the word line, standard deviation
     sigma_cell: float        # relative spread of the data cell's read current
     sigma_ref: float         # relative spread of the reference cell's read current, code 00
@@ -73,7 +77,7 @@ class Parameters:
             if not math.isfinite(value):
                 raise ModelError(f"parameter {name} is not a finite number")
         positive = ["vdd", "cell_k", "cell_alpha", "ref_k", "ref_alpha", "cap_top", "cap_bottom",
-                    "t_strobe", "t_cell", "t_ref_10", "t_ref_00", "t_ref_01", "t_ref_11", "sigma_offset"]
+                    "t_strobe", "t_cell", "t_ref_10", "t_ref_00", "t_ref_01", "t_ref_11", "sigma_offset0", "sigma_offset1"]
         for name in positive:
             if not getattr(self, name) > 0:
                 raise ModelError(f"parameter {name} must be positive")
@@ -87,11 +91,11 @@ class Parameters:
 
 # ---------------------------------------------------------------- equations
 
-def tap_voltage(parameters, code, droop=0.0):
-    """VREF = V_foot + n / 30 (VDD - V_foot) - droop, n the code's unit node."""
+def tap_voltage(parameters, code):
+    """VREF = V_foot + n / 30 (VDD - V_foot), n the code's unit node."""
     if code not in TAPS:
         raise ModelError(f"margin code {code!r} is not one of {', '.join(CODES)}")
-    return parameters.foot + TAPS[code] / UNITS * (parameters.vdd - parameters.foot) - droop
+    return parameters.foot + TAPS[code] / UNITS * (parameters.vdd - parameters.foot)
 
 
 def read_current(k, vt, alpha, wordline):
@@ -109,18 +113,18 @@ def cell_current(parameters):
     return read_current(parameters.cell_k, parameters.cell_vt, parameters.cell_alpha, parameters.vdd)
 
 
-def reference_current(parameters, code, droop=0.0):
-    return read_current(parameters.ref_k, parameters.ref_vt, parameters.ref_alpha, tap_voltage(parameters, code, droop))
+def reference_current(parameters, code):
+    return read_current(parameters.ref_k, parameters.ref_vt, parameters.ref_alpha, tap_voltage(parameters, code))
 
 
 def reference_time(parameters, code):
     return getattr(parameters, f"t_ref_{code}")
 
 
-def reference_spread(parameters, code, droop=0.0):
+def reference_spread(parameters, code):
     """Relative spread of I_ref: a threshold spread gives alpha sigma_Vt / (V_WL - vt), scaled from code 00."""
     p = parameters
-    nominal, level = tap_voltage(p, NOMINAL) - p.ref_vt, tap_voltage(p, code, droop) - p.ref_vt
+    nominal, level = tap_voltage(p, NOMINAL) - p.ref_vt, tap_voltage(p, code) - p.ref_vt
     if level <= 0:
         raise ModelError(f"code {code} puts the reference word line below the cell's threshold")
     return p.sigma_ref * nominal / level
@@ -147,10 +151,16 @@ WORST_READ1 = (HALF_ROWS, 0)
 
 @dataclass
 class Read:
-    """Mean differential at SAE (V, positive is a correct read) and its standard deviation."""
+    """One read at SAE: bitline differential, its margin at the latch, and their spreads (V).
 
+    difference is positive for a correct read. mean is the differential less
+    the latch's trip point in the read's direction, sigma the spread of mean,
+    and spread that of the bitlines alone (no offset, no kT/C)."""
+
+    difference: float
     mean: float
     sigma: float
+    spread: float
 
     @property
     def margin(self):
@@ -161,7 +171,7 @@ class Read:
         return 0.5 * math.erfc(self.margin / math.sqrt(2.0))
 
 
-def read(parameters, bit, code, top=True, droop=0.0, pattern=None):
+def read(parameters, bit, code, top=True, pattern=None):
     """Differential at SAE for a read of bit in the top or bottom half.
 
     The data bitline drops by the cell's charge (a '0' only) and the leakage
@@ -174,51 +184,86 @@ def read(parameters, bit, code, top=True, droop=0.0, pattern=None):
 
     t_cell and t_ref are the times at full current that carry each cell's
     charge from its line's rise to SAE, and t is the word line's half-swing
-    to SAE's.
+    to SAE's. The latch decides V(BLT) - V(BLB) against its trip point
+    V_os at the read's common mode, so the margin is diff - V_os where a
+    correct read makes BLT the higher line (read '1' on top, read '0' below)
+    and diff + V_os otherwise.
     """
     p = parameters
     data_cap, ref_cap = (p.cap_top, p.cap_bottom) if top else (p.cap_bottom, p.cap_top)
     data_leakers, ref_leakers = pattern or (WORST_READ1 if bit else WORST_READ0)
-    i_cell, i_ref = cell_current(p), reference_current(p, code, droop)
+    i_cell, i_ref = cell_current(p), reference_current(p, code)
     t_ref = reference_time(p, code)
 
     ref_drop = swing(i_ref, t_ref, ref_cap, p.ref_lambda) + ref_leakers * p.leak * p.t_strobe / ref_cap
     data_drop = data_leakers * p.leak * p.t_strobe / data_cap
     if bit == 0:
         data_drop += swing(i_cell, p.t_cell, data_cap, p.cell_lambda)
-    mean = data_drop - ref_drop if bit == 0 else ref_drop - data_drop
+    difference = data_drop - ref_drop if bit == 0 else ref_drop - data_drop
 
-    # Spread: offset, current mismatch, strobe timing and kT/C of both bitlines
-    ref_spread = reference_spread(p, code, droop) * i_ref * t_ref / ref_cap
+    # Latch trip point at the read's common mode
+    trip, sigma_offset = (p.offset_mean1, p.sigma_offset1) if bit else (p.offset_mean0, p.sigma_offset0)
+    blt_higher = (bit == 1) == top
+    mean = difference - trip if blt_higher else difference + trip
+
+    # Spread: current mismatch and strobe timing on the bitlines, then offset and kT/C
+    ref_spread = reference_spread(p, code) * i_ref * t_ref / ref_cap
     rate = i_ref / ref_cap
-    variance = p.sigma_offset ** 2 + ref_spread ** 2
+    bitlines = ref_spread ** 2
     if bit == 0:
-        variance += (p.sigma_cell * i_cell * p.t_cell / data_cap) ** 2
+        bitlines += (p.sigma_cell * i_cell * p.t_cell / data_cap) ** 2
         rate = i_cell / data_cap - rate
-    variance += (rate * p.sigma_strobe) ** 2
-    variance += BOLTZMANN * (p.temp + 273.15) * (1.0 / data_cap + 1.0 / ref_cap)
-    return Read(mean, math.sqrt(variance))
+    bitlines += (rate * p.sigma_strobe) ** 2
+    variance = bitlines + sigma_offset ** 2 + BOLTZMANN * (p.temp + 273.15) * (1.0 / data_cap + 1.0 / ref_cap)
+    return Read(difference, mean, math.sqrt(variance), math.sqrt(bitlines))
 
 
-def worst_read(parameters, bit, code, droop=0.0):
+def worst_read(parameters, bit, code):
     """The read of bit in the half with the smaller margin, worst stored pattern."""
-    return min((read(parameters, bit, code, top, droop) for top in (True, False)), key=lambda found: found.margin)
+    return min((read(parameters, bit, code, top) for top in (True, False)), key=lambda found: found.margin)
 
 
 def reads(parameters, code):
-    """(read '0', read '1') at their worst: VREF at its level for a '0', after the droop for a '1'."""
-    return worst_read(parameters, 0, code), worst_read(parameters, 1, code, DROOP)
+    """(read '0', read '1') at their worst."""
+    return worst_read(parameters, 0, code), worst_read(parameters, 1, code)
+
+
+def code_margins(parameters):
+    """{code: (margin of read '0', margin of read '1')}, in sigma."""
+    return {code: tuple(found.margin for found in reads(parameters, code)) for code in CODES}
 
 
 def choose_code(parameters):
     """The margin code whose worse read has the larger margin."""
-    return max(CODES, key=lambda code: min(found.margin for found in reads(parameters, code)))
+    margins = code_margins(parameters)
+    return max(CODES, key=lambda code: min(margins[code]))
+
+
+def crossing(points):
+    """First x at which y changes sign, linear between the (x, y) points in order; None if it never does."""
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if y0 == 0:
+            return x0
+        if y0 * y1 < 0 or y1 == 0:
+            return x0 + (x1 - x0) * y0 / (y0 - y1)
+    return None
+
+
+def balanced_unit(parameters):
+    """Ladder unit at which read '0' and read '1' have equal margins, between the taps in use."""
+    margins = code_margins(parameters)
+    return crossing([(TAPS[code], margins[code][0] - margins[code][1]) for code in sorted(CODES, key=TAPS.get)])
 
 
 # ---------------------------------------------------------------- failure probability
 
-def load_parameters(path=PARAMETERS):
-    """Every supply point of a parameter table, sorted by supply."""
+def corner_table(corner):
+    """The committed parameter table of a corner of the configuration."""
+    return Path(__file__).with_name(f"model_{corner}.toml")
+
+
+def load_parameters(path=PARAMETERS, corner=None):
+    """Every point of a parameter table, sorted by supply; corner, if given, must be the table's."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no parameter table")
@@ -226,6 +271,8 @@ def load_parameters(path=PARAMETERS):
         data = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ModelError(f"{path}: not a parameter table ({error})") from error
+    if corner is not None and data.get("corner") != corner:
+        raise ModelError(f"{path}: not a table of the {corner} corner")
     names = [field.name for field in fields(Parameters)]
     points = []
     for entry in data.get("point", []):
@@ -238,14 +285,44 @@ def load_parameters(path=PARAMETERS):
     return sorted(points, key=lambda point: point.vdd)
 
 
-def read_failure(vdd, code, params=None):
+def committed_point(corner, vdd, temp, path=None):
+    """The committed table's point of a corner at one supply and temperature."""
+    path = corner_table(corner) if path is None else Path(path)
+    for point in load_parameters(path, corner):
+        if abs(point.vdd - vdd) < 1e-3 and abs(point.temp - temp) < 0.5:
+            return point
+    raise ModelError(f"{path}: no point at {vdd:g} V and {temp:g} C")
+
+
+def table_deviation(found, committed):
+    """Largest move of any read from the committed point, in percent.
+
+    Each read (every code, bit and half, worst pattern) is compared by its
+    mean and sigma against the table's sigma, and by its bitline spread
+    against the table's spread."""
+    worst = 0.0
+    for code in CODES:
+        for bit in (0, 1):
+            for top in (True, False):
+                new, old = read(found, bit, code, top), read(committed, bit, code, top)
+                moves = [abs(new.mean - old.mean) / old.sigma, abs(new.sigma - old.sigma) / old.sigma]
+                if old.spread > 0:
+                    moves.append(abs(new.spread - old.spread) / old.spread)
+                elif new.spread > 0:
+                    moves.append(math.inf)
+                worst = max(worst, *moves)
+    return worst * 100
+
+
+def read_failure(vdd, code, params=None, corner="typ"):
     """(p_fail_read0, p_fail_read1) per bit at supply vdd and margin code.
 
     params is one Parameters (its own supply), a list of them over supply
-    (margins interpolated linearly), or None for the typical table."""
+    (margins interpolated linearly), or None for the corner's committed
+    table, which the model bench holds to its own run."""
     if code not in CODES:
         raise ValueError(f"margin code {code!r} is not one of {', '.join(CODES)}")
-    points = load_parameters() if params is None else params
+    points = load_parameters(corner_table(corner), corner) if params is None else params
     if isinstance(points, Parameters):
         points = [points]
     points = sorted(points, key=lambda point: point.vdd)
@@ -264,12 +341,18 @@ def read_failure(vdd, code, params=None):
 # ---------------------------------------------------------------- functional memory
 
 class FunctionalMemory:
-    """Words that read back with each bit flipped at its read-failure probability."""
+    """Words whose weak bits read back wrong, as on one die.
 
-    def __init__(self, vdd=1.2, code="00", seed=1, params=None, words=16, bits=8):
+    Each bit is drawn once, from the seed, weak for a read of '0' with
+    p_fail0 and weak for a read of '1' with p_fail1, since the offset and the
+    cell mismatch that make it fail are fixed on a die. A weak bit then
+    fails every read of that value."""
+
+    def __init__(self, vdd=1.2, code="00", seed=1, params=None, words=16, bits=8, corner="typ"):
         self.vdd, self.code, self.words, self.bits = vdd, code, words, bits
-        self.p_read0, self.p_read1 = read_failure(vdd, code, params)
-        self.generator = np.random.default_rng(seed)
+        self.p_read0, self.p_read1 = read_failure(vdd, code, params, corner)
+        draws = np.random.default_rng(seed).random((2, words, bits))
+        self.weak = (draws[0] < self.p_read0, draws[1] < self.p_read1)
         self.storage = [0] * words
         self.injected = 0
 
@@ -285,11 +368,9 @@ class FunctionalMemory:
 
     def read(self, address):
         self._check(address)
-        stored, draws = self.storage[address], self.generator.random(self.bits)
-        word = stored
+        stored = word = self.storage[address]
         for bit in range(self.bits):
-            chance = self.p_read1 if stored >> bit & 1 else self.p_read0
-            if draws[bit] < chance:
+            if self.weak[stored >> bit & 1][address, bit]:
                 word ^= 1 << bit
                 self.injected += 1
         return word
@@ -298,7 +379,7 @@ class FunctionalMemory:
 # ---------------------------------------------------------------- fitting
 
 def fit(vdd, temp, currents, caps, strobe, code_lines, strobes, offsets, cells, references):
-    """Parameters from the block runs of one corner and supply."""
+    """Parameters from the block runs of one corner and supply; offsets as rows (read '0', read '1')."""
     wordline = currents.wordline
     cell = blockruns.fit_alpha_power(wordline, currents.cell_high, vdd)
     ref = blockruns.fit_alpha_power(wordline, currents.reference_high, vdd)
@@ -327,54 +408,67 @@ def fit(vdd, temp, currents, caps, strobe, code_lines, strobes, offsets, cells, 
     t_ref = {code: anchor + shifted[code] - shifted[NOMINAL] for code in CODES}
 
     delays = np.array([found.delay for found in strobes])
+    offsets = np.asarray(offsets, float)
+    if offsets.ndim != 2 or offsets.shape[1] != 2 or offsets.shape[0] < 2:
+        raise ModelError("the offset samples must be rows of (read '0', read '1'), two rows at least")
     return Parameters(
         vdd=vdd, temp=temp, foot=currents.foot,
         cell_k=cell[0], cell_vt=cell[1], cell_alpha=cell[2],
         cell_lambda=blockruns.bitline_slope(cell_full, float(currents.cell_low[-1])),
         ref_k=ref[0], ref_vt=ref[1], ref_alpha=ref[2],
         ref_lambda=blockruns.bitline_slope(ref_high, ref_low),
-        leak=max(float(currents.cell_high[0]), 0.0),
+        leak=currents.leak,
         cap_top=caps[0], cap_bottom=caps[1],
         t_strobe=strobe.delay, t_cell=t_cell,
         t_ref_10=t_ref["10"], t_ref_00=t_ref["00"], t_ref_01=t_ref["01"], t_ref_11=t_ref["11"],
-        sigma_offset=float(np.sqrt(np.mean(np.square(offsets)))),
+        offset_mean0=float(np.mean(offsets[:, 0])), offset_mean1=float(np.mean(offsets[:, 1])),
+        sigma_offset0=float(np.std(offsets[:, 0], ddof=1)), sigma_offset1=float(np.std(offsets[:, 1], ddof=1)),
         sigma_strobe=float(np.std(delays, ddof=1)) if delays.size > 1 else 0.0,
         sigma_cell=float(np.std(cells, ddof=1) / np.mean(cells)),
         sigma_ref=float(np.std(references, ddof=1) / np.mean(references)),
     ).check()
 
 
-def bench_differentials(parameters, code=NOMINAL):
-    """Model (diff0, diff1) for the bitline bench's reads and stored pattern, no droop."""
-    found = {0: [], 1: []}
-    for _moment, address, word in sequence.expected_reads(*_bench_sequence()):
-        bit = word & 1
-        pattern = leakers(sequence.BITLINE_MEMORY, address)
-        found[bit].append(read(parameters, bit, code, address < HALF_ROWS, 0.0, pattern).mean)
-    return min(found[0]), min(found[1])
+# The transistor slice runs at the nominal code and at the code whose tap
+# lies farthest from it, so the per-code reference timing is compared too.
+OUTER = "11"
+AGREEMENT_CODES = (NOMINAL, OUTER)
 
 
-def agreement_error(modelled, measured):
-    """Worse of read '0' and read '1' of |model - transistor| / transistor, in percent."""
-    errors = []
-    for model_value, transistor_value in zip(modelled, measured, strict=True):
-        if not transistor_value > 0:
-            raise ModelError("the transistor differential must be positive to be compared")
-        errors.append(abs(model_value - transistor_value) / transistor_value * 100)
-    return max(errors)
-
-
-def _bench_sequence():
+def bench_sequence():
     make, memory = sequence.SEQUENCES["bitline"]
     return make(), memory
 
 
+def bench_reads(parameters, code):
+    """{address: Read} for the bitline bench's reads and stored pattern."""
+    cycles, memory = bench_sequence()
+    found = {}
+    for _moment, address, word in sequence.expected_reads(cycles, memory):
+        pattern = leakers(memory, address)
+        found[address] = read(parameters, word >> bitline.BIT & 1, code, address < HALF_ROWS, pattern)
+    return found
+
+
+def paired_errors(modelled, measured):
+    """{read: |model - transistor| / transistor in percent} over reads present in both."""
+    if set(modelled) != set(measured):
+        raise ModelError("the model and the transistor slice do not hold the same reads")
+    errors = {}
+    for key, transistor in measured.items():
+        if not transistor > 0:
+            raise ModelError(f"read {key}: the transistor differential must be positive to be compared")
+        errors[key] = abs(modelled[key] - transistor) / transistor * 100
+    return errors
+
+
 # ---------------------------------------------------------------- parameter table
 
-def write_parameters(points, path, generator):
-    lines = [f"# {Path(path).name}  read-failure model parameters, typical corner",
+def write_parameters(points, path, generator, corner):
+    lines = [f"# {Path(path).name}  read-failure model parameters, {corner} corner",
              f"# Generated by {generator}; do not edit.",
-             "# Units: V, A, s, F; sigma_cell and sigma_ref are relative.", ""]
+             "# Units: V, A, s, F; sigma_cell and sigma_ref are relative.", "",
+             f'corner = "{corner}"', ""]
     for point in sorted(points, key=lambda found: found.vdd):
         lines.append("[[point]]")
         lines += [f"{name:<13}= {value!r}" for name, value in asdict(point).items()]
@@ -382,17 +476,25 @@ def write_parameters(points, path, generator):
     Path(path).write_text("\n".join(lines))
 
 
-def collect(path, folders):
-    """Merge the parameter files that bench runs left under folders into one table."""
+def collect(folder, runs):
+    """One table for each corner from the parameter files that bench runs left under runs."""
     points = {}
-    for folder in folders:
-        for found in sorted(Path(folder).rglob("model_params.toml")):
-            for point in load_parameters(found):
-                points[round(point.vdd, 4)] = point
+    for run in runs:
+        for found in sorted(Path(run).rglob("model_params.toml")):
+            try:
+                corner = tomllib.loads(found.read_text()).get("corner")
+            except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+                raise ModelError(f"{found}: not a parameter table ({error})") from error
+            if not isinstance(corner, str) or not corner:
+                raise ModelError(f"{found}: names no corner")
+            for point in load_parameters(found, corner):
+                points.setdefault(corner, {})[(round(point.vdd, 4), round(point.temp, 1))] = point
     if not points:
-        raise ModelError(f"{', '.join(map(str, folders))}: no bench run left a parameter file")
-    write_parameters(points.values(), path, "make model-params (nerve_split/model.py collect)")
-    return sorted(points)
+        raise ModelError(f"{', '.join(map(str, runs))}: no bench run left a parameter file")
+    for corner, found in points.items():
+        write_parameters(found.values(), Path(folder) / f"model_{corner}.toml",
+                         "make model-params (nerve_split/model.py collect)", corner)
+    return {corner: sorted(found) for corner, found in sorted(points.items())}
 
 
 # ---------------------------------------------------------------- command bench
@@ -401,13 +503,13 @@ def environment():
     try:
         return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
                 Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
-                float(os.environ["SIGNOFF_TEMP"]))
+                float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_CORNER"])
     except (KeyError, ValueError) as error:
         raise ModelError(f"the bench runs under signoff, which sets SIGNOFF_* ({error})") from error
 
 
 def bench():
-    folder, header, netlist, vdd, temp = environment()
+    folder, header, netlist, vdd, temp, corner = environment()
     run = blockruns.run_deck
 
     # Block runs
@@ -419,7 +521,7 @@ def bench():
     strobe, loaded = blockruns.read_strobes(folder, vdd, 2)
     code_lines = blockruns.read_code_lines(folder, loaded.fire)
 
-    # Mismatch runs, fixed seed
+    # Mismatch runs, fixed seeds
     mismatch = blockruns.mismatch_header(header.read_text())
     jitter = folder / "jitter"
     jitter.mkdir(exist_ok=True)
@@ -428,38 +530,46 @@ def bench():
     strobes = blockruns.read_strobes(jitter, vdd, blockruns.STROBE_COPIES)
     nominal_vref = currents.foot + TAPS[NOMINAL] / UNITS * (vdd - currents.foot)
     run(folder, "mismatch", blockruns.mismatch_deck(mismatch, netlist, vdd, nominal_vref))
-    offsets, cells, references = blockruns.read_mismatch(folder, vdd)
+    cells, references = blockruns.read_mismatch(folder)
+    offsets = blockruns.run_offsets(folder, header.read_text(), netlist)
 
     parameters = fit(vdd, temp, currents, caps, strobe, code_lines, strobes, offsets, cells, references)
-    write_parameters([parameters], folder / "model_params.toml", "the model bench (nerve_split/model.py bench)")
+    write_parameters([parameters], folder / "model_params.toml", "the model bench (nerve_split/model.py bench)", corner)
 
-    # Transistor bitline
-    run(folder, "bitline", blockruns.transistor_deck(header, netlist))
-    cycles, memory = _bench_sequence()
-    table = blockruns.table(folder / "bitline.txt", ["v(vdd)", "v(q0)", "v(xdut.sae)", "v(xdut.blt0)", "v(xdut.blb0)"])
-    try:
-        measured = bitline.figures(bitline.sense_points(table, cycles, memory))
-    except WaveformError as error:
-        raise ModelError(f"transistor bitline: {error}") from error
-    tran0, tran1 = measured["diff0_mv"] * 1e-3, measured["diff1_mv"] * 1e-3
-    if tran0 <= 0 or tran1 <= 0:
-        raise ModelError("the transistor bitline reads wrong, so no agreement can be formed")
+    # Transistor bitline, read by read
+    measured, modelled = {}, {}
+    for code in AGREEMENT_CODES:
+        for address, difference in transistor_reads(folder / f"code{code}", header, netlist, code).items():
+            measured[code, address] = difference
+        for address, found in bench_reads(parameters, code).items():
+            modelled[code, address] = found.difference
+    errors = paired_errors(modelled, measured)
 
-    model0, model1 = bench_differentials(parameters)
     code = choose_code(parameters)
     read0, read1 = reads(parameters, NOMINAL)
-    error = agreement_error((model0, model1), (tran0, tran1))
     figures = {
-        "bl_diff_error_pct": error,
+        "bl_diff_error_pct": max(errors.values()),
         "code":              CODE_NUMBER[code],
         "p_fail0":           read0.p_fail,
         "p_fail1":           read1.p_fail,
         "margin0_sigma":     read0.margin,
         "margin1_sigma":     read1.margin,
-        "bl_diff0_mv":       model0 * 1e3,
-        "bl_diff1_mv":       model1 * 1e3,
-        "tran_diff0_mv":     tran0 * 1e3,
-        "tran_diff1_mv":     tran1 * 1e3,
+    }
+
+    # Balance of the two reads at every code
+    for found, (margin0, margin1) in code_margins(parameters).items():
+        figures[f"margin0_{found}_sigma"] = margin0
+        figures[f"margin1_{found}_sigma"] = margin1
+    unit = balanced_unit(parameters)
+    if unit is None:
+        print("model: read '0' and read '1' do not balance between the taps in use", file=sys.stderr)
+    else:
+        figures["balanced_unit"] = unit
+    for (code, address), error in errors.items():
+        figures[f"error_{code}_a{address}_pct"] = error
+        figures[f"model_{code}_a{address}_mv"] = modelled[code, address] * 1e3
+        figures[f"tran_{code}_a{address}_mv"] = measured[code, address] * 1e3
+    figures.update({
         "cell_ua":           cell_current(parameters) * 1e6,
         "ref_ua":            reference_current(parameters, NOMINAL) * 1e6,
         "vref_mv":           tap_voltage(parameters, NOMINAL) * 1e3,
@@ -467,10 +577,36 @@ def bench():
         "cap_ff":            min(parameters.cap_top, parameters.cap_bottom) * 1e15,
         "strobe_ps":         parameters.t_strobe * 1e12,
         "jitter_ps":         parameters.sigma_strobe * 1e12,
-        "offset_mv":         parameters.sigma_offset * 1e3,
-    }
+        "offset0_mv":        parameters.offset_mean0 * 1e3,
+        "offset1_mv":        parameters.offset_mean1 * 1e3,
+        "offset_sigma0_mv":  parameters.sigma_offset0 * 1e3,
+        "offset_sigma1_mv":  parameters.sigma_offset1 * 1e3,
+    })
+
+    # Committed table against this run
+    try:
+        figures["table_error_pct"] = table_deviation(parameters, committed_point(corner, vdd, temp))
+    except ModelError as error:
+        print(f"model: no table figure, {error}", file=sys.stderr)
+
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+
+
+def transistor_reads(folder, header, netlist, code):
+    """{address: differential V} of the bitline bench's slice at one margin code."""
+    folder.mkdir(exist_ok=True)
+    cycles, memory = bench_sequence()
+    stimulus = folder / "stimulus.sp"
+    stimulus.write_text(sequence.stimulus("bitline", cycles, CODE_NUMBER[code]))
+    blockruns.run_deck(folder, "bitline", blockruns.transistor_deck(header, netlist, stimulus))
+    table = blockruns.table(folder / "bitline.txt", ["v(vdd)", "v(q0)", "v(xdut.sae)", "v(xdut.blt0)", "v(xdut.blb0)"])
+    try:
+        points = bitline.sense_points(table, cycles, memory)
+    except WaveformError as error:
+        raise ModelError(f"transistor bitline at code {code}: {error}") from error
+    addresses = [address for _moment, address, _word in sequence.expected_reads(cycles, memory)]
+    return {address: difference for address, (_bit, difference, _low, _out) in zip(addresses, points, strict=True)}
 
 
 def main(argv):
@@ -478,8 +614,8 @@ def main(argv):
         if len(argv) == 2 and argv[1] == "bench":
             bench()
         elif len(argv) >= 4 and argv[1] == "collect":
-            supplies = collect(argv[2], argv[3:])
-            print(f"{argv[2]}: {len(supplies)} supplies, {supplies[0]} V to {supplies[-1]} V")
+            for corner, points in collect(argv[2], argv[3:]).items():
+                print(f"{argv[2]}/model_{corner}.toml: {len(points)} points, {points[0][0]} V to {points[-1][0]} V")
         else:
             print(__doc__, file=sys.stderr)
             return 2
