@@ -316,3 +316,46 @@ each with the run or test that now covers it.
      - rows offset_sigma0_CORNER and offset_sigma1_CORNER, 48 samples at
        every corner; the 200-sample campaign at fast and fs
        (make offset-campaign, doc/offset.rst, Section 5)
+   * - G3
+     - The strobe deck already carries a read's dip of VREF in t_ref, and
+       the model took a typed-in 15 mV off every read '1' again. Counted
+       once, the model chose code 10 at typical, and the margins of codes 00
+       and 10 differed by less than the sampling error of 16 copies.
+     - serious
+     - The typed-in droop is gone: the reference line's simulated waveform
+       alone sets the reference charge. The offset's mean and sigma at each
+       read's common mode come from 52 samples of the in-place offset bench
+       at the run's corner, and the cell-current spreads from 52 cells, so
+       each sigma is known to 10 %. The model places the code again
+       (doc/model.rst, Section 4).
+     - model bench at every corner (figures offset0_mv, offset_sigma0_mv
+       and the margins of every code); row model_code_typ; fault
+       reference_na_half, which halves NA in the drawn reference cell
+       and its schematic
+   * - G4
+     - The agreement figure compared the smaller model differential with
+       the smaller transistor one at code 00 only, so an error in one half
+       hid behind the other, and no spread was compared with the
+       transistors.
+     - serious
+     - model.bl_diff_error_pct is the largest error over the four paired
+       reads (each half, read '0' and '1') at code 00 and at code 11. The
+       bitline bench prints each read's differential over the model's
+       spread of it from the committed table of its corner, so the sigma
+       over its 24 samples is the ratio of the two spreads.
+     - row model_agreement read by read; rows model_spread_read0_top,
+       model_spread_read1_top, model_spread_read0_bottom and
+       model_spread_read1_bottom (0.55 to 1.5 at every corner)
+   * - G5
+     - The functional mode read a committed table that nothing compared
+       with the runs, drew a failing bit afresh on every read, and no test
+       caught a doubled sigma, a doubled strobe delay, swapped bitline
+       capacitances or a flipped sign of the per-code shift.
+     - moderate
+     - One committed table a corner (make model-params), which the
+       functional mode reads and the model bench compares with its own
+       fit; weak bits drawn once per instance from a fixed seed. Known-
+       answer tests of the fit on synthetic block runs, and planted
+       mutants of the fit that the tests must catch.
+     - row model_table (10 %); tests/test_model.py and
+       tests/test_model_mutants.py
