@@ -219,17 +219,19 @@ def read_capacitance(folder):
 
 
 # ---------------------------------------------------------------- strobe
-# Timing, decoder and reference supply of the bitline bench, with the
-# column replaced by the loads that it puts on WL, RWL, SAE and PCHB.
+# Timing, decoder and reference supply of the bitline bench, with its
+# column 0 drawn and extracted and the seven other columns as the loads of
+# benches/columnloads.sp, so WL, RWL, SAE and PCHB rise as in that bench.
 
-# ---------------------------------------------------------------- column loads
-# Estimates of the eight columns' loads. benches/columnloads.sp (subckt
-# columnloads on WL0..15, WLR0..15, RWLT, RWLB, SAE, PCHB) replaces them once
-# it lands.
-COLUMN_LOADS = "".join(f"XCL{row} WL{row} VSS cparasitic c=10f\n" for row in range(16)) + """XCRT RWLT VSS cparasitic c=10f
-XCRB RWLB VSS cparasitic c=10f
-XCSA SAE  VSS cparasitic c=30f
-XCPC PCHB VSS cparasitic c=26.5f
+COLUMN_LOADS_DECK = ROOT / "benches" / "columnloads.sp"
+COLUMN_LOADS = """XCOL0 BLT0 BLB0 VDD
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ WLR0 WLR1 WLR2 WLR3 WLR4 WLR5 WLR6 WLR7 WLR8 WLR9 WLR10 WLR11 WLR12 WLR13 WLR14 WLR15
++ RWLT RWLB PCHB SAE OUTT0 OUTB0 VDD VSS ns_column
+XLOAD
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ WLR0 WLR1 WLR2 WLR3 WLR4 WLR5 WLR6 WLR7 WLR8 WLR9 WLR10 WLR11 WLR12 WLR13 WLR14 WLR15
++ RWLT RWLB SAE PCHB VDD VSS columnloads
 """
 
 STROBE_CELL = """.subckt strobe CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 MC0 MC1 VDD VSS REFE
@@ -263,8 +265,8 @@ def strobe_deck(header, netlist, vdd, copies, codes=False):
     pins = "CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 MC0 MC1"
     stimulus = sequence.stimulus("strobe", [sequence.Cycle("read", READ_ADDRESS), sequence.Cycle("idle")])
     lines = ["nerve-split model: word-line rise to sense enable",
-             f".include {header}", f".include {netlist}", f".param vdd={vdd}",
-             STROBE_CELL, stimulus, f"VDD VDD 0 {vdd}"]
+             f".include {header}", f".include {netlist}", f".include {COLUMN_LOADS_DECK}",
+             f".param vdd={vdd}", STROBE_CELL, stimulus, f"VDD VDD 0 {vdd}"]
     nodes = []
     for copy in range(copies):
         lines.append(f"XS{copy} {pins} VDD 0 REFE{copy} strobe")
@@ -388,7 +390,14 @@ def offset_deck(header, netlist, source=OFFSET_DECK):
     lines = Path(source).read_text().splitlines()
     if len(lines) < 2 or not any(line.strip().lower() == ".control" for line in lines):
         raise BlockRunError(f"{source}: not an offset bench with a control block")
-    kept = [line for line in lines[1:] if not line.startswith(".include ../spice/")]
+    folder = Path(source).resolve().parent
+    kept = []
+    for line in lines[1:]:
+        if line.startswith(".include ../spice/"):
+            continue
+        if line.startswith(".include ") and not Path(line.split()[1]).is_absolute():
+            line = f".include {folder / line.split()[1]}"
+        kept.append(line)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *kept]) + "\n"
 
 
