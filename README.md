@@ -111,7 +111,8 @@ its coverage are in `doc/design_review.rst`, failures met during design in
 `doc/design_failures.rst`, the crossing runs in `doc/corners.rst`, and the
 cell, layout, reference supply, sizing tables and simulation cost in
 `doc/cell.rst`, `doc/layout.rst`, `doc/vref.rst`, `doc/sizing.rst` and
-`doc/simcost.rst`.
+`doc/simcost.rst`, and the sense amplifier's offset and sizing in
+`doc/offset.rst`.
 
 ## Running
 
@@ -136,8 +137,12 @@ width trials of `doc/cell.rst`, and `make signoff` runs the macro's
 sign-off. `make logic` runs the controller's cocotb bench and reset test,
 `make flow` the controller's stock OpenROAD flow, and `make model-params`
 regenerates the model's typical table `nerve_split/model_typ.toml` from the
-model bench at six supplies. `signoff/column.toml` signs off the drawn
-slice and both cells (drc, lvs, pex and a bitline row on the extracted
+model bench at six supplies and the other corners' tables
+`nerve_split/model_CORNER.toml`. `make offset-campaign` runs 200 mismatch
+samples of the in-place offset bench at fast and fs and checks every sample
+against its corner's bitline differentials (`doc/offset.rst`, Section 5).
+`signoff/column.toml` signs off the drawn slice and both cells (drc, lvs,
+pex, a bitline row and the sense amplifier's trip point on the extracted
 column). `.ci/run` builds everything and runs both configurations whole
 from a clean clone. The crossing runs of `doc/corners.rst` use
 `benches/crossings.toml`, which CI does not run.
