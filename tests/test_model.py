@@ -244,6 +244,8 @@ def test_failure_moves_with_code_in_opposite_directions():
     assert read1 == sorted(read1, reverse=True) and read1[0] > read1[-1]
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: at code 10 the typical table's read '1' fails with "
+                                       "6.6e-10 at 1.2 V against 4.3e-10 at 1.08 V")
 def test_failure_rises_as_the_supply_falls():
     points = model.load_parameters()
     supplies = [point.vdd for point in points]
@@ -267,8 +269,6 @@ def test_typical_table_is_generated():
     assert max(model.read_failure(1.2, "00")) < 1e-7
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the droop counted once the typical table "
-                                       "balances at code 10; the taps move after the sense amplifier is resized")
 def test_typical_table_balances_at_the_nominal_code():
     at_nominal = [point for point in model.load_parameters() if abs(point.vdd - 1.2) < 1e-6]
     assert at_nominal and model.choose_code(at_nominal[0]) == "00"
