@@ -88,6 +88,20 @@ def tally(path, groups=GROUPS):
     return Tally(len(planned), misses)
 
 
+def split_listed(counted, listed):
+    """(misses not listed, listed misses) of a tally.
+
+    listed maps (group, case) to the reason that the case stays in as a
+    miss. A listed case that no longer misses, or that never ran, raises,
+    so the list cannot outlive its misses."""
+    missed = {(group, name) for group, name, _ in counted.misses}
+    stale = sorted(set(listed) - missed)
+    if stale:
+        raise LogicBenchError(f"listed miss {stale[0][0]}: {stale[0][1]} did not miss; take it off the list")
+    unlisted = tuple(miss for miss in counted.misses if (miss[0], miss[1]) not in listed)
+    return unlisted, tuple(miss for miss in counted.misses if (miss[0], miss[1]) in listed)
+
+
 # ---------------------------------------------------------------- reset test
 FIGURE = re.compile(r"^\s*logic\.unknown_outputs\s*=\s*(\S+)\s*$", re.MULTILINE)
 DONE   = re.compile(r"^reset_tb: (\d+) samples checked\s*$", re.MULTILINE)

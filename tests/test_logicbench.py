@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from nerve_split.logicbench import (LogicBenchError, case_record, check_consistent,
-                                    cocotb_outcomes, plan_record, tally, unknown_outputs)
+                                    cocotb_outcomes, plan_record, split_listed, tally, unknown_outputs)
 
 CASES  = Path(__file__).resolve().parent / "cases"
 GROUPS = ("clean", "stuck_at", "coupling")
@@ -19,6 +19,20 @@ def test_misses_are_counted_by_case():
     assert counted.failures == 2
     assert [(group, name) for group, name, _ in counted.misses] == [
         ("stuck_at", "SA1 a5 b1"), ("coupling", "CFid0 up agg3 vic9 b1")]
+
+
+def test_listed_misses_are_set_apart():
+    counted = tally(CASES / "logic_cases_two_misses.jsonl", GROUPS)
+    misses, listed = split_listed(counted, {("coupling", "CFid0 up agg3 vic9 b1"): "reason"})
+    assert [(group, name) for group, name, _ in misses] == [("stuck_at", "SA1 a5 b1")]
+    assert [(group, name) for group, name, _ in listed] == [("coupling", "CFid0 up agg3 vic9 b1")]
+
+
+@pytest.mark.parametrize("case", [("clean", "clean memory"), ("coupling", "no such case")])
+def test_listed_case_that_does_not_miss_fails(case):
+    counted = tally(CASES / "logic_cases_two_misses.jsonl", GROUPS)
+    with pytest.raises(LogicBenchError):
+        split_listed(counted, {case: "reason"})
 
 
 def test_records_round_trip(tmp_path):
