@@ -65,7 +65,7 @@ scaled to the other codes as a threshold spread, by (VREF_00 - V_t) /
 (VREF - V_t). ngspice's devices are silent in a transient and it has no
 periodic noise analysis, so the thermal term is an estimate from kT/C of the
 two half bitlines. No .noise run was made for it, and at 80 fF it adds
-0.3 mV against a sense offset of about 25 mV.
+0.3 mV against a sense offset sigma of 18 mV to 37 mV at typical.
 
 The dip of VREF under a read is counted once, in t_ref. The strobe deck
 simulates the reference supply, its row driver and the loaded reference
@@ -73,7 +73,7 @@ line, and t_ref integrates the swept reference current over that line's
 waveform, so a read's droop already lowers the reference cell's charge.
 The model takes nothing more off VREF.
 
-Each read is taken in the half with the smaller margin diff / sigma. The
+Each read is taken in the half with the smaller margin m / sigma. The
 chosen margin code is the one whose worse read has the larger margin.
 
 2. Parameters and block runs
@@ -105,51 +105,80 @@ mismatch          52 data and reference cells at fixed lines, kit         sigma_
 offset            ``benches/offset.sp``: extracted column, replica path,  V_os0, V_os1 (mean), sigma_os0,
                   bisection of the trip point at each read's common       sigma_os1 (standard deviation)
                   mode; 52 samples, kit mismatch, seeds 7 to 58
-bitline           the bitline bench's slice with the extracted column,    transistor diff0 and diff1
-                  its four reads, no mismatch
+bitline           the bitline bench's slice with the extracted column,    transistor differential of each read
+                  its four reads at codes 00 and 11, no mismatch
 ================  ======================================================  =====================================
 
-The data and reference cells of the current sweeps are the schematics
-(``spice/ns_cell.sp``, ``spice/ns_refcell.sp``), and the capacitance and the
-transistor differential come from the extracted column. The table gives the
-parameters at typical, 1.2 V and 27 C from ``signoff sim
-signoff/nerve_split.toml model --corner typ`` on the final taps.
+The read currents, the capacitance, the offset and the transistor
+differential come from the extracted column, so a change of the drawn data
+or reference cell moves the model. The spreads of the cell currents come
+from schematic cells (``spice/ns_cell.sp``, ``spice/ns_refcell.sp``), whose
+devices have the drawn sizes. A standard deviation from 52 samples has a
+relative standard error of 1 / sqrt(2 (52 - 1)) = 9.9 %, so sigma_os0,
+sigma_os1, sigma_cell and sigma_ref are known to better than 10 %; sigma_t
+from six replica paths is known to about 32 %.
+
+The table gives the parameters at typical, 1.2 V and 27 C from the run
+``signoff sim signoff/nerve_split.toml model --corner typ`` of commit
+e017386 (model bench, extracted column, taps 16, 18, 20 and 22).
 
 ==========================  ==============  ==========================================
 Parameter                   typ, 1.2 V      Note
 ==========================  ==============  ==========================================
 I_cell                      91.4 uA         k = 153 uA, V_t = 0.524 V, alpha = 1.32
-I_ref at code 00            42.0 uA         VREF 899.6 mV, V_foot 506.7 mV
-lambda (data, reference)    0.144, 0.198    per volt of bitline drop
-I_leak                      9.1 pA          one cell holding '0', word line at 0 V
+I_ref at code 00            45.5 uA         VREF 922.7 mV, V_foot 506.7 mV
+lambda (data, reference)    0.144, 0.192    per volt of bitline drop
+I_leak                      7.4 pA          a cell holding '0' less one holding '1'
 C_top, C_bottom             79.3 fF         extracted column with periphery
 t_s                         338 ps          word line at VDD/2 to SAE at VDD/2
-t_cell                      312 ps          data word line
-t_ref (10, 00, 01, 11)      289, 324,       the reference line rises earlier than the
-                            350, 369 ps     word line, and faster at a higher VREF
-sigma_os                    24.7 mV         rms of 16 sense amplifiers
-sigma_t                     9.5 ps          6 replica paths
-sigma_cell, sigma_ref       3.6 %, 5.0 %    16 cells each, reference at code 00
+t_cell                      310 ps          data word line
+t_ref (10, 00, 01, 11)      306, 336,       the reference line rises earlier than the
+                            358, 375 ps     word line, and faster at a higher VREF
+V_os0, V_os1                +33.7, +69.7    trip point V(BLT) - V(BLB), mean of 52
+                            mV              samples
+sigma_os0, sigma_os1        18.5, 36.9 mV   standard deviation of the same
+sigma_t                     9.9 ps          6 replica paths
+sigma_cell, sigma_ref       4.2 %, 5.6 %    52 cells each, reference at code 00
 ==========================  ==============  ==========================================
 
-The typical table ``nerve_split/model_typ.toml`` is generated by ``make
-model-params``, which runs the same bench at the typical corner at 0.8,
-0.9, 1.0, 1.08, 1.2 and 1.32 V (``signoff sim signoff/nerve_split.toml model
---corner typ --at vdd=...``) and merges the fitted parameters with
-``python3 -m nerve_split.model collect``. ``read_failure`` interpolates the
-margins linearly between those supplies and refuses a supply outside them.
+The trip point lies on the side of BLT at both common modes, 34 mV at a
+read '0' and 70 mV at a read '1', with a spread of 18 mV and 37 mV; the
+old staircase run on ideal sources gave 24.7 mV rms. A read '1' in the top
+half therefore keeps 189 - 70 = 119 mV of its 189 mV, against a sigma of
+38.9 mV.
 
 3. Agreement with the transistors
 =================================
 
 The bench prints ``model.bl_diff_error_pct``, the largest error
-|model - transistor| / transistor over the paired reads, in percent. The
+``abs(model - transistor) / transistor`` over the paired reads, in percent. The
 transistor slice of the bitline bench runs twice, at code 00 and at code 11
 (MC0 and MC1 high, the tap farthest from the nominal one), and each of its
 four reads (read '0' and read '1' in each half) is paired with the model's
 read of the same address and stored pattern at the same code. Each pair's
 error is printed as ``error_<code>_a<address>_pct`` beside the two
-differentials (``model_...`` and ``tran_..._mv``).
+differentials (``model_<code>_a<address>_mv`` and
+``tran_<code>_a<address>_mv``). The table gives them at typical, 1.2 V, from
+the run of Section 2 (model from its fit, transistor from the bitline
+bench's slice on the extracted column, no mismatch).
+
+====  =======  =====  ===========  ===========  =========
+Code  Address  Read   Model (mV)   Trans. (mV)  Error (%)
+====  =======  =====  ===========  ===========  =========
+00    3        '0'    158.9        161.7        1.73
+00    4        '1'    188.9        193.6        2.44
+00    11       '0'    158.9        164.3        3.28
+00    12       '1'    188.9        192.4        1.83
+11    3        '0'    72.4         72.2         0.24
+11    4        '1'    275.4        283.4        2.81
+11    11       '0'    72.4         74.5         2.86
+11    12       '1'    275.4        282.6        2.54
+====  =======  =====  ===========  ===========  =========
+
+The largest error is 3.28 % against the specification's 15 %. The model
+reads both halves alike, because the extracted halves differ by 1.5 aF,
+while the transistor slice gives the bottom half 2.6 mV more at read '0'
+and the top half 1.2 mV more at read '1'.
 
 The spread is compared through committed tables. ``make model-params``
 writes one parameter table a corner (``nerve_split/model_<corner>.toml``:
@@ -165,133 +194,97 @@ the bench's 24 mismatch samples is the bench's spread over the model's. The
 rows ``model_spread_*`` hold each of the four reads between 0.55 and 1.5,
 about three standard errors of a sigma from 24 samples (15 %) either side of
 1, which a factor of 2 in any spread leaves. The bench's transient carries
-neither the sense offset nor kT/C, so s leaves both out. The tables below are from
-before this change and give the worse of read '0' and read '1' of the
-minimum differentials at code 00. The transistor figures are from the
-extracted column, the model's parameters from schematic cells and the
-extracted column's capacitance.
+neither the sense offset nor kT/C, so s leaves both out. At typical, 1.2 V,
+s is 19.2 mV for read '0' and 12.2 mV for read '1' (run of Section 2).
 
-======  =======  ====  ==========  ==========  ==========  ==========  =======  ====  ==========  ==========
-Corner  VDD (V)  T(C)  Model       Transistor  Model       Transistor  Error    Code  p_fail '0'  p_fail '1'
-                       diff0 (mV)  diff0 (mV)  diff1 (mV)  diff1 (mV)  (%)
-======  =======  ====  ==========  ==========  ==========  ==========  =======  ====  ==========  ==========
-typ     1.20     27    162.8       162.2       192.5       193.6       0.59     00    3.0e-08     4.5e-12
-slow    1.08     0     185.1       181.8       160.0       163.5       2.16     00    5.0e-10     8.9e-11
-fast    1.32     85    135.2       141.1       225.6       230.6       4.18     10    2.1e-06     4.0e-15
-sf      1.08     0     147.4       146.3       162.4       165.4       1.83     10    2.1e-07     1.2e-10
-fs      1.08     85    158.6       161.7       179.5       182.0       1.92     00    1.3e-07     2.5e-10
-======  =======  ====  ==========  ==========  ==========  ==========  =======  ====  ==========  ==========
+The bitline bench's 24 mismatch samples at typical, 1.2 V (``signoff sim
+signoff/nerve_split.toml bitline --corner typ --samples 24`` on commit
+d85059e, extracted column), against the model's spread from the run of
+Section 2, give the following.
 
-The table is on the taps in use (16, 18, 20 and 22), from ``signoff sim
-signoff/nerve_split.toml model --corner typ,slow,fast,sf,fs -j 5``. Every
-corner meets the specification's 15 %, the largest error being 4.18 % at
-the fast corner. The chosen code is 00 at typ, slow and fs, and code 10 at
-fast and sf, where read '0' is the weaker read. Only the typical corner's
-code is held (``model_code_typ``). One run took about 3.3 CPU minutes, and
-the bench allows 10 minutes because a loaded host stretched one run past 8.
+=======  =====  ==========  ==========  ==========  =====
+Address  Read   Bench mean  Bench       Model s     Ratio
+                (mV)        sigma (mV)  (mV)
+=======  =====  ==========  ==========  ==========  =====
+3        '0'    161.8       18.0        19.2        0.93
+4        '1'    196.2       14.8        12.2        1.22
+11       '0'    171.0       21.8        19.2        1.13
+12       '1'    190.9       12.7        12.2        1.04
+=======  =====  ==========  ==========  ==========  =====
 
-Those runs took gear steps at trtol 7. The CI run of commit ea23103, with
-trapezoidal steps at trtol 14 on every simulation (``doc/design_failures.rst``,
-note 14), gave the following, from the model bench's output at each corner:
+Every ratio lies within the 15 % standard error of 24 samples of 1, except
+read '1' in the top half at 1.5 standard errors.
 
-======  =======  ==========  ==========  ==========  ==========  =======  ====  ==========  ==========
-Corner  VDD (V)  Model       Transistor  Model       Transistor  Error    Code  p_fail '0'  p_fail '1'
-                 diff0 (mV)  diff0 (mV)  diff1 (mV)  diff1 (mV)  (%)
-======  =======  ==========  ==========  ==========  ==========  =======  ====  ==========  ==========
-typ     1.20     158.9       161.7       188.9       192.4       1.83     00    1.0e-07     3.7e-11
-slow    1.08     182.9       181.4       158.5       161.9       2.10     00    1.7e-09     7.1e-10
-fast    1.32     140.5       142.5       229.7       230.4       1.42     10    2.9e-06     3.8e-14
-sf      1.08     150.7       147.0       164.1       163.9       2.52     10    8.1e-08     2.6e-11
-fs      1.08     158.4       162.0       178.3       182.4       2.27     00    7.2e-08     1.1e-10
-======  =======  ==========  ==========  ==========  ==========  =======  ====  ==========  ==========
+4. Margin code and balance
+==========================
 
-The codes are the same at every corner, the worst error is 2.52 % (sf), and
-the failure probabilities moved by less than a factor of ten; the model
-bench took 143 s of wall time at typical there.
-The parameter table of Section 2 comes from the run on the lower taps of
-Section 4, so its reference current and VREF at code 00 belong to those
-taps (45.5 uA and 922.7 mV on the taps in use).
+The chosen code is the one whose worse read has the larger margin, and the
+bench prints both margins at every code (``margin0_<code>_sigma``,
+``margin1_<code>_sigma``) and ``balanced_unit``, the ladder unit at which the
+two margins are equal, interpolated between the taps in use (units 16, 18,
+20 and 22 for codes 10, 00, 01 and 11). The table gives them at typical,
+1.2 V, from the parameters of the run of Section 2; each read is taken in its
+worse half and its worst stored pattern.
 
-4. Margin code and tap move
-===========================
+====  ========  ==========  ==========  ==========  ==========
+Code  VREF      Margin '0'  Margin '1'  p_fail '0'  p_fail '1'
+                (sigma)     (sigma)
+====  ========  ==========  ==========  ==========  ==========
+10    876.5 mV  6.34        2.01        1.1e-10     2.2e-02
+00    922.7 mV  4.69        3.07        1.3e-06     1.1e-03
+01    968.9 mV  3.05        4.12        1.1e-03     1.9e-05
+11    1015 mV   1.42        5.17        7.8e-02     1.2e-07
+====  ========  ==========  ==========  ==========  ==========
 
-On the taps in use (unit nodes 16, 18, 20 and 22 for codes 10, 00, 01 and
-11), read '0' is the weaker read at code 00 at typical, with a margin of
-5.42 sigma against 6.82 sigma for read '1'. Read '0' has the larger spread,
-because both cell currents vary. Code 00 is still the best of the four
-codes, ahead of code 10 (5.38 sigma), because one code step is two units.
-The taps were moved down one unit (15, 17, 19 and 21), which puts code 00
-where the model's margins of the two reads cross. The table compares the
-two at typical, 1.2 V, both from ``signoff sim signoff/nerve_split.toml
-model --corner typ``.
-
-=============  ========  ==========  ==========  ==========  ==========  ==========  ==========
-Taps           VREF 00   Model       Model       Transistor  Transistor  Margin '0'  Margin '1'
-                         diff0 (mV)  diff1 (mV)  diff0 (mV)  diff1 (mV)  (sigma)     (sigma)
-=============  ========  ==========  ==========  ==========  ==========  ==========  ==========
-16/18/20/22    922.7 mV  162.8       192.5       162.2       193.6       5.42        6.82
-15/17/19/21    899.6 mV  181.6       168.9       184.1       171.7       6.09        6.04
-=============  ========  ==========  ==========  ==========  ==========  ==========  ==========
-
-The lower taps were taken back. In the CI run of commit 09ff50b, on the
-lower taps, mismatch sample 1 of the bitline bench latched a wrong read '1'
-in the top half at the sf and the fs corner (bitline_latched, at most 0),
-with 157 mV and 172 mV of differential at SAE. A hand run of sf sample 1
-with the probe of both sense outputs showed the latch resolving OUTB with
-153 mV at the input when SAE passed 0.35 V, and resolving OUTT with 169 mV
-on the taps in use. So that sample's sense amplifier has an input offset
-above 150 mV at the bitlines' common mode, six times the model's 24.7 mV
-from 16 copies, and read '1', whose differential grows only as the
-reference cell discharges, needs the higher tap. The model's failure
-probabilities take the offset as Gaussian with that sigma and are
-optimistic in the tail by as much. The balanced point of the model is
-therefore not used, and code 00 is held as the best code, which the row
-model_code_typ checks.
-
-The margins of each code on the taps in use are listed below (worst stored
-pattern, read '1' with the 15 mV droop that the model took off then), from
-the model's typical table.
-
-====  ========  ===========  ===========
-Code  VREF      p_fail '0'   p_fail '1'
-====  ========  ===========  ===========
-10    876.5 mV  3.1e-12      3.7e-08
-00    922.7 mV  3.0e-08      4.5e-12
-01    968.9 mV  3.8e-05      8.3e-17
-11    1015 mV   6.5e-03      2.5e-22
-====  ========  ===========  ===========
+Code 00 is chosen, by 0.015 sigma over code 01: read '1' is the weaker read
+at code 00 and read '0' at code 01, and the margins balance at unit 19.2,
+between the two taps, where both would be about 3.6 sigma. The gap between
+the two codes is far inside the sampling error of the offset sigma (10 %),
+so the choice between 00 and 01 is not resolved. Read '1' is the weak read
+because the sense amplifier trips 70 mV on the side of BLT at a read '1''s
+common mode, which a top-half read '1' must overcome, and its trip point
+spreads by 37 mV. The taps stay where they are until the sense amplifier is
+resized; the model then chooses again, and the bench's figures give the
+balance.
 
 5. Failure probability against supply and code
 ==============================================
 
 The table gives the failure probability per bit of read '0' and read '1'
-(worst stored pattern, read '1' with the 15 mV droop that the model took off
-then) from the typical table, and
-the code that the model chooses at each supply. It was generated by ``make
-model-params`` on the taps in use. The runs at 0.7 V failed twice, because
-some of the sixteen sense amplifiers of the offset run had not resolved
-next to their offset within the SAE window (2.85 ns below 1 V), so the
-table and the model stop at 0.8 V. The same runs compared the model with
-the transistor slice at each supply, and the worse read agreed within
-4.7 % at 0.8 V, 2.6 % at 0.9 V, 2.3 % at 1.0 V, 1.5 % at 1.08 V, 0.6 % at
-1.2 V and 2.8 % at 1.32 V. The model chooses code 10 at 0.8 V, 0.9 V and
-1.32 V, where read '0' is the weaker read.
+(worst half and stored pattern) from the typical table
+``nerve_split/model_typ.toml``, the code that the model chooses at each
+supply and the ladder unit at which the two reads balance. The table was
+written by ``python3 -m nerve_split.model collect`` from the model bench at
+typical at 0.8, 0.9, 1.0, 1.08 and 1.32 V (``signoff sim
+signoff/nerve_split.toml model --corner typ --at vdd=... -j 1`` on commit
+d85059e) and the run of Section 2 at 1.2 V.
 
-=======  ======  ===================  ===================  ===================  ===================
-VDD (V)  Chosen  Code 10              Code 00              Code 01              Code 11
-=======  ======  ===================  ===================  ===================  ===================
-0.80     10      8.2e-07 / 3.0e-06    4.3e-05 / 2.6e-08    1.2e-03 / 1.4e-10    1.5e-02 / 4.7e-13
-0.90     10      5.9e-09 / 6.8e-07    1.8e-06 / 1.4e-09    2.0e-04 / 1.1e-12    7.3e-03 / 3.7e-16
-1.00     00      1.7e-10 / 3.6e-07    2.2e-07 / 2.8e-10    7.0e-05 / 5.6e-14    5.3e-03 / 3.2e-18
-1.08     00      1.6e-11 / 1.2e-07    5.9e-08 / 3.9e-11    4.0e-05 / 2.4e-15    5.0e-03 / 3.2e-20
-1.20     00      3.1e-12 / 3.7e-08    3.0e-08 / 4.5e-12    3.8e-05 / 8.3e-17    6.5e-03 / 2.5e-22
-1.32     10      1.2e-12 / 4.6e-09    2.6e-08 / 1.6e-13    5.4e-05 / 6.8e-19    1.1e-02 / 3.8e-25
-=======  ======  ===================  ===================  ===================  ===================
+=======  ======  =====  ===================  ===================  ===================  ===================
+VDD (V)  Chosen  Unit   Code 10              Code 00              Code 01              Code 11
+=======  ======  =====  ===================  ===================  ===================  ===================
+0.80     00      18.7   4.7e-07 / 8.7e-03    5.1e-05 / 6.3e-04    2.0e-03 / 2.8e-05    2.9e-02 / 8.0e-07
+0.90     01      19.4   8.4e-09 / 2.1e-02    5.2e-06 / 1.7e-03    7.2e-04 / 7.3e-05    2.4e-02 / 1.6e-06
+1.00     01      19.6   3.3e-10 / 2.6e-02    1.0e-06 / 2.0e-03    4.1e-04 / 6.5e-05    2.5e-02 / 9.5e-07
+1.08     01      19.5   9.9e-11 / 2.7e-02    6.7e-07 / 1.8e-03    4.6e-04 / 4.8e-05    3.5e-02 / 5.1e-07
+1.20     00      19.2   1.1e-10 / 2.2e-02    1.3e-06 / 1.1e-03    1.1e-03 / 1.9e-05    7.8e-02 / 1.2e-07
+1.32     00      18.9   7.5e-11 / 1.2e-02    1.7e-06 / 3.3e-04    1.9e-03 / 2.8e-06    1.2e-01 / 7.5e-09
+=======  ======  =====  ===================  ===================  ===================  ===================
+
+Read '1' fails between 3.3e-4 and 2.0e-3 of the bits at code 00 at every
+supply, because the trip point sits 41 mV (0.8 V) to 77 mV (1.32 V) on the
+side of BLT at a read '1' with a sigma of 23 mV to 38 mV. Both fall with
+the supply, so read '1' fails most at 1.0 V and not at the lowest supply.
+The balanced unit stays between 18.7 and 19.6, so no tap balances the reads
+and the best code alternates between 00 and 01. The same runs agreed with
+the transistor slice within 5.8 % (0.8 V), 7.4 % (0.9 V), 8.2 % (1.0 V),
+7.1 % (1.08 V), 3.3 % (1.2 V) and 2.1 % (1.32 V), the worst pair being a
+read '0' at code 11 at every supply but 1.2 V and 1.32 V.
 
 .. image:: model_failure.png
 
 ``make plots-model`` draws the figure from ``nerve_split/model_typ.toml``
 with ``nerve_split/modelplot.py``.
+
 
 6. Functional mode
 ==================
@@ -314,29 +307,69 @@ and ``injected`` counts the flipped bits read. ``weak`` holds the two maps.
 ================
 
 ``tests/faults/refcell_na_half.patch`` draws the reference cell's NA at half
-width, and the fault ``reference_na_half`` must fail ``model_code_typ``.
+width (0.195 um against 0.39 um) in the layout script, which now draws the
+reference cell from a copy of the data cell with that one width changed, and
+in ``spice/ns_refcell.sp``. The fault ``reference_na_half`` rebuilds the
+layout (``build = "make layout"``), so the extracted column, the replica
+cells of the timing block and the model's currents all see it, and it must
+fail ``model_code_typ``.
 
-The patch was applied by hand to a copy of the project, and the model bench
-was run there at typical (``signoff sim signoff/nerve_split.toml model
---corner typ``). The schematic reference cells, the replica cells of the
-timing block among them, then draw less current. On the taps in use the
-reference current at code 00 fell from 45.5 uA to 32.4 uA, the SAE delay
-grew from 339 ps to 414 ps, and the model chose code 01 (``model.code`` =
-1), so ``model_code_typ`` fails. The agreement row failed there too (34.6 %),
-because the transistor slice simulates the extracted column, whose
-reference cells the patch does not touch. The fault entry reruns only
-``model_code_typ``. ``signoff run signoff/nerve_split.toml --only faults``
-was not run.
+The patch was applied to a copy of commit d85059e, the layout rebuilt there
+and the model bench run at typical (``signoff sim signoff/nerve_split.toml
+model --corner typ``). The table compares it with the run of Section 2.
 
-8. Limits of the model
+=====================================  ============  ============
+Figure (typ, 1.2 V)                    Clean         Fault
+=====================================  ============  ============
+I_ref at code 00                       45.5 uA       32.4 uA
+t_s (SAE after the word line)          338 ps        413 ps
+Margin '0' and '1' at code 00 (sigma)  4.69, 3.07    7.10, 2.20
+Margin '0' and '1' at code 11 (sigma)  1.42, 5.17    4.83, 3.72
+Chosen code (``model.code``)           0 (00)        3 (11)
+bl_diff_error_pct                      3.28 %        3.85 %
+=====================================  ============  ============
+
+The chosen code moves from 00 to 11, so ``model_code_typ`` fails. Read '1'
+stays the weaker read at every code, so the margins do not balance between
+the taps. The agreement row holds, because the transistor slice now
+simulates the same weakened reference cells.
+
+
+8. Tests
+========
+
+``tests/test_model.py`` checks the equations, the readers of every block run
+and the fit against known answers. ``tests/synthetic.py`` writes the tables
+of each block run for known laws and waveforms (alpha-power currents with a
+known slope and leakage, unequal half capacitances, ramped word, reference
+and code lines with known starts, jitter copies, cell currents and offsets
+with known means and spreads), and the fit must return each parameter. The
+offset log reader is tested on a known answer and on a missing line, a
+doubled line, a garbled, empty or non-finite number and a trip point outside
+the bisection window, each of which fails. ``tests/test_model_mutants.py``
+plants nineteen deliberate bugs, one at a time in a copy of the model and its
+readers (a factor of 2 in each sigma, in the fit and in a read, in the
+strobe delay and in one half's capacitance, a per-code shift of the wrong
+sign, the halves swapped when read, fitted and used, the trip point against
+the wrong line and the offset columns swapped), and the model tests must
+fail on each copy and pass on an unchanged one.
+
+9. Limits of the model
 ======================
 
-The sense offset is taken as Gaussian, and one bitline-bench sample showed an
-offset above 150 mV (Section 4), so the tail is optimistic. It is the rms of sixteen draws and the strobe jitter the
-spread of six, both with the kit's mismatch at one fixed seed, so each
-sigma carries a sampling error of about 18 % and 32 % (one standard
-deviation). The cell currents are fitted on the schematic cells, while the
-bitline capacitance and the transistor comparison use the extracted column.
-The thermal term is kT/C and was not taken from a .noise run, and the
-worst stored pattern is assumed for every read. Supplies below 0.8 V are not
-covered (Section 5).
+The sense offset is taken as Gaussian with the mean and sigma of 52 samples
+at each read's common mode, and the strobe jitter is the spread of six
+replica paths, so its sigma carries a sampling error of about 32 %. The
+spreads of the cell currents come from schematic cells of the drawn sizes.
+The thermal term is kT/C and was not taken from a .noise run, and the worst
+stored pattern is assumed for every read. Supplies below 0.8 V are not
+covered.
+
+10. Cost
+========
+
+The model bench took 168 CPU s at typical before the offset came from the
+in-place bench (``signoff sim signoff/nerve_split.toml model --corner typ``
+on commit ea6e860) and 1,286 CPU s after it (the run of Section 2), of which
+the 52 offset samples took about 1,000 s (19 s each) and the jitter run 73 s.
+The bench allows 60 minutes.

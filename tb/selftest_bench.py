@@ -20,8 +20,8 @@ EDGE_LIMIT   = 400
 HOLD_CYCLES  = 3
 
 # The model's table reaches down to 0.8 V. There the strongest screen code
-# fails 1.5e-2 of the reads of a '0', against 4.3e-5 at code 00, so the
-# failing cases screen at the lowest supply.
+# makes 2.9e-2 of the bits weak for a read of '0', against 5.1e-5 at code
+# 00, so the failing cases screen at the lowest supply.
 NOMINAL      = (1.2, "00")
 LOW_SUPPLY   = (0.8, "00")
 SCREEN       = (0.8, "11")

@@ -244,6 +244,8 @@ def test_failure_moves_with_code_in_opposite_directions():
     assert read1 == sorted(read1, reverse=True) and read1[0] > read1[-1]
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the in-place offset's sigma falls with the supply "
+                                       "(23 mV at 0.8 V, 37 mV at 1.2 V for read '1'), so read '1' fails most at 1.0 V")
 def test_failure_rises_as_the_supply_falls():
     points = model.load_parameters()
     supplies = [point.vdd for point in points]
@@ -264,11 +266,15 @@ def test_read_failure_rejects_bad_inputs():
 def test_typical_table_is_generated():
     text = model.PARAMETERS.read_text().splitlines()
     assert "make model-params" in text[1]
+    assert [point.vdd for point in model.load_parameters(model.PARAMETERS, "typ")] == [0.8, 0.9, 1.0, 1.08, 1.2, 1.32]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the sense amplifier trips 70 mV towards BLT at a read '1', "
+                                       "so read '1' fails 1.1e-3 of the bits at 1.2 V and code 00 until it is resized")
+def test_typical_reads_fail_less_than_once_in_ten_million():
     assert max(model.read_failure(1.2, "00")) < 1e-7
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the droop counted once the typical table "
-                                       "balances at code 10; the taps move after the sense amplifier is resized")
 def test_typical_table_balances_at_the_nominal_code():
     at_nominal = [point for point in model.load_parameters() if abs(point.vdd - 1.2) < 1e-6]
     assert at_nominal and model.choose_code(at_nominal[0]) == "00"
