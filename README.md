@@ -135,8 +135,8 @@ gm/ID and delay tables used for sizing, `make cellsizing` reruns the cell
 width trials of `doc/cell.rst`, and `make signoff` runs the macro's
 sign-off. `make logic` runs the controller's cocotb bench and reset test,
 `make flow` the controller's stock OpenROAD flow, and `make model-params`
-regenerates the model's typical table `nerve_split/model_typ.toml` from the
-model bench at six supplies. `signoff/column.toml` signs off the drawn
+regenerates the model's parameter tables `nerve_split/model_<corner>.toml`
+from the model bench at six supplies at typical and at each other corner. `signoff/column.toml` signs off the drawn
 slice and both cells (drc, lvs, pex and a bitline row on the extracted
 column). `.ci/run` builds everything and runs both configurations whole
 from a clean clone. The crossing runs of `doc/corners.rst` use
