@@ -119,8 +119,12 @@ sigma_os1, sigma_cell and sigma_ref are known to better than 10 %; sigma_t
 from six replica paths is known to about 32 %.
 
 The table gives the parameters at typical, 1.2 V and 27 C from the run
-``signoff sim signoff/nerve_split.toml model --corner typ`` of commit
-e017386 (model bench, extracted column, taps 16, 18, 20 and 22).
+``signoff sim signoff/nerve_split.toml model --corner typ --at
+vdd=0.8,0.9,1.0,1.08,1.2,1.32 -j 6`` of commit 46cdfd2 (model bench,
+extracted column, latch 0.8/0.3 um, taps 16, 18, 20 and 22), the run behind
+the committed typical table. The other corners' tables come from
+``signoff sim signoff/nerve_split.toml model --corner slow,fast,sf,fs -j 4``
+of the same commit.
 
 ==========================  ==============  ==========================================
 Parameter                   typ, 1.2 V      Note
@@ -129,23 +133,24 @@ I_cell                      91.4 uA         k = 153 uA, V_t = 0.524 V, alpha = 1
 I_ref at code 00            45.5 uA         VREF 922.7 mV, V_foot 506.7 mV
 lambda (data, reference)    0.144, 0.192    per volt of bitline drop
 I_leak                      7.4 pA          a cell holding '0' less one holding '1'
-C_top, C_bottom             79.3 fF         extracted column with periphery
-t_s                         338 ps          word line at VDD/2 to SAE at VDD/2
-t_cell                      310 ps          data word line
-t_ref (10, 00, 01, 11)      306, 336,       the reference line rises earlier than the
-                            358, 375 ps     word line, and faster at a higher VREF
-V_os0, V_os1                +33.7, +69.7    trip point V(BLT) - V(BLB), mean of 52
+C_top, C_bottom             79.4 fF         extracted column with periphery
+t_s                         371 ps          word line at VDD/2 to SAE at VDD/2
+t_cell                      309 ps          data word line
+t_ref (10, 00, 01, 11)      285, 315,       the reference line rises earlier than the
+                            337, 354 ps     word line, and faster at a higher VREF
+V_os0, V_os1                -0.65, +0.43    trip point V(BLT) - V(BLB), mean of 52
                             mV              samples
-sigma_os0, sigma_os1        18.5, 36.9 mV   standard deviation of the same
-sigma_t                     9.9 ps          6 replica paths
+sigma_os0, sigma_os1        13.0, 20.0 mV   standard deviation of the same
+sigma_t                     11.1 ps         6 replica paths
 sigma_cell, sigma_ref       4.2 %, 5.6 %    52 cells each, reference at code 00
 ==========================  ==============  ==========================================
 
-The trip point lies on the side of BLT at both common modes, 34 mV at a
-read '0' and 70 mV at a read '1', with a spread of 18 mV and 37 mV; the
-old staircase run on ideal sources gave 24.7 mV rms. A read '1' in the top
-half therefore keeps 189 - 70 = 119 mV of its 189 mV, against a sigma of
-38.9 mV.
+With the latch resized and the outputs crossing once (``doc/offset.rst``),
+the mean trip point is within a millivolt of zero at both common modes,
+against +33.7 mV and +69.7 mV on the first sizing, and its spread is
+13.0 mV and 20.0 mV, against 18.5 mV and 36.9 mV. The strobe deck now
+carries the bitline bench's column 0, extracted, and the seven other
+columns of ``benches/columnloads.sp``, so t_s is the delay of that bench.
 
 3. Agreement with the transistors
 =================================
@@ -165,20 +170,24 @@ bench's slice on the extracted column, no mismatch).
 ====  =======  =====  ===========  ===========  =========
 Code  Address  Read   Model (mV)   Trans. (mV)  Error (%)
 ====  =======  =====  ===========  ===========  =========
-00    3        '0'    158.9        161.7        1.73
-00    4        '1'    188.9        193.6        2.44
-00    11       '0'    158.9        164.3        3.28
-00    12       '1'    188.9        192.4        1.83
-11    3        '0'    72.4         72.2         0.24
-11    4        '1'    275.4        283.4        2.81
-11    11       '0'    72.4         74.5         2.86
-11    12       '1'    275.4        282.6        2.54
+00    3        '0'    169.2        185.5        8.80
+00    4        '1'    177.5        194.3        8.63
+00    11       '0'    169.1        187.0        9.53
+00    12       '1'    177.6        193.6        8.26
+11    3        '0'    86.1         88.6         2.79
+11    4        '1'    260.6        291.1        10.47
+11    11       '0'    86.0         90.4         4.88
+11    12       '1'    260.7        290.5        10.27
 ====  =======  =====  ===========  ===========  =========
 
-The largest error is 3.28 % against the specification's 15 %. The model
-reads both halves alike, because the extracted halves differ by 1.5 aF,
-while the transistor slice gives the bottom half 2.6 mV more at read '0'
-and the top half 1.2 mV more at read '1'.
+The largest error is 10.5 % against the specification's 15 %, and the
+model reads every differential low. The same runs give 13.1 % at slow (read
+'0' at code 11, address 3, where the model reads 118.7 mV high against
+105.0 mV), 8.6 % at fast, 11.2 % at sf and 8.6 % at fs, and 9.4 % to 11.4 %
+at the other typical supplies. At code 00 the model reads every
+differential 8 % to 10 % low at typical, where the run of commit d85059e,
+on the first sizing and with the strobe deck's earlier load estimates,
+read within 3.3 %. The cause of that shift was not isolated.
 
 The spread is compared through committed tables. ``make model-params``
 writes one parameter table a corner (``nerve_split/model_<corner>.toml``:
@@ -195,25 +204,30 @@ rows ``model_spread_*`` hold each of the four reads between 0.55 and 1.5,
 about three standard errors of a sigma from 24 samples (15 %) either side of
 1, which a factor of 2 in any spread leaves. The bench's transient carries
 neither the sense offset nor kT/C, so s leaves both out. At typical, 1.2 V,
-s is 19.2 mV for read '0' and 12.2 mV for read '1' (run of Section 2).
+s is 19.0 mV for read '0' and 11.9 mV for read '1' (run of Section 2).
 
-The bitline bench's 24 mismatch samples at typical, 1.2 V (``signoff sim
-signoff/nerve_split.toml bitline --corner typ --samples 24`` on commit
-d85059e, extracted column), against the model's spread from the run of
-Section 2, give the following.
+The bitline bench's 24 mismatch samples at each corner (``signoff sim
+signoff/nerve_split.toml bitline --corner CORNER --samples 24`` on commit
+a8f2009, extracted column, the same bitline bench as now), divided by the
+committed tables' spread of each read, give the ratios below, each the
+sigma of ``bitline.diff_a<address>_norm`` over the samples.
 
-=======  =====  ==========  ==========  ==========  =====
-Address  Read   Bench mean  Bench       Model s     Ratio
-                (mV)        sigma (mV)  (mV)
-=======  =====  ==========  ==========  ==========  =====
-3        '0'    161.8       18.0        19.2        0.93
-4        '1'    196.2       14.8        12.2        1.22
-11       '0'    171.0       21.8        19.2        1.13
-12       '1'    190.9       12.7        12.2        1.04
-=======  =====  ==========  ==========  ==========  =====
+=======  ==========  ==========  ==========  ==========
+Corner   Read '0'    Read '1'    Read '0'    Read '1'
+         top (3)     top (4)     bottom (11) bottom (12)
+=======  ==========  ==========  ==========  ==========
+typ      1.25        1.08        0.96        1.22
+slow     1.09        1.06        0.83        1.14
+fast     1.28        1.03        0.96        1.25
+sf       1.08        1.00        0.84        1.08
+fs       1.21        1.08        0.90        1.21
+=======  ==========  ==========  ==========  ==========
 
-Every ratio lies within the 15 % standard error of 24 samples of 1, except
-read '1' in the top half at 1.5 standard errors.
+At typical the bench's sigma is 23.9 mV and 18.2 mV for read '0' in the top
+and bottom half against the model's 19.0 mV, and 12.9 mV and 14.5 mV for
+read '1' against 11.9 mV. Every ratio lies between 0.83 and 1.28, inside the
+rows' 0.55 to 1.5. The top half's read '0' runs about 25 % above the model
+at typ, fast and fs, 1.7 standard errors of a 24-sample sigma.
 
 4. Margin code and balance
 ==========================
@@ -230,22 +244,21 @@ worse half and its worst stored pattern.
 Code  VREF      Margin '0'  Margin '1'  p_fail '0'  p_fail '1'
                 (sigma)     (sigma)
 ====  ========  ==========  ==========  ==========  ==========
-10    876.5 mV  6.34        2.01        1.1e-10     2.2e-02
-00    922.7 mV  4.69        3.07        1.3e-06     1.1e-03
-01    968.9 mV  3.05        4.12        1.1e-03     1.9e-05
-11    1015 mV   1.42        5.17        7.8e-02     1.2e-07
+10    876.5 mV  9.16        6.06        2.5e-20     6.6e-10
+00    922.7 mV  7.31        7.59        1.3e-13     1.6e-14
+01    968.9 mV  5.46        9.06        2.3e-08     6.8e-20
+11    1015 mV   3.63        10.46       1.4e-04     6.9e-26
 ====  ========  ==========  ==========  ==========  ==========
 
-Code 00 is chosen, by 0.015 sigma over code 01: read '1' is the weaker read
-at code 00 and read '0' at code 01, and the margins balance at unit 19.2,
-between the two taps, where both would be about 3.6 sigma. The gap between
-the two codes is far inside the sampling error of the offset sigma (10 %),
-so the choice between 00 and 01 is not resolved. Read '1' is the weak read
-because the sense amplifier trips 70 mV on the side of BLT at a read '1''s
-common mode, which a top-half read '1' must overcome, and its trip point
-spreads by 37 mV. The taps stay where they are until the sense amplifier is
-resized; the model then chooses again, and the bench's figures give the
-balance.
+Code 00 is chosen, and the two reads balance there: 7.31 sigma for read '0'
+against 7.59 sigma for read '1', and ``balanced_unit`` is 17.8, 0.2 of a
+unit below code 00's tap at unit 18. On the first sizing, with the trip
+point 70 mV towards BLT and 37 mV of spread at a read '1', read '1' was the
+weak read (3.07 sigma at code 00) and the reads balanced at unit 19.2,
+between codes 00 and 01. With the amplifier as drawn now the balance falls
+on the nominal code, so the taps were not moved: before and after are the
+same unit nodes 16, 18, 20 and 22. At slow, fast, sf and fs the model also
+chooses code 00 (``balanced_unit`` 17.8, 17.4, 17.2 and 18.1).
 
 5. Failure probability against supply and code
 ==============================================
@@ -254,31 +267,30 @@ The table gives the failure probability per bit of read '0' and read '1'
 (worst half and stored pattern) from the typical table
 ``nerve_split/model_typ.toml``, the code that the model chooses at each
 supply and the ladder unit at which the two reads balance. The table was
-written by ``python3 -m nerve_split.model collect`` from the model bench at
-typical at 0.8, 0.9, 1.0, 1.08 and 1.32 V (``signoff sim
-signoff/nerve_split.toml model --corner typ --at vdd=... -j 1`` on commit
-d85059e) and the run of Section 2 at 1.2 V.
+written by ``python3 -m nerve_split.model collect`` from the runs of
+Section 2 at all six supplies.
 
 =======  ======  =====  ===================  ===================  ===================  ===================
 VDD (V)  Chosen  Unit   Code 10              Code 00              Code 01              Code 11
 =======  ======  =====  ===================  ===================  ===================  ===================
-0.80     00      18.7   4.7e-07 / 8.7e-03    5.1e-05 / 6.3e-04    2.0e-03 / 2.8e-05    2.9e-02 / 8.0e-07
-0.90     01      19.4   8.4e-09 / 2.1e-02    5.2e-06 / 1.7e-03    7.2e-04 / 7.3e-05    2.4e-02 / 1.6e-06
-1.00     01      19.6   3.3e-10 / 2.6e-02    1.0e-06 / 2.0e-03    4.1e-04 / 6.5e-05    2.5e-02 / 9.5e-07
-1.08     01      19.5   9.9e-11 / 2.7e-02    6.7e-07 / 1.8e-03    4.6e-04 / 4.8e-05    3.5e-02 / 5.1e-07
-1.20     00      19.2   1.1e-10 / 2.2e-02    1.3e-06 / 1.1e-03    1.1e-03 / 1.9e-05    7.8e-02 / 1.2e-07
-1.32     00      18.9   7.5e-11 / 1.2e-02    1.7e-06 / 3.3e-04    1.9e-03 / 2.8e-06    1.2e-01 / 7.5e-09
+0.80     10      -      6.2e-08 / 5.5e-08    5.9e-06 / 7.0e-10    2.7e-04 / 9.9e-12    5.8e-03 / 1.6e-13
+0.90     10      16.9   2.6e-11 / 8.4e-09    3.2e-08 / 1.5e-11    1.1e-05 / 2.1e-14    1.2e-03 / 2.8e-17
+1.00     00      17.4   4.4e-15 / 2.2e-09    1.3e-10 / 5.3e-13    5.3e-07 / 6.1e-17    2.9e-04 / 4.2e-21
+1.08     00      17.6   1.5e-17 / 4.2e-10    3.4e-12 / 3.0e-14    7.1e-08 / 7.3e-19    1.3e-04 / 8.0e-24
+1.20     00      17.8   2.5e-20 / 6.6e-10    1.3e-13 / 1.6e-14    2.3e-08 / 6.8e-20    1.4e-04 / 6.9e-26
+1.32     00      17.8   7.8e-23 / 5.8e-11    5.0e-15 / 3.1e-16    5.0e-09 / 2.0e-22    9.3e-05 / 2.0e-29
 =======  ======  =====  ===================  ===================  ===================  ===================
 
-Read '1' fails between 3.3e-4 and 2.0e-3 of the bits at code 00 at every
-supply, because the trip point sits 41 mV (0.8 V) to 77 mV (1.32 V) on the
-side of BLT at a read '1' with a sigma of 23 mV to 38 mV. Both fall with
-the supply, so read '1' fails most at 1.0 V and not at the lowest supply.
-The balanced unit stays between 18.7 and 19.6, so no tap balances the reads
-and the best code alternates between 00 and 01. The same runs agreed with
-the transistor slice within 5.8 % (0.8 V), 7.4 % (0.9 V), 8.2 % (1.0 V),
-7.1 % (1.08 V), 3.3 % (1.2 V) and 2.1 % (1.32 V), the worst pair being a
-read '0' at code 11 at every supply but 1.2 V and 1.32 V.
+Over the datasheet's supply range (1.08 V to 1.32 V) the worse read fails
+at most 3.4e-12 of the bits at code 00. Below it read '0' becomes the weak
+read, and at 0.9 V and 0.8 V the model chooses code 10 (at 0.8 V the two
+reads do not cross between the taps, so no unit is printed). The offset's
+sigma falls with the supply, from 14.4 mV and 22.0 mV at 1.32 V to 9.4 mV
+and 11.7 mV at 0.8 V, so at code 10 read '1' fails more at 1.2 V
+(6.6e-10) than at 1.08 V (4.2e-10); ``tests/test_model.py`` lists the test
+that expected every code to fail more at a lower supply as a miss. The same
+runs agreed with the transistor slice within 11.4 % (0.8 V), 11.0 %
+(0.9 V), 9.9 % (1.0 V), 11.4 % (1.08 V), 10.5 % (1.2 V) and 9.4 % (1.32 V).
 
 .. image:: model_failure.png
 
@@ -314,9 +326,10 @@ layout (``build = "make layout"``), so the extracted column, the replica
 cells of the timing block and the model's currents all see it, and it must
 fail ``model_code_typ``.
 
-The patch was applied to a copy of commit d85059e, the layout rebuilt there
-and the model bench run at typical (``signoff sim signoff/nerve_split.toml
-model --corner typ``). The table compares it with the run of Section 2.
+The patch was applied to a copy of commit d85059e, on the first sizing of
+the sense amplifier, the layout rebuilt there and the model bench run at
+typical (``signoff sim signoff/nerve_split.toml model --corner typ``). The
+table compares it with that commit's clean run.
 
 =====================================  ============  ============
 Figure (typ, 1.2 V)                    Clean         Fault
@@ -370,6 +383,8 @@ covered.
 
 The model bench took 168 CPU s at typical before the offset came from the
 in-place bench (``signoff sim signoff/nerve_split.toml model --corner typ``
-on commit ea6e860) and 1,286 CPU s after it (the run of Section 2), of which
-the 52 offset samples took about 1,000 s (19 s each) and the jitter run 73 s.
-The bench allows 60 minutes.
+on commit ea6e860) and 1,286 CPU s after it on commit d85059e, of which the
+52 offset samples took about 1,000 s (19 s each) and the jitter run 73 s.
+The offset bench now costs about 12.5 s a sample (``doc/simcost.rst``,
+Section 5), so the 52 samples take about 650 s. The bench allows 60
+minutes.
