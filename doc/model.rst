@@ -65,7 +65,7 @@ scaled to the other codes as a threshold spread, by (VREF_00 - V_t) /
 (VREF - V_t). ngspice's devices are silent in a transient and it has no
 periodic noise analysis, so the thermal term is an estimate from kT/C of the
 two half bitlines. No .noise run was made for it, and at 80 fF it adds
-0.3 mV against a sense offset sigma of 18 mV to 37 mV at typical.
+0.3 mV against a sense offset sigma of 13 mV to 20 mV at typical.
 
 The dip of VREF under a read is counted once, in t_ref. The strobe deck
 simulates the reference supply, its row driver and the loaded reference
