@@ -190,22 +190,25 @@ netlist.
 =========  ==============  ============  ======================================
 Net        Wiring (fF)     To VSS (fF)   Note
 =========  ==============  ============  ======================================
-BLT        9.84            5.22          nine cells, precharge, sense input,
+BLT        9.85            5.17          nine cells, precharge, sense input,
                                          run to its capacitor's top plate
-BLB        9.84            5.22          equal to BLT within 0.1%
-BLR        11.28           7.42          eighteen cells and the Metal4 run
+BLB        9.86            5.17          equal to BLT within 0.1%
+BLR        11.34           7.46          eighteen cells and the Metal4 run
 WL0        1.54            0.21          one cell width; WL7 1.52
 WLR0       1.84            0.27          one cell width
-RWLT       1.16            0.82          reference row, WLR tied to VSS
-SAE        5.64            1.32
-PCHB       4.00            0.26
-OUTT       3.08            0.26          OUTB 2.94
+RWLT       1.15            0.81          reference row, WLR tied to VSS
+SAE        5.76            1.35
+PCHB       4.02            0.25
+OUTT       3.31            0.36          OUTB 3.30; 1.35 of it between them
 =========  ==============  ============  ======================================
 
-The table is from the extraction of the resized cell (N1 0.52, NA 0.39, P1
-0.15, P2 0.15, N2 0.22, NR 0.38 um). The bitline wiring of 9.8 fF replaces
-the 3.5 fF estimate on the replica bitline of ``spice/ns_timing.sp``, whose
-load capacitor also takes the column's shape.
+The table is from the extraction of the column as drawn now, with the
+latch at 0.8/0.3 um and the outputs crossing once (``signoff extract
+signoff/column.toml ns_column``). ``benches/columnloads.sp`` took its
+figures from the extraction before that change (SAE 5.64 fF, PCHB 4.00 fF,
+Section 7), 2 % and 0.5 % below these, which was left as it is. The
+replica bitline's wiring is set so that it matches an extracted half
+bitline (Section 7).
 
 Inner nets of the extracted column are named after the schematic's
 hierarchy with the dots made underscores (``xc0/q`` becomes ``xc0_q``). A deck
