@@ -26,6 +26,14 @@ line runs at VREF below the supply. A 2-bit margin code moves VREF for the
 production tester, and a March C- self-test controller tests every word on
 request.
 
+The sense amplifier's trip point is held to 3 mV on the extracted column
+(-1.25 mV to -0.75 mV over typ, slow and fast), and its offset in place has
+a sigma of 10.2 mV to 15.5 mV at a read '0' and 13.5 mV to 24.6 mV at a
+read '1' over the corners, at least 7.9 times below the worst bitline
+differential of the same read at each corner (``doc/offset.rst``, 48
+samples a corner; a 200-sample campaign at fast and fs found no sample at
+half of that differential).
+
 The cell and its write follow Section 2 of *Asymmetric 6T SRAM with
 Two-phase Write and Split Bitline Differential Sensing for Low Voltage
 Operation*.
@@ -133,11 +141,13 @@ Code  Use        Share     VREF     Effect
 11    screen     22/30     1015 mV  strongest reference
 ====  =========  ========  =======  ===================================
 
-At typical the read-failure model gives code 00 the best margin of the four
-codes, with read '0' the weaker read (5.42 sigma against 6.82 sigma). The
-taps one unit lower balance the two reads in the model, but latched a wrong
-read in one mismatch sample, so they are not used (``doc/model.rst``,
-Section 4).
+At typical the read-failure model balances the two reads at code 00:
+7.31 sigma for read '0' and 7.59 sigma for read '1', a failure probability
+of 1.3e-13 a bit, with the two margins equal 0.2 of a ladder unit below
+the tap (``doc/model.rst``, Section 4, from ``signoff sim
+signoff/nerve_split.toml model --corner typ``, the run behind the committed
+typical table). Over 1.08 V to 1.32 V the worse read fails at most 3.4e-12
+of the bits at code 00.
 The tester changes the code between cycles, and VREF settles within one
 cycle (Section 6).
 
