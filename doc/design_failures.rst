@@ -267,5 +267,6 @@ sigma at the read '0' and read '1' common modes. Threshold shifts showed the
 latch NMOS, at 0.6/0.13 um, dominating at the high common mode of a read
 '1'. Eight sizings were tried (doc/offset.rst, Section 3), and the latch
 grew to 0.8/0.3 um (NMOS) and 0.6/0.3 um (PMOS), which brought the sigmas
-to 10.2 to 15.5 mV and 13.5 to 24.6 mV over the corners, at least 7.9
-times below the worst differential of the same read at each corner.
+to 10.3 to 16.6 mV and 13.9 to 25.2 mV over the corners (CI run of commit
+1a726c7), at least 7.4 times below the worst differential of the same read
+at each corner.

@@ -310,9 +310,9 @@ each with the run or test that now covers it.
      - The offset is measured in place by benches/offset.sp, and the latch,
        which dominates at the read '1' common mode, was resized to 0.8/0.3
        and 0.6/0.3 um after eight recorded attempts (doc/offset.rst,
-       Section 3). Sigma 10.2 to 15.5 mV for read '0' and 13.5 to 24.6 mV
-       for read '1' over the corners, at least 7.9 times below the worst
-       differential of the same read.
+       Section 3). Sigma 10.3 to 16.6 mV for read '0' and 13.9 to 25.2 mV
+       for read '1' over the corners in the CI run of commit 1a726c7, at
+       least 7.4 times below the worst differential of the same read.
      - rows offset_sigma0_CORNER and offset_sigma1_CORNER, 48 samples at
        every corner; the 200-sample campaign at fast and fs
        (make offset-campaign, doc/offset.rst, Section 5)

@@ -118,34 +118,39 @@ gate poly, the rest as before. The column grew 0.4 um in height.
 ==========================================
 
 The table gives the drawn amplifier (attempt 8) in place at every corner,
-48 samples each (``signoff sim signoff/nerve_split.toml offset --corner
-CORNER --samples 48``, extracted column, seeds 1 to 48), beside the worst
-differential of each read over the 24 samples of the bitline bench at the
-same corner (``signoff sim signoff/nerve_split.toml bitline --corner CORNER
---samples 24``, extracted column, with the column loads of
-``benches/columnloads.sp``). Ratio is the worst differential over the
-sigma of the same read.
+48 samples each, from the CI run of commit 1a726c7 (rows
+``offset_sigma0_CORNER`` and ``offset_sigma1_CORNER``, extracted column),
+beside the worst differential of each read over the 24 samples of the
+bitline bench at the same corner (``signoff sim signoff/nerve_split.toml
+bitline --corner CORNER --samples 24`` on commit a8f2009, extracted column,
+with the column loads of ``benches/columnloads.sp``; the same CI run gave
+the same worst figures, 112.7 mV at sf and 138.4 mV at slow). Ratio is the
+worst differential over the sigma of the same read.
 
-=======  ================  ================  ===========  ===========  ========  ========
-Corner   Read '0' mean /   Read '1' mean /   Worst diff   Worst diff   Ratio     Ratio
-         sigma (mV)        sigma (mV)        '0' (mV)     '1' (mV)     '0'       '1'
-=======  ================  ================  ===========  ===========  ========  ========
-typ      -2.6 / 12.0       -2.6 / 17.7       139.2        170.9        11.6      9.7
-slow     -2.7 / 10.2       -2.9 / 13.5       145.5        138.4        14.3      10.3
-fast     -2.5 / 15.5       -2.4 / 24.6       123.0        206.7        7.9       8.4
-sf       -2.7 / 10.7       -2.8 / 15.0       112.7        142.8        10.5      9.5
-fs       -2.7 / 11.8       -2.8 / 17.7       156.9        147.8        13.3      8.4
-=======  ================  ================  ===========  ===========  ========  ========
+=======  ===========  ===========  ===========  ===========  ========  ========
+Corner   Sigma '0'    Sigma '1'    Worst diff   Worst diff   Ratio     Ratio
+         (mV)         (mV)         '0' (mV)     '1' (mV)     '0'       '1'
+=======  ===========  ===========  ===========  ===========  ========  ========
+typ      12.3         18.3         139.2        170.9        11.3      9.3
+slow     10.3         13.9         145.5        138.4        14.2      9.9
+fast     16.6         25.2         123.0        206.7        7.4       8.2
+sf       10.8         15.5         112.7        142.8        10.4      9.2
+fs       12.1         18.2         156.9        147.8        13.0      8.1
+=======  ===========  ===========  ===========  ===========  ========  ========
+
+An earlier 48-sample run of each corner (``signoff sim
+signoff/nerve_split.toml offset --corner CORNER --samples 48`` on commit
+b9e8913), with seven schematic sense amplifiers as the SAE load and a
+0.2 mV search, gave sigmas 0.5 mV to 1 mV lower (fast 15.5 mV and
+24.6 mV) and means of -2.4 mV to -2.9 mV.
 
 Each read's offset is compared with the differential of the same read,
 because the offset depends on the common mode, which a read '0' pulls much
 lower. The rows ``offset_sigma0_CORNER`` and ``offset_sigma1_CORNER`` hold
 each sigma to a sixth of its corner's worst differential in the table, and
-must be set again when the bitline figures move. Sample 7 is the worst at
-every corner (-31.7 mV and -42.3 mV at typical). The means of -2.4 to
--2.9 mV lie within one standard error of the mean (2.6 mV at typical) of the
-bench's systematic -0.25 mV; the samples are the same draws at every
-corner, so the means move together.
+must be set again when the bitline figures move. In the earlier run sample
+7 was the worst at every corner (-31.7 mV and -42.3 mV at typical); the
+samples are the same draws at every corner, so the worst sample repeats.
 
 The fast corner has the smallest ratios, because its strong NMOS put the
 input pair in the largest overdrive, and fs follows for read '1'. They are
@@ -174,8 +179,8 @@ fs       '0'       +1.8         13.4         +40.8 (#69)   78.5, none
 fs       '1'       +2.8         20.5         +61.8 (#69)   73.9, none
 =======  ========  ===========  ===========  ============  ===========
 
-The 200-sample sigmas are 14 % and 11 % above the 48-sample ones at fast,
-and 13 % and 16 % above at fs, one to one and a half standard errors of the
+The 200-sample sigmas are 7 % and 8 % above the CI's 48-sample ones at
+fast, and 11 % and 12 % above at fs, about one standard error of the
 smaller draw, whose 48 seeds are among the 200. Against them the worst differential is 6.9 times the read '0' sigma
 and 7.6 times the read '1' sigma at fast, and 11.7 and 7.2 times at fs, so
 the amplifier holds six sigma at both corners on the larger draw as well.

@@ -40,18 +40,19 @@ tester, and a March C- self-test controller. It runs from one supply of
 
 The table lists every row of the specification and the project's own rows.
 Every figure is from the run of `.ci/run` on a clean clone of commit
-ea23103 with an empty HOME (`signoff run` whole on both configurations;
-the later commits change only documents): `signoff/nerve_split.toml` gave
-SIGNOFF OPEN there, 31 of 31 rows met and only the nine cell goals open,
-all three of its planted faults caught, and `signoff/column.toml` gave
-SIGNOFF PASS. The column slice is drawn, so every bench that holds it
-(pattern, disturb, access, bitline, supply, leakage, model, selftest)
-simulated its extracted netlist (Magic, capacitance only), with the
-decoders, timing, periphery and reference supply as schematics. The cell,
-vref, vreftap, rowdec and hold rows are on the schematic. Every run took
-trapezoidal steps at reltol 1e-4 and trtol 14, which read the access time
-1.9 % long against a reltol 1e-5 reference (`doc/design_failures.rst`,
-note 14). Worst case over the corners, temperatures and samples of each row.
+1a726c7 with an empty HOME (`signoff run` whole on both configurations;
+the later commits change only documents and comments):
+`signoff/nerve_split.toml` gave SIGNOFF OPEN there with every row met and
+only the nine cell goals and the rule script open, and `signoff/column.toml`
+gave SIGNOFF PASS. The column slice is drawn, so every bench that holds it
+(pattern, disturb, access, bitline, supply, leakage, offset, model,
+selftest) simulated its extracted netlist (Magic, capacitance only), with
+the decoders, timing, replica path, periphery and reference supply as
+schematics. The cell, vref, vreftap, rowdec and hold rows are on the
+schematic. Every run took trapezoidal steps at reltol 1e-4 and trtol 14,
+which read the access time 1.9 % long against a reltol 1e-5 reference
+(`doc/design_failures.rst`, note 14). Worst case over the corners,
+temperatures and samples of each row.
 
 | Row | Limit | Worst figure | Where | Netlist or run |
 |---|---|---|---|---|
@@ -62,15 +63,15 @@ note 14). Worst case over the corners, temperatures and samples of each row.
 | unselected_flips | at most 0 cells | 0 | every corner, 0 C and 85 C | extracted column |
 | reference_flips | at most 0 cells | 0 | every corner, 0 C and 85 C | extracted column |
 | adjacent_reads | at most 0 bits | 0 | every corner, 0 C and 85 C | extracted column |
-| access_time, clock to Q at 1.08 V | at most 6 ns | 3.069 ns | slow, 0 C | extracted column |
-| bitline_read0, 24 mismatch samples | at least 60 mV | 102.7 mV | sf, sample 8 | extracted column |
-| bitline_read1, 24 mismatch samples | at least 60 mV | 125.2 mV | slow, sample 12 | extracted column |
+| access_time, clock to Q at 1.08 V | at most 6 ns | 3.058 ns | slow, 0 C | extracted column |
+| bitline_read0, 24 mismatch samples | at least 60 mV | 112.7 mV | sf, sample 10 | extracted column |
+| bitline_read1, 24 mismatch samples | at least 60 mV | 138.4 mV | slow, sample 6 | extracted column |
 | read_snm, mean minus 3 sigma of 40 | at least 90 mV | 146.7 mV | fs, 85 C, 1.08 V | schematic |
 | write_margin, mean minus 3 sigma of 40 | at least 150 mV | 182.2 mV | sf, 0 C, 1.08 V | schematic |
 | standby_leakage, per bit | at most 8 nA | 2.64 nA | fast (ff, 1.32 V, 85 C) | extracted column |
-| supply_current, 50 MHz read and write | at most 150 uA | 108.9 uA | typ | extracted column |
+| supply_current, 50 MHz read and write | at most 150 uA | 110.2 uA | typ | extracted column |
 | vref_settling, every code change | at most 20 ns | 8.56 ns | slow | schematic |
-| model_agreement | at most 15 % | 2.52 % | sf | model against extracted column |
+| model_agreement, read by read at codes 00 and 11 | at most 15 % | 13.07 % | slow | model against extracted column |
 | selftest_typical, March C- through d_cosim | at least 1 | 1 (PASS after 165 cycles, 2,435 CPU s) | typ | extracted column, controller in Icarus |
 | logic_bench, missed cases of 315 | at most 0 | 0 | RTL | model (functional) |
 | logic_reset, unknown outputs | at most 0 | 0 | RTL | Icarus |
@@ -81,13 +82,19 @@ note 14). Worst case over the corners, temperatures and samples of each row.
 | hold_margin (project), macro input registers | at least 200 ps | 297 ps (we path) | fast, 0 C | kit cells and schematic |
 | wm_reset (project), reset phase alone | at least 150 mV | 183.0 mV | sf, 0 C, 1.08 V | schematic |
 | wm_write (project), write phase alone | at least 150 mV | 173.8 mV | sf, 0 C, 1.08 V | schematic |
-| precharge_margin (project), word line shut to precharge | at least 100 ps | 118.6 ps | fast, 0 C, sample 16 | extracted column |
+| precharge_margin (project), word line shut to precharge | at least 100 ps | 120.7 ps | fast, 0 C, sample 16 | extracted column |
 | vref_order (project), code order 10, 00, 01, 11 | at least 20 mV a step | 34.5 mV | slow, sample 17 | schematic, operating point (vreftap) |
 | vref_taps (project), distance from intended tap | at most 5 mV | 2.67 mV | fast, sample 22 | schematic, operating point (vreftap) |
 | vref_droop (project), twenty reads at 50 MHz | at most 20 mV | 14.5 mV | fast | schematic |
 | bitline_latched (project), wrong latched reads | at most 0 | 0 | every corner, 24 samples | extracted column |
 | rowdec_wrong_lines (project) | at most 0 lines | 0 | every corner | schematic |
 | bitline_diff (project, column.toml) | at least 60 mV | 86.8 mV | slow, no mismatch | extracted column |
+| sense_trip_up and sense_trip_down (project, column.toml) | within 3 mV | -1.25 mV | typ, no mismatch | extracted column |
+| offset_sigma0_CORNER (project), 48 samples | a sixth of the corner's worst read '0' differential | 16.6 mV (limit 20.5) | fast | extracted column |
+| offset_sigma1_CORNER (project), 48 samples | a sixth of the corner's worst read '1' differential | 25.2 mV (limit 34.4) | fast | extracted column |
+| replica_load (project) | within 2 % | -1.17 % | fs | schematic replica, extracted column |
+| model_table (project) | at most 10 % | 0 % | every corner | model |
+| model_spread_* (project), 24 samples | 0.55 to 1.5 | 0.83 to 1.28 | slow and fast | model against extracted column |
 
 The asymmetric cell is compared with the iso-area conventional 6T on the
 same 40 samples, corner by corner, in stretch rows and goals. It trails the
@@ -99,12 +106,13 @@ unmet goals stay in `signoff/pending` with their figures. As drawn, the
 asymmetric cell is 8.487 um2 and the conventional cell 8.755 um2
 (`CELL.area_um2`, bounding boxes from `signoff/column.toml`).
 
-All four planted faults were caught in the CI run of ea23103 (faults 3 of
+All four planted faults were caught in the CI run of 1a726c7 (faults 3 of
 3 in `signoff/nerve_split.toml`, 1 of 1 in `signoff/column.toml`) and in
 earlier hand runs on patched copies: the predecoder that drops A2 fails
 rowdec_wrong_lines (4 wrong lines at every corner), the column layout
-without one contact fails lvs, the reference cell with NA at half width
-moves the model's code to 01 (model_code_typ), and the March C- element
+without one contact fails lvs, the reference cell with NA at half width,
+now drawn in the layout and the schematic, moved the model's code to 11 in a
+hand run on the first sizing of the sense amplifier (model_code_typ), and the March C- element
 run upward gives 286 missed cases in logic_bench. Rows still missed, and parts not built yet,
 are listed with their reasons in `signoff/pending`. The design review and
 its coverage are in `doc/design_review.rst`, failures met during design in
@@ -174,7 +182,11 @@ eight cores). trtol 20 was tried and dropped: it
 stopped the pattern bench at typical with a time step too small, and with
 xmu 0.4 it misread four bits. The 12 s target is still not met.
 
-The run of `.ci/run` on a clean clone of commit ea23103, with an empty
+The run of `.ci/run` on a clean clone of commit 1a726c7, with an empty
+HOME and eight cores, took 5,522 s and passed (exit 0); the offset bench's
+240 runs and the model bench, now about 20 minutes a corner with its 52
+offset samples, account for the growth. The run of `.ci/run` on a clean
+clone of commit ea23103, with an empty
 HOME and `signoff run` at its default parallelism on eight cores, took
 5,084 s (85 minutes) of wall time and passed (exit 0): under the 120-minute
 limit, over the plan's 45-minute budget and its 30-minute aim. The
