@@ -381,7 +381,7 @@ def read_mismatch(folder):
 
 OFFSET_DECK  = ROOT / "benches" / "offset.sp"
 OFFSET_NAMES = ("offset0_mv", "offset1_mv")
-OFFSET_SPAN  = 0.2            # V, the deck's bisection window
+OFFSET_SPAN  = 0.128          # V, the deck's bisection window
 
 
 def offset_deck(header, netlist, source=OFFSET_DECK):

@@ -18,28 +18,14 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-FIGURES = ("offset0_mv", "offset1_mv")
-LINE = re.compile(r"^\s*(offset[01]_mv)\s*=\s*(\S+)\s*$")
+from .blockruns import OFFSET_NAMES, BlockRunError, read_offset_log
+
+FIGURES = OFFSET_NAMES
 SAMPLE = re.compile(r"^(?P<corner>\w+?)_sample_(?P<number>\d+)$")
 
 
 class CampaignError(Exception):
     """No samples, or a sample folder that cannot be read."""
-
-
-def read_sample(log):
-    """{figure: mV} of one run.log; a missing or garbled figure is left out."""
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = LINE.match(line)
-        if match:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                continue
-            if math.isfinite(value):
-                found[match.group(1)] = value
-    return found
 
 
 def collect(folder):
@@ -52,14 +38,14 @@ def collect(folder):
         match = SAMPLE.match(sample.name)
         if not match:
             continue
-        log = sample / "run.log"
-        found = read_sample(log) if log.is_file() else {}
         good, failed = corners[match.group("corner")]
         number = int(match.group("number"))
-        if all(name in found for name in FIGURES):
-            good.append((number, found))
-        else:
+        try:
+            trips = read_offset_log(sample / "run.log")
+        except BlockRunError:
             failed.append(number)
+            continue
+        good.append((number, {name: trip * 1e3 for name, trip in zip(FIGURES, trips)}))
     if not corners:
         raise CampaignError(f"{base}: no sample folders")
     return dict(corners)

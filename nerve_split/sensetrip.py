@@ -26,10 +26,8 @@ def decisions(table):
     found = []
     for moment in rises:
         outt, outb = (value_at(time, table[name], moment + SETTLED) for name in ("v(outt)", "v(outb)"))
-        if abs(outt - outb) < supply / 2:
-            found.append((value_at(time, table["v(diff)"], moment), None))
-        else:
-            found.append((value_at(time, table["v(diff)"], moment), outt < outb))
+        resolved = abs(outt - outb) >= supply / 2
+        found.append((value_at(time, table["v(diff)"], moment), outt < outb if resolved else None))
     return found
 
 
