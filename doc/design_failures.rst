@@ -270,3 +270,14 @@ grew to 0.8/0.3 um (NMOS) and 0.6/0.3 um (PMOS), which brought the sigmas
 to 10.3 to 16.6 mV and 13.9 to 25.2 mV over the corners (CI run of commit
 1a726c7), at least 7.4 times below the worst differential of the same read
 at each corner.
+
+17. Precharge margin under the extracted column loads
+=====================================================
+
+When the bitline bench took the extracted wiring of the seven other
+columns (``benches/columnloads.sp``), the precharge margin at fast, 0 C,
+fell to 98.9 ps in mismatch sample 16, below its 100 ps row, because the
+dummy row still carried a 5 fF wire estimate where a real word line now
+carries about 12.3 fF, so DWL closed before the word lines. The dummy row's
+wire is now eight columns of the extracted row wiring (12.3 fF), and the
+CI run of commit 1a726c7 gave 120.7 ps there.
