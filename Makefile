@@ -1,20 +1,35 @@
 # ---------------------------------------------------------------------------
 # Makefile  nerve-split build, tests and sign-off
 # ---------------------------------------------------------------------------
-PYTHON  ?= python3
 CONFIG  := signoff/nerve_split.toml
 
-.PHONY: all netlists layout plots-layout plots-model plots model-params offset-campaign test pattern logic cellsizing tables flow signoff clean
+# Every target runs in the project's own virtual environment, made from
+# requirements.txt on first use. Bench post scripts call python3 from the
+# PATH, so the environment goes first there too.
+SYSTEM_PYTHON ?= /usr/bin/python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all venv netlists layout plots-layout plots-model plots model-params offset-campaign test pattern logic cellsizing tables flow signoff clean
 
 all: netlists layout test
 
+# ---------------------------------------------------------------- environment
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
 # ---------------------------------------------------------------- generated files
-netlists:
+netlists: venv
 	$(PYTHON) -m nerve_split.netlists spice/ns_macro.sp
 	$(PYTHON) -m nerve_split.sequence benches/stimulus
 
 # ---------------------------------------------------------------- layout
-layout:
+layout: venv
 	$(PYTHON) layout/ns_layout.py build/gds
 
 plots-layout: layout
@@ -28,13 +43,13 @@ MODEL_SUPPLIES := 0.8,0.9,1.0,1.08,1.2,1.32
 MODEL_CORNERS  := slow,fast,sf,fs
 MODEL_RUNS     := build/model-params
 
-model-params:
+model-params: venv
 	rm -rf $(MODEL_RUNS)
 	signoff sim $(CONFIG) model --corner typ --at vdd=$(MODEL_SUPPLIES) -j 2 --out $(MODEL_RUNS)/typ
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out $(MODEL_RUNS)/corners
 	$(PYTHON) -m nerve_split.model collect nerve_split $(MODEL_RUNS)
 
-plots-model:
+plots-model: venv
 	$(PYTHON) -m nerve_split.modelplot doc/model_failure.png
 
 # ---------------------------------------------------------------- sense amplifier offset
@@ -49,36 +64,37 @@ OFFSET_SAMPLES := 200
 OFFSET_LIMITS  := fast=123.0,206.7 fs=156.9,147.8
 OFFSET_RUNS    := build/offset-campaign
 
-offset-campaign:
+offset-campaign: venv
 	-signoff sim $(CONFIG) offset --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) --out $(OFFSET_RUNS)
 	$(PYTHON) -m nerve_split.offsetstats $(OFFSET_RUNS) $(OFFSET_SAMPLES) $(OFFSET_LIMITS)
 
 # ---------------------------------------------------------------- datasheet plots
-plots: plots-layout plots-model
+plots: venv plots-layout plots-model
 	$(PYTHON) -m nerve_split.plots doc
 
 # ---------------------------------------------------------------- checks
-test:
+test: venv
 	$(PYTHON) -m pytest -q
 
-pattern:
+pattern: layout
+	@echo "pattern: one whole-macro run at typical, about 20 minutes of one core"
 	signoff sim $(CONFIG) pattern --corner typ
 
-logic:
+logic: venv
 	$(PYTHON) tb/run_logic.py
 
-cellsizing:
+cellsizing: venv
 	$(PYTHON) -m nerve_split.cellsizing
 
-tables:
+tables: venv
 	$(PYTHON) -m nerve_split.tables build/tables
 
 # ---------------------------------------------------------------- self-test controller
-flow:
+flow: venv
 	$(PYTHON) flow/run_flow.py
 
 # ---------------------------------------------------------------- sign-off
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 clean:
