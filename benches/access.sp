@@ -21,6 +21,9 @@ CQ6 Q6 0 20f
 CQ7 Q7 0 20f
 
 .save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+* The direct Newton attempt at the operating point never converges on this
+* circuit, and gmin stepping reaches the same point without it.
+.option noopiter
 .tran 0.1n {stop_time} 0 0.5n
 
 .control

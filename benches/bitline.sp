@@ -48,6 +48,9 @@ CQ0 Q0 0 20f
 
 .save v(vdd) v(q0) v(xdut.sae) v(xdut.blt0) v(xdut.blb0) v(xdut.pchb)
 + v(xdut.wl3) v(xdut.wl4) v(xdut.wl6) v(xdut.wl11) v(xdut.wl12)
+* The direct Newton attempt at the operating point never converges on this
+* circuit, and gmin stepping reaches the same point without it.
+.option noopiter
 .tran 0.1n {stop_time} 0 0.5n
 
 .control

@@ -20,6 +20,9 @@ CQ5 Q5 0 20f
 CQ6 Q6 0 20f
 CQ7 Q7 0 20f
 
+* The direct Newton attempt at the operating point never converges on this
+* circuit, and gmin stepping reaches the same point without it.
+.option noopiter
 .tran 0.1n {stop_time} 0 0.5n
 .include stimulus/disturb_probes.sp
 .end

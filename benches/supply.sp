@@ -21,6 +21,9 @@ CQ6 Q6 0 20f
 CQ7 Q7 0 20f
 
 .save i(vdd)
+* The direct Newton attempt at the operating point never converges on this
+* circuit, and gmin stepping reaches the same point without it.
+.option noopiter
 .tran 0.1n {stop_time} 0 0.5n
 
 * Eight cycles after two settling ones, read and write alternating
