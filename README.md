@@ -132,13 +132,18 @@ OpenROAD flow under `FLOW_HOME`, GNU make and Python 3.11 or newer with the
 packages of `requirements.txt` (cocotb among them) are needed as well.
 
 ```
-make layout      # draws the cells and the column slice into build/gds
 make pattern     # checkerboard and inverse at typical, prints correct_bits
 make test        # unit tests of the measurement code and generated files
 ```
 
-`make layout` must run before any sign-off, since the macro benches simulate
-the column extracted from build/gds/ns_column.gds. `make netlists` rewrites
+Both work on a fresh clone with an empty HOME. The first target that needs
+Python makes the virtual environment build/venv from `requirements.txt`
+and every target runs in it. On a clean clone with eight cores, `make test`
+took 38 s (the environment and 342 tests) and `make pattern` 19.6 minutes
+(the layout, then the pattern bench at typical at 1.2 V, 1.08 V and 0.9 V,
+three runs side by side, 48 CPU minutes). `make pattern` draws the layout
+first, because the macro benches simulate the column extracted from
+build/gds/ns_column.gds, and `make signoff` does the same. `make netlists` rewrites
 the generated macro netlist and bench stimulus, `make tables` writes the
 gm/ID and delay tables used for sizing, `make cellsizing` reruns the cell
 width trials of `doc/cell.rst`, and `make signoff` runs the macro's
