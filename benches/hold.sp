@@ -1,6 +1,6 @@
 nerve-split hold bench, macro input registers against the controller launch
 * ---------------------------------------------------------------------------
-* benches/hold.sp  hold margin of a[0], we and d[5] at the macro
+* benches/hold.sp  hold margin of a[0], we, ce and d[1] at the macro
 * ---------------------------------------------------------------------------
 .include ../spice/ns_timing.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -25,80 +25,94 @@ RRST reset_source reset_b 1k
 
 * ---------------------------------------------------------------- controller clock tree
 * Kit cells and wire loads of the routed controller (its 6_final.spef):
-* clk port to clkbuf_0_clk, clknet_0_clk to the leaf buffers of the three
+* clk port to clkbuf_0_clk, clknet_0_clk to the leaf buffers of the four
 * launch registers, and each leaf net to its register. Other sinks of each
 * net are their typical Liberty input capacitance.
-XCWP  clk       0 cparasitic c=11.4f $ port to root buffer
+XCWP  clk       0 cparasitic c=14.5f $ port to root buffer
 XROOT clknet_0  clk       vdd 0 sg13g2_buf_4
-XCW0  clknet_0  0 cparasitic c=22.7f $ root net
-XCS0  clknet_0  0 cparasitic c=18.5f $ five other leaf buffers, 3.70 fF each
+XCW0  clknet_0  0 cparasitic c=22.6f $ root net
+XCS0  clknet_0  0 cparasitic c=14.8f $ four other leaf buffers, 3.70 fF each
 
 XLF31 clknet_31 clknet_0  vdd 0 sg13g2_buf_4 $ clkbuf_3_1__f_clk
-XCW31 clknet_31 0 cparasitic c=9.3f $ leaf net
-XCS31 clknet_31 0 cparasitic c=11.2f $ three other registers and clkload0
+XCW31 clknet_31 0 cparasitic c=12.3f $ leaf net
+XCS31 clknet_31 0 cparasitic c=16.7f $ five other registers and clkload0
 
 XLF33 clknet_33 clknet_0  vdd 0 sg13g2_buf_4 $ clkbuf_3_3__f_clk
-XCW33 clknet_33 0 cparasitic c=5.8f $ leaf net
-XCS33 clknet_33 0 cparasitic c=11.1f $ four other registers, 2.77 fF each
+XCW33 clknet_33 0 cparasitic c=10.1f $ leaf net
+XCS33 clknet_33 0 cparasitic c=16.7f $ five other registers and clkload2
 
-XLF34 clknet_34 clknet_0  vdd 0 sg13g2_buf_4 $ clkbuf_3_4__f_clk
-XCW34 clknet_34 0 cparasitic c=8.9f $ leaf net
-XCS34 clknet_34 0 cparasitic c=11.1f $ four other registers, 2.77 fF each
+XLF37 clknet_37 clknet_0  vdd 0 sg13g2_buf_4 $ clkbuf_3_7__f_clk
+XCW37 clknet_37 0 cparasitic c=8.5f $ leaf net
+XCS37 clknet_37 0 cparasitic c=16.7f $ five other registers and clkload6
+
+XLF32 clknet_32 clknet_0  vdd 0 sg13g2_buf_4 $ clkbuf_3_2__f_clk
+XCW32 clknet_32 0 cparasitic c=10.9f $ leaf net
+XCS32 clknet_32 0 cparasitic c=16.7f $ five other registers and clkload1
 
 * ---------------------------------------------------------------- launch path a[0]
-* check1_addr[0] (merged with test_a[0] by synthesis), and2 _186_ with
-* start high, a21o _187_ with the functional pin deselected, and the
-* output buffer output60. Each inverter from Q to D makes its register
+* check1_addr[0] (merged with test_a[0] by synthesis), and2 _258_ with
+* start high, a21o _259_ with the functional pin deselected, and the
+* output buffer output73. Each inverter from Q to D makes its register
 * toggle and stands in for the next-state gate on its output.
-XRGA  qa0 clknet_33 da0 reset_b vdd 0 sg13g2_dfrbpq_1
+XRGA  qa0 clknet_31 da0 reset_b vdd 0 sg13g2_dfrbpq_1
 XTGA  da0 qa0 vdd 0 sg13g2_inv_1
-XCWQA qa0 0 cparasitic c=2.3f $ check1_addr[0]
-XAND  n033 qa0 vdd vdd 0 sg13g2_and2_1
-XCWAN n033 0 cparasitic c=3.0f $ _033_
-XCSAN n033 0 cparasitic c=1.4f $ check2_addr[0] register input
-XAO   n059 0 0 n033 vdd 0 sg13g2_a21o_1
-XCWAO n059 0 cparasitic c=1.3f $ net59
-XOBA  a0 n059 vdd 0 sg13g2_buf_1
-XCWPA a0 0 cparasitic c=3.4f $ a[0] inside the controller
+XCWQA qa0 0 cparasitic c=2.0f $ check1_addr[0]
+XAND  n008 qa0 vdd vdd 0 sg13g2_and2_1
+XCWAN n008 0 cparasitic c=3.0f $ _008_
+XCSAN n008 0 cparasitic c=1.4f $ check2_addr[0] register input
+XAO   n072 0 0 n008 vdd 0 sg13g2_a21o_1
+XCWAO n072 0 cparasitic c=10.6f $ net72
+XOBA  a0 n072 vdd 0 sg13g2_buf_1
+XCWPA a0 0 cparasitic c=3.2f $ a[0] inside the controller
 XCWMA a0 0 cparasitic c=5f $ run to the macro's A0 pin, estimated
 
 * ---------------------------------------------------------------- launch path we
-* test_we on the fastest leaf, mux2 _218_ with start high and we_in low,
-* and the output buffer output79. ce leaves through the same cells from
-* another leaf and is slower in the flow's timing.
-XRGW  qwe clknet_31 dwe reset_b vdd 0 sg13g2_dfrbpq_1
+* test_we, mux2 _289_ with start high and we_in low, and the output
+* buffer output92.
+XRGW  qwe clknet_33 dwe reset_b vdd 0 sg13g2_dfrbpq_1
 XTGW  dwe qwe vdd 0 sg13g2_inv_1
-XCWQW qwe 0 cparasitic c=1.9f $ test_we
-XMUX  n078 0 qwe vdd vdd 0 sg13g2_mux2_1
-XCWMX n078 0 cparasitic c=0.8f $ net78
-XOBW  we n078 vdd 0 sg13g2_buf_1
-XCWPW we 0 cparasitic c=1.8f $ we inside the controller
-XCWMW we 0 cparasitic c=5f $ run to the macro's WE pin, estimated
+XCWQW qwe 0 cparasitic c=3.3f $ test_we
+XMUXW n091 0 qwe vdd vdd 0 sg13g2_mux2_1
+XCWMW n091 0 cparasitic c=3.2f $ net91
+XOBW  we n091 vdd 0 sg13g2_buf_1
+XCWPW we 0 cparasitic c=9.8f $ we inside the controller
+XCWRW we 0 cparasitic c=5f $ run to the macro's WE pin, estimated
 
-* ---------------------------------------------------------------- launch path d[5]
-* test_d[0] drives every d bit through nand2 _177_, whose output feeds the
-* eight o21ai gates; d[5] through _191_ is the fastest of them in the
-* flow's timing. Both A inputs of the o21ai are held high (start high,
-* d_in[5] low), so two parallel pull-downs give its faster falling edge.
-XRGD  qd0 clknet_34 dd0 reset_b vdd 0 sg13g2_dfrbpq_1
-XTGD  dd0 qd0 vdd 0 sg13g2_inv_1
-XCWQD qd0 0 cparasitic c=2.5f $ test_d[0]
-XNAND n039 qd0 vdd vdd 0 sg13g2_nand2_1
-XCWND n039 0 cparasitic c=8.8f $ _039_
-XCSND n039 0 cparasitic c=22.5f $ seven other o21ai inputs, 3.21 fF each
-XOAI  n069 vdd vdd n039 vdd 0 sg13g2_o21ai_1
-XCWOD n069 0 cparasitic c=0.2f $ net69
-XOBD  d5 n069 vdd 0 sg13g2_buf_1
-XCWPD d5 0 cparasitic c=2.4f $ d[5] inside the controller
-XCWMD d5 0 cparasitic c=5f $ run to the macro's D5 pin, estimated
+* ---------------------------------------------------------------- launch path ce
+* test_ce, mux2 _288_ with start high and ce_in low, and the output
+* buffer output77. ce leaves through the cells of we from another leaf
+* and has the less hold slack of the two in the flow's timing.
+XRGC  qce clknet_37 dce reset_b vdd 0 sg13g2_dfrbpq_1
+XTGC  dce qce vdd 0 sg13g2_inv_1
+XCWQC qce 0 cparasitic c=1.6f $ test_ce
+XMUXC n076 0 qce vdd vdd 0 sg13g2_mux2_1
+XCWMC n076 0 cparasitic c=1.8f $ net76
+XOBC  ce n076 vdd 0 sg13g2_buf_1
+XCWPC ce 0 cparasitic c=8.5f $ ce inside the controller
+XCWRC ce 0 cparasitic c=5f $ run to the macro's CE pin, estimated
+
+* ---------------------------------------------------------------- launch path d[1]
+* Every d bit has its own register and mux2. test_d[1], mux2 _251_ with
+* start high and d_in[1] low, and the output buffer output79; d[1] has
+* the least hold slack of the eight in the flow's timing.
+XRGD  qd1 clknet_32 dd1 reset_b vdd 0 sg13g2_dfrbpq_1
+XTGD  dd1 qd1 vdd 0 sg13g2_inv_1
+XCWQD qd1 0 cparasitic c=3.7f $ test_d[1]
+XMUXD n078 0 qd1 vdd vdd 0 sg13g2_mux2_1
+XCWMD n078 0 cparasitic c=0.6f $ net78
+XOBD  d1 n078 vdd 0 sg13g2_buf_1
+XCWPD d1 0 cparasitic c=1.8f $ d[1] inside the controller
+XCWRD d1 0 cparasitic c=5f $ run to the macro's D1 pin, estimated
 
 * ---------------------------------------------------------------- macro timing block
-* ce stays low, so the macro idles and only its input registers toggle.
-XMAC clk_macro 0 we a0 0 0 0 0 0 0 0 0 d5 0 0
+* CE and WE toggle together, so the macro alternates a write cycle with an
+* idle one. It holds no array here, and its outputs carry no load but the
+* two named below.
+XMAC clk_macro ce we a0 0 0 0 0 d1 0 0 0 0 0 0
 + aq0 aq1 aq2 aq3 db0 db1 db2 db3 db4 db5 db6 db7
 + wle wled wre refe 0 pchb sae wt wb blrc sel selb vdd 0 ns_timing
 XCQ0 aq0 0 cparasitic c=5f $ predecoder inverter, two NOR inputs and wire
-XCD5 db5 0 cparasitic c=5f $ two write-driver gates and wire
+XCD1 db1 0 cparasitic c=5f $ two write-driver gates and wire
 
 .tran 10p 29n 0 50p
 
@@ -108,12 +122,12 @@ XCD5 db5 0 cparasitic c=5f $ two write-driver gates and wire
 * edges: 0 after the first, 1 after the second. Both ends of the bracket
 * are run first for every path, then each path gets eight bisection steps
 * of its own (8 ps). Paths whose brackets coincide share a run, so a level
-* costs one to three runs.
+* costs one to four runs.
 .control
 set num_threads=1
-save v(vdd) v(a0) v(we) v(d5) v(aq0) v(xmac.weq) v(xmac.dq5)
+save v(vdd) v(a0) v(we) v(ce) v(d1) v(aq0) v(xmac.weq) v(xmac.ceq) v(xmac.dq1)
 
-let paths = 3
+let paths = 4
 let levels = 8
 let low = vector(paths) * 0 - 0.5n
 let high = vector(paths) * 0 + 1.5n
@@ -181,17 +195,29 @@ while level lt levels
       meas tran value find v(xmac.weq) at=$&second > /dev/null
       let held_second[1] = value
       let value = 1e3
-      meas tran value find v(d5) at=4.5n > /dev/null
+      meas tran value find v(ce) at=4.5n > /dev/null
       let launch_before[2] = value
       let value = 1e3
-      meas tran value find v(d5) at=9n > /dev/null
+      meas tran value find v(ce) at=9n > /dev/null
       let launch_after[2] = value
       let value = 1e3
-      meas tran value find v(xmac.dq5) at=$&first > /dev/null
+      meas tran value find v(xmac.ceq) at=$&first > /dev/null
       let held_first[2] = value
       let value = 1e3
-      meas tran value find v(xmac.dq5) at=$&second > /dev/null
+      meas tran value find v(xmac.ceq) at=$&second > /dev/null
       let held_second[2] = value
+      let value = 1e3
+      meas tran value find v(d1) at=4.5n > /dev/null
+      let launch_before[3] = value
+      let value = 1e3
+      meas tran value find v(d1) at=9n > /dev/null
+      let launch_after[3] = value
+      let value = 1e3
+      meas tran value find v(xmac.dq1) at=$&first > /dev/null
+      let held_first[3] = value
+      let value = 1e3
+      meas tran value find v(xmac.dq1) at=$&second > /dev/null
+      let held_second[3] = value
 
       * Every path is checked on every run, and updated where its own
       * bracket is centred on this skew.
@@ -256,17 +282,22 @@ end
 if failed = 0
   let margin_a0_ps = low[0] * 1e12
   let margin_we_ps = low[1] * 1e12
-  let margin_d5_ps = low[2] * 1e12
+  let margin_ce_ps = low[2] * 1e12
+  let margin_d1_ps = low[3] * 1e12
   let margin_ps = margin_a0_ps
   if margin_we_ps lt margin_ps
     let margin_ps = margin_we_ps
   end
-  if margin_d5_ps lt margin_ps
-    let margin_ps = margin_d5_ps
+  if margin_ce_ps lt margin_ps
+    let margin_ps = margin_ce_ps
+  end
+  if margin_d1_ps lt margin_ps
+    let margin_ps = margin_d1_ps
   end
   print margin_a0_ps
   print margin_we_ps
-  print margin_d5_ps
+  print margin_ce_ps
+  print margin_d1_ps
   print margin_ps
   echo "bisection runs: $&runs"
 end

@@ -10,19 +10,19 @@ March C- self-test controller
 =============
 
 ``rtl/ns_selftest.sv`` (module ``ns_selftest``) is a synthesisable
-SystemVerilog controller that runs March C- once over the 16 words of the
-macro and reports the first failing address. It also holds the input
-multiplexer, so the functional pins reach the macro whenever START is low.
-Every register is loaded on the rising edge of CLK, and START low clears the
-controller synchronously.
+SystemVerilog controller that runs March C- over the 16 words of the macro
+once for each data background and reports the first failing address. It
+also holds the input multiplexer, so the functional pins reach the macro
+whenever START is low. Every register is loaded on the rising edge of CLK,
+and START low clears the controller synchronously.
 
-The ports are listed in the following table.
+The ports are listed in the following table, in the order of the module.
 
 =============  =====  =========================================================
 Port           Dir    Function
 =============  =====  =========================================================
 clk            in     clock, every register loads on the rising edge
-start          in     low clears the controller, high runs March C- once
+start          in     low clears the controller, high runs the test once
 ce_in, we_in   in     functional chip and write enable, passed on while START is low
 a_in[3:0]      in     functional address, passed on while START is low
 d_in[7:0]      in     functional write data, passed on while START is low
@@ -35,11 +35,40 @@ fail           out    high once a run ends with a wrong read
 fail_addr[3:0] out    address of the first wrong read, valid while FAIL is high
 =============  =====  =========================================================
 
+The controller has one parameter, given in the following table.
+
+===========  =======  ======  ==========================================================
+Parameter    Default  Range   Function
+===========  =======  ======  ==========================================================
+BACKGROUNDS  4        1 to 4  data backgrounds run, taken in the order of Section 2
+===========  =======  ======  ==========================================================
+
+A value outside the range stops elaboration with an error. With
+BACKGROUNDS = 1 the controller writes and expects only 00 and FF and gives
+its result 165 edges after START, as the single-background controller did.
+The run on the transistor macro (Section 6) compiles it that way to stay
+within the CI time.
+
 2. March sequence
 =================
 
-The controller uses word-wide backgrounds, so every bit of a word holds
-the same value (00 or FF). The elements run in the order below, each
+Each background is a word written by element 0, and every '1' operation of
+the March uses its inverse. One whole March C- runs on each background in
+turn, back to back, in the order of the following table.
+
+==========  ==========  =======  ================================================
+Background  Word ('0')  Inverse  Separates
+==========  ==========  =======  ================================================
+1           00          FF       every bit equal to its neighbours
+2           55          AA       even bits from odd bits
+3           33          CC       bit pairs 0-1, 4-5 from 2-3, 6-7
+4           0F          F0       the low nibble from the high nibble
+==========  ==========  =======  ================================================
+
+Any two bits of a word hold equal values in the first background and
+opposite values in at least one of the others, so a coupling fault between
+two bits of one word sees both the state that sensitises it and the state
+that shows it. The elements of each March run in the order below, each
 operation taking one clock cycle.
 
 =======  =========  ==============  =========
@@ -61,15 +90,31 @@ written after its victim only in the down order (Section 4).
 
 The controller launches each operation on a rising edge. The macro samples
 it at the next rising edge, presents Q about 3 ns later and holds Q until
-the next read. The controller compares Q with the expected background at the
+the next read. The controller compares Q with the expected word at the
 rising edge after that, two edges after the launch, so two reads are in
-flight at once and a read needs no idle cycle.
+flight at once and a read needs no idle cycle. The expected word travels
+with the read, so a read near the end of one background is compared against
+its own background after the next one has started.
 
-A run takes 165 rising edges from the first edge that samples START high to
-the edge that sets PASS or FAIL. One edge leaves the idle state, 160 edges
-launch the operations back to back, and four more edges drain the compare
-pipeline and load the result. PASS and FAIL are both low while the test
-runs, and the result, FAIL_ADDR included, holds until START goes low.
+A run takes 1 + 160 B + 4 rising edges from the first edge that samples
+START high to the edge that sets PASS or FAIL, where B is BACKGROUNDS. One
+edge leaves the idle state, 160 B edges launch the operations back to back,
+and four more edges drain the compare pipeline and load the result. The
+cycle counts are given in the following table.
+
+===========  ==========  =============  ============================
+BACKGROUNDS  Operations  Rising edges   Time at 50 MHz
+===========  ==========  =============  ============================
+1            160         165            3.3 us
+4            640         645            12.9 us
+===========  ==========  =============  ============================
+
+The compare uses case inequality, so an X or a Z on any bit of Q is a wrong
+read in simulation and fails the test at that address. Synthesis maps it to
+an ordinary inequality, since a gate has no unknown level. FAIL_ADDR holds
+the first failing address of the whole run, whichever background it came
+in. PASS and FAIL are both low while the test runs, and the result,
+FAIL_ADDR included, holds until START goes low.
 
 4. Logic bench
 ==============
@@ -79,77 +124,155 @@ controller. A model of the macro port is built on the functional mode of
 ``nerve_split/model.py`` (``FunctionalMemory``). It takes CE, WE, A and D at
 the rising edge, writes or reads the memory and drives Q 3 ns later, held
 until the next read. Cell faults are placed in front of that memory by
-``nerve_split/march.py``, which also runs March C- in Python to give each
-case its expected verdict and first failing address. The expected values
-thus come from the fault and the March order, never from the RTL.
+``nerve_split/march.py``, which also runs March C- over the same backgrounds
+in Python to give each case its expected verdict and first failing address.
+The expected values thus come from the fault and the March order, never
+from the RTL.
 
-Every case also checks that the macro sees exactly the 160 operations of
-March C- in order, that PASS and FAIL stay low until the 165th edge and that
-the result then holds. A case whose verdict, address, operation sequence or
-timing is wrong counts as a miss. The cases are listed in the following
-table.
+Two kinds of fault act inside one word. A coupling fault inside a word
+acts when a write moves its aggressor bit. The write stores the whole word
+first, and the effect then sets or inverts the stored victim bit, so it
+wins over the value that the same write gave the victim. A short between
+bits i and i + 1 holds both cells at the AND (or the OR) of their two values
+after every change of the word. The Python reference and the bench's memory
+use the same code, so both follow these rules.
 
-=============  =====  ==========================================================
-cocotb test    Cases  Contents
-=============  =====  ==========================================================
-clean          1      memory at 1.2 V and code 00, expects PASS
-stuck_at       64     stuck-at-0 and stuck-at-1 at every address, two bits each
-transition     32     rising and falling transition faults at every address
-coupling       180    idempotent (to 0 and to 1) and inversion coupling on a rising
-                      and a falling aggressor, with the aggressor below and above
-                      every victim
-read_failures  9      the model's own read failures at 0.8 V code 11 (expect FAIL)
-                      and at 0.8 V and 1.2 V code 00 (expect PASS), three seeds
-                      each
-pass_through   29     functional pins with START low, before and after a run
-=============  =====  ==========================================================
+Every case also checks that the macro sees exactly the operations of the
+March in order (640, or 160 with one background), that PASS and FAIL stay
+low until the last edge of the run and that the result then holds. A case
+whose verdict, address, operation sequence or timing is wrong counts as a
+miss. The cases are listed in the following table. Except for
+one_background, every group runs on the controller with four backgrounds.
+
+==============  =====  ==========================================================
+cocotb test     Cases  Contents
+==============  =====  ==========================================================
+clean           1      memory at 1.2 V and code 00, expects PASS
+stuck_at        64     stuck-at-0 and stuck-at-1 at every address, two bits each
+transition      32     rising and falling transition faults at every address
+coupling        180    idempotent (to 0 and to 1) and inversion coupling between
+                       words on a rising and a falling aggressor, with the
+                       aggressor below and above every victim
+word_coupling   280    all 224 idempotent couplings between two bits of one word
+                       (56 ordered bit pairs, rising and falling, to 0 and to 1)
+                       and one inversion coupling for each ordered pair, spread
+                       over all 16 addresses, each expecting FAIL
+word_bridges    14     AND and OR shorts between every pair of neighbouring bits,
+                       at 14 different addresses, each expecting FAIL
+unknown_reads   8      one read returns X on one bit, X on all bits, Z on one
+                       bit or Z on all bits, in elements 1 to 5 of all four
+                       backgrounds, from the first read of the run to the last
+read_failures   9      the model's own read failures at 0.8 V code 11 (expect FAIL)
+                       and at 0.8 V and 1.2 V code 00 (expect PASS), three seeds
+                       each
+pass_through    29     functional pins with START low, before and after a run
+one_background  13     controller built with BACKGROUNDS = 1, 165 edges and 160
+                       operations, stuck-at, transition, coupling between words,
+                       an unknown read, and two couplings and two shorts inside a
+                       word of which three pass there
+==============  =====  ==========================================================
+
+With the 00 background alone, 112 of the 224 idempotent couplings inside a
+word and all 14 shorts pass the test, and the one_background group holds
+three such cases, which must give PASS as the reference says. Two
+backgrounds leave 48 of the couplings, three leave 16 and four leave none.
+Every inversion coupling inside a word is found with one background. These
+counts come from the Python reference and are held by
+``tests/test_march.py``.
 
 In the coupling test, 60 of the 180 faults are found only because elements
 3 and 4 run down, so a March with every element up passes them. One of
 these is an aggressor below its victim whose rising edge forces the victim
 to 0. Element 3 writes the victim to 1 and then the aggressor, and element
 4 reads the victim wrong. For a read-failure case the expected first
-failing address comes from the same seed replayed through March C- in
+failing address comes from the same seed replayed through the March in
 Python, and the case also requires the model to have flipped at least one
-bit (none at 1.2 V code 00).
+bit (none at 0.8 V and 1.2 V code 00).
+
+``tb/run_logic.py`` builds the controller twice in Icarus, with
+BACKGROUNDS = 4 for every group but one_background and with
+BACKGROUNDS = 1 for that group, and requires each build to run exactly its
+own groups.
 
 ``tb/reset_tb.sv`` is a plain SystemVerilog testbench in Icarus. START and
 every input are unknown at power-up, START is then held low for two clock
-edges, and the functional inputs are driven with a new value every cycle.
-Each of the 20 output bits is compared with X and Z by ``===`` twice a
-cycle for eight cycles, and every bit found unknown at least once is
-counted.
+edges, and the functional inputs are driven with a new value every cycle
+for eight cycles. START then rises and the functional inputs return to
+unknown, so any of them that reached an output would be counted. A
+behavioural macro in the testbench writes at the rising edge and drives Q
+3 ns after a read, from the words the March has written. Each of the 20
+output bits is compared with X and Z by ``===`` twice a cycle, from the
+idle cycles through the whole run until PASS or FAIL rises and for two
+cycles after, and every bit found unknown at least once is counted. The
+testbench stops with an error and no figure when neither PASS nor FAIL
+rises within 1,400 edges, or when the fault-free macro gives FAIL.
 
-``tb/run_logic.py`` runs both and prints ``failures`` (missed cases) and
-``unknown_outputs``, which signoff reads as the figures ``logic.failures``
-and ``logic.unknown_outputs``. It stops with a non-zero exit and prints no
-figure when iverilog, vvp, cocotb or ``nerve_split.model`` is missing, when
-a simulation ends abnormally, or when a case record is missing or garbled.
+``tb/run_logic.py`` runs both and prints ``failures`` (missed cases that
+are not listed) and ``unknown_outputs``, which signoff reads as the figures
+``logic.failures`` and ``logic.unknown_outputs``. It stops with a non-zero
+exit and prints no figure when iverilog, vvp, cocotb or
+``nerve_split.model`` is missing, when a simulation ends abnormally, or when
+a case record is missing or garbled.
 
 5. Results
 ==========
 
-The bench was run with ``signoff sim signoff/nerve_split.toml logic`` on
-the RTL in ``rtl/ns_selftest.sv`` and the model's typical table
-(``nerve_split/model_typ.toml``). The table reaches down to 0.8 V, and
-there the strongest screen code fails 1.5e-2 of the reads of a '0' against
-4.3e-5 at code 00, so one March at 0.8 V code 11 is all but certain to see a
-failure. Seeds 1, 2 and 3 each flip at least one bit there.
-The results are given in the following table.
-Both figures come from an RTL simulation and from neither the schematic nor
-an extracted layout.
+The bench was run with ``signoff sim signoff/nerve_split.toml logic --out
+build/logic/bench`` on the RTL in ``rtl/ns_selftest.sv`` and the model's
+typical table (``nerve_split/model_typ.toml``). All figures of this section
+come from RTL simulations and from neither the schematic nor an extracted
+layout. The results are given in the following table.
 
-=====================  ======  ===================================
+=====================  ======  ==============================================
 Figure                 Value   Run
-=====================  ======  ===================================
-logic.failures         0       315 cases, 7 s of wall time
-logic.unknown_outputs  0       16 samples of 20 output bits
-=====================  ======  ===================================
+=====================  ======  ==============================================
+logic.failures         0       630 cases, one listed miss, 51 s of wall time
+logic.unknown_outputs  0       1,311 samples of 20 output bits, PASS after
+                               645 edges
+=====================  ======  ==============================================
+
+The model's table reaches down to 0.8 V, and there the strongest screen
+code makes 5.8e-3 of the bits weak for a read of '0', against 5.9e-6 at
+code 00. A weak bit fails every read of that value. Seeds 1 and 3 each draw
+one weak bit at code 11, and seed 2 draws none, so the case "screen code 11
+at 0.8 V seed 2" passes where it should fail. It stays in the bench as a
+listed miss with that reason. More backgrounds do not change it, because
+every bit is read as '0' with the 00 background already.
 
 The planted fault ``tests/faults/march_wrong_direction.patch`` makes
-element 3 run up. On a patched copy the bench counted 286 misses. Every
-case saw the wrong operation order, and 30 coupling faults that need the
-down order were passed instead of failed.
+element 3 run up. On a patched copy the bench counted 600 misses, every
+case but the 29 pass-through cases and the listed one. Every case saw the
+wrong operation order. Four coupling faults (three in the coupling group
+and one in one_background) were passed instead of failed. With four
+backgrounds the others are still found, because element 4 still runs down
+and the backgrounds with the victim bit at 1 swap the roles of the rising
+and falling writes. The three in the coupling group have their victim on
+bit 7, which is 0 in every background.
+
+With the case inequality replaced by ``!=`` on a copy of the RTL, the bench
+counted 10 misses, all eight unknown_reads cases and the two unknown reads
+of one_background, each of them a PASS where FAIL was expected.
+
+The reset test was checked once by hand on copies of the RTL, each with
+the reset of one register that drives the macro removed. The counts are
+given in the following table. Each unknown bit was first seen 1 ns after
+START rose, when the multiplexer selects a register that the idle state
+does not load.
+
+===================  =========================  =====================
+Reset removed        Outputs found unknown      logic.unknown_outputs
+===================  =========================  =====================
+none                 none                       0
+test_ce              ce                         1
+test_we              we                         1
+test_a               a[0] to a[3]               4
+test_d               d[0] to d[7]               8
+===================  =========================  =====================
+
+The routed netlist of the controller (``6_final.v`` of the flow run in
+``doc/flow.rst``) was also run once through ``tb/reset_tb.sv`` with the
+kit's Verilog cell models and no timing. It gave PASS after 645 edges and
+no unknown output.
 
 6. Run on the transistor macro
 ==============================

@@ -25,6 +25,7 @@ export TYP_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
+export IO_CONSTRAINTS   = $(FLOW_DIR)/io_pins.tcl
 
 # ---------------------------------------------------------------- clock tree and repair
 # Liberty's fanout limit of 8 binds the tree as well.

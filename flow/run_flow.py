@@ -16,6 +16,10 @@ ROOT     = FLOW_DIR.parent
 CONFIG   = FLOW_DIR / "config.mk"
 SDC      = FLOW_DIR / "constraint.sdc"
 THREADS  = 2
+
+# The flow's final report and this script's own timing must agree within
+# this, so that neither can hide a slack the other sees.
+AGREEMENT_NS = 0.020
 PLATFORM = "ihp-sg13g2"
 DESIGN   = "ns_selftest"
 KIT_LIB  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
@@ -100,26 +104,56 @@ def time_corner(home, corner):
     return {name: read_figure(text, name) for name in ("setup_slack_ns", "hold_slack_ns", "antenna_nets")}
 
 
-def route_markers(metrics):
+def read_metrics(metrics):
     if not metrics.is_file():
         raise FlowError(f"missing {metrics}")
     try:
         data = json.loads(metrics.read_text())
     except json.JSONDecodeError as error:
         raise FlowError(f"{metrics} is not JSON: {error}")
+    if not isinstance(data, dict):
+        raise FlowError(f"{metrics} holds no metrics")
+    return data
+
+
+def route_markers(metrics):
+    data = read_metrics(metrics)
     key = "detailedroute__route__drc_errors"
     if not isinstance(data.get(key), int):
         raise FlowError(f"{key} missing from {metrics}")
     return data[key]
 
 
-def summarise(corners, markers):
+def report_slacks(metrics):
+    """Worst setup and hold slack of the flow's final report, both corners."""
+    data = read_metrics(metrics)
+    figures = {}
+    for name, key in (("setup_slack_ns", "finish__timing__setup__ws"),
+                      ("hold_slack_ns", "finish__timing__hold__ws")):
+        value = data.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise FlowError(f"{key} missing from {metrics}")
+        if not math.isfinite(value) or abs(value) >= 1e6:
+            raise FlowError(f"{key} = {value} holds no constrained path")
+        figures[name] = float(value)
+    return figures
+
+
+def summarise(corners, markers, report):
+    """Figures of both corners. Each slack is the lower of this script's
+    and the flow report's, which must agree within AGREEMENT_NS."""
     figures = {}
     for corner, found in corners.items():
         figures[f"{corner}_setup_slack_ns"] = found["setup_slack_ns"]
         figures[f"{corner}_hold_slack_ns"]  = found["hold_slack_ns"]
-    figures["setup_slack_ns"]   = min(found["setup_slack_ns"] for found in corners.values())
-    figures["hold_slack_ns"]    = min(found["hold_slack_ns"] for found in corners.values())
+    for name in ("setup_slack_ns", "hold_slack_ns"):
+        own = min(found[name] for found in corners.values())
+        gap_ps = round(abs(own - report[name]) * 1e3, 6)
+        if gap_ps > round(AGREEMENT_NS * 1e3, 6):
+            raise FlowError(f"{name}: {own:.4f} ns from the routed timing, {report[name]:.4f} ns "
+                            f"in the flow's report, {gap_ps:.1f} ps apart")
+        figures[f"report_{name}"] = report[name]
+        figures[name] = min(own, report[name])
     figures["route_violations"] = markers + max(int(found["antenna_nets"]) for found in corners.values())
     return figures
 
@@ -130,15 +164,17 @@ def main():
     home = work_home()
     shutil.rmtree(home, ignore_errors=True)
     home.mkdir(parents=True)
+    logs = home / "logs" / PLATFORM / DESIGN / "base"
     try:
         run_stock_flow(home)
         corners = {corner: time_corner(home, corner) for corner in LIBERTY}
-        markers = route_markers(home / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.json")
+        markers = route_markers(logs / "5_2_route.json")
+        figures = summarise(corners, markers, report_slacks(logs / "6_report.json"))
     except FlowError as error:
         print(f"run_flow: {error}", file=sys.stderr)
         return 1
 
-    for name, value in summarise(corners, markers).items():
+    for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0
 

@@ -7,8 +7,10 @@ from dataclasses import dataclass
 from pathlib import Path
 from xml.etree import ElementTree
 
-# One cocotb test of tb/selftest_bench.py per group
-GROUPS = ("clean", "stuck_at", "transition", "coupling", "read_failures", "pass_through")
+# One cocotb test of tb/selftest_bench.py per group. The last group runs
+# on its own build of the controller with one background.
+GROUPS = ("clean", "stuck_at", "transition", "coupling", "word_coupling", "word_bridges",
+          "unknown_reads", "read_failures", "pass_through", "one_background")
 
 
 class LogicBenchError(RuntimeError):

@@ -5,8 +5,10 @@
 
 module reset_tb;
 
-    localparam int CYCLES = 8;
-    localparam int WIDTH  = 20;
+    localparam int IDLE_CYCLES = 8;
+    localparam int EDGE_LIMIT  = 1400;
+    localparam int HELD_CYCLES = 2;
+    localparam int WIDTH       = 20;
 
     logic       clk   = 1'b0;
     logic       start = 1'bx;
@@ -23,6 +25,18 @@ module reset_tb;
     ns_selftest dut (.*);
 
     always #10 clk = ~clk;
+
+    // ---------------------------------------------------------------- macro model
+    // Words are written at the rising edge and read out 3 ns after it. Q
+    // starts unknown and is defined from the first read of a written word.
+    logic [7:0] memory [16];
+
+    always @(posedge clk) begin
+        if (ce === 1'b1 && we === 1'b1)
+            memory[a] <= d;
+        else if (ce === 1'b1 && we === 1'b0)
+            q <= #3 memory[a];
+    end
 
     // ---------------------------------------------------------------- output check
     // Every output bit is checked on its own, and a bit is counted once
@@ -55,6 +69,7 @@ module reset_tb;
 
     // ---------------------------------------------------------------- sequence
     int count;
+    int edges;
 
     initial begin
         $timeformat(-9, 0, " ns", 0);
@@ -68,7 +83,7 @@ module reset_tb;
         repeat (2) @(posedge clk);
 
         // functional pins driven, START held low
-        for (int cycle = 0; cycle < CYCLES; cycle++) begin
+        for (int cycle = 0; cycle < IDLE_CYCLES; cycle++) begin
             @(negedge clk);
             ce_in = cycle[0];
             we_in = cycle[1];
@@ -77,6 +92,37 @@ module reset_tb;
             #1 check("after the inputs moved");
             @(posedge clk);
             #1 check("after a rising edge");
+        end
+
+        // START high, with the functional pins unknown so that any of them
+        // reaching an output is counted
+        @(negedge clk);
+        start = 1'b1;
+        ce_in = 1'bx;
+        we_in = 1'bx;
+        a_in  = 'x;
+        d_in  = 'x;
+        #1 check("after START rose");
+        edges = 0;
+        while (pass !== 1'b1 && fail !== 1'b1) begin
+            if (edges == EDGE_LIMIT)
+                $fatal(1, "reset_tb: no PASS or FAIL within %0d edges", EDGE_LIMIT);
+            @(posedge clk);
+            edges++;
+            #1 check("after a rising edge");
+            @(negedge clk);
+            #1 check("half a cycle after a rising edge");
+        end
+        if (fail === 1'b1)
+            $fatal(1, "reset_tb: FAIL at address %0d on a fault-free macro model", fail_addr);
+        $display("reset_tb: PASS after %0d edges", edges);
+
+        // result held
+        repeat (HELD_CYCLES) begin
+            @(posedge clk);
+            #1 check("after a rising edge");
+            @(negedge clk);
+            #1 check("half a cycle after a rising edge");
         end
 
         count = 0;

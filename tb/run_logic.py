@@ -18,6 +18,12 @@ RTL          = ROOT / "rtl" / "ns_selftest.sv"
 RESET_TB     = ROOT / "tb" / "reset_tb.sv"
 TIMEOUT_S    = 120
 
+# Builds of the controller, by BACKGROUNDS, and the groups each runs
+BUILDS = {
+    4: tuple(group for group in GROUPS if group != "one_background"),
+    1: ("one_background",),
+}
+
 # Cases that miss and stay in the bench, each with its reason. They are
 # printed on every run and not counted as failures.
 LISTED_MISSES = {
@@ -51,23 +57,35 @@ def cocotb_cases(work):
     from cocotb_tools.runner import get_runner
 
     results = work / "cases.jsonl"
-    xml     = work / "results.xml"
-    for stale in (results, xml):
-        stale.unlink(missing_ok=True)
+    results.unlink(missing_ok=True)
 
-    runner = get_runner("icarus")
-    runner.build(sources=[RTL], hdl_toplevel="ns_selftest", build_dir=work / "sim_build",
-                 always=True, log_file=work / "build.log")
-    try:
-        runner.test(test_module="selftest_bench", hdl_toplevel="ns_selftest",
-                    test_dir=work, results_xml=str(xml),
-                    extra_env={"LOGIC_RESULTS": str(results)}, seed=1,
-                    log_file=work / "cocotb.log")
-    except (SystemExit, RuntimeError) as error:
-        raise LogicBenchError(f"cocotb simulation failed ({error}), see {work / 'cocotb.log'}")
+    ran, failed = [], set()
+    for backgrounds, groups in BUILDS.items():
+        label = f"backgrounds{backgrounds}"
+        xml   = work / f"results_{label}.xml"
+        log   = work / f"cocotb_{label}.log"
+        xml.unlink(missing_ok=True)
+
+        runner = get_runner("icarus")
+        runner.build(sources=[RTL], hdl_toplevel="ns_selftest", build_dir=work / f"sim_{label}",
+                     parameters={"BACKGROUNDS": backgrounds}, always=True,
+                     log_file=work / f"build_{label}.log")
+        try:
+            runner.test(test_module="selftest_bench", hdl_toplevel="ns_selftest",
+                        test_dir=work, results_xml=str(xml),
+                        test_filter=rf"\.({'|'.join(groups)})$",
+                        extra_env={"LOGIC_RESULTS": str(results)}, seed=1, log_file=log)
+        except (SystemExit, RuntimeError) as error:
+            raise LogicBenchError(f"cocotb simulation failed ({error}), see {log}")
+
+        names, broken = cocotb_outcomes(xml)
+        if sorted(names) != sorted(groups):
+            raise LogicBenchError(f"the build with {backgrounds} backgrounds ran {sorted(names)}, "
+                                  f"expected {sorted(groups)}")
+        ran += names
+        failed |= broken
 
     counted = tally(results)
-    ran, failed = cocotb_outcomes(xml)
     check_consistent(counted, ran, failed)
     return counted
 

@@ -7,17 +7,22 @@ import random
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.types import LogicArray
 
 from nerve_split import model
 from nerve_split.logicbench import case_record, plan_record
-from nerve_split.march import (MARCH_C_MINUS, WORDS, Coupling, FaultyMemory, StuckAt,
-                               Transition, expected_outcome, operations, run_march)
+from nerve_split.march import (BITS, MARCH_C_MINUS, WORDS, Bridge, Coupling, StuckAt, Transition,
+                               UnknownRead, WordCoupling, backgrounds_of, expected_outcome,
+                               faulty_memory, operations, run_march)
 
 PERIOD_NS    = 20
 Q_DELAY_NS   = 3
-RESULT_EDGES = 165      # start edge, 160 operations, then compare and result latency
-EDGE_LIMIT   = 400
 HOLD_CYCLES  = 3
+
+# The default build runs every background, and the one_background test
+# runs on a build with BACKGROUNDS = 1, as the transistor run compiles it.
+FULL         = backgrounds_of(4)
+SINGLE       = backgrounds_of(1)
 
 # The model's table reaches down to 0.8 V. There the strongest screen code
 # makes 5.8e-3 of the bits weak for a read of '0', against 5.9e-6 at code
@@ -28,8 +33,17 @@ SCREEN       = (0.8, "11")
 SEEDS        = (1, 2, 3)
 
 ALL_UP       = tuple(("up", steps) for _, steps in MARCH_C_MINUS)
-MARCH_TRACE  = [(kind, address, word if kind == "w" else None)
-                for _, kind, address, word in operations()]
+
+
+def march_trace(backgrounds):
+    return [(step.kind, step.address, step.word if step.kind == "w" else None)
+            for step in operations(backgrounds=backgrounds)]
+
+
+def result_edges(backgrounds):
+    """The start edge, one edge an operation, then three edges of compare
+    latency and the edge that loads the result."""
+    return 1 + len(march_trace(backgrounds)) + 4
 
 
 # ---------------------------------------------------------------- macro model
@@ -80,7 +94,7 @@ class Macro:
                 word = self.memory.read(address)
                 self.trace.append(("r", address, None))
                 await Timer(Q_DELAY_NS, unit="ns")
-                dut.q.value = int(word)
+                dut.q.value = LogicArray(word.upper()) if isinstance(word, str) else int(word)
 
 
 # ---------------------------------------------------------------- one controller run
@@ -100,9 +114,12 @@ def result_pins(dut):
     return getattr(dut, "pass").value, dut.fail.value, dut.fail_addr.value
 
 
-async def run_selftest(dut, macro, memory):
+async def run_selftest(dut, macro, memory, backgrounds=FULL):
     """Clear the controller, run it once on a memory and watch its result."""
-    problems = []
+    problems   = []
+    wanted     = result_edges(backgrounds)
+    edge_limit = 2 * wanted
+    trace      = march_trace(backgrounds)
     dut.start.value = 0
     await FallingEdge(dut.clk)
     await RisingEdge(dut.clk)
@@ -114,7 +131,7 @@ async def run_selftest(dut, macro, memory):
 
     # verdict
     edges, verdict, address = 0, None, None
-    while edges < EDGE_LIMIT:
+    while edges < edge_limit:
         await RisingEdge(dut.clk)
         edges += 1
         await FallingEdge(dut.clk)
@@ -130,7 +147,7 @@ async def run_selftest(dut, macro, memory):
             address = fail_addr.to_unsigned() if fail_addr.is_resolvable else None
             break
     if verdict is None and not problems:
-        problems.append(f"no verdict within {EDGE_LIMIT} edges")
+        problems.append(f"no verdict within {edge_limit} edges")
 
     # verdict held
     if verdict is not None:
@@ -140,17 +157,17 @@ async def run_selftest(dut, macro, memory):
             if tuple(str(value) for value in result_pins(dut)) != tuple(str(value) for value in held):
                 problems.append("result pins changed after the verdict")
                 break
-        if edges != RESULT_EDGES:
-            problems.append(f"verdict after {edges} edges, expected {RESULT_EDGES}")
+        if edges != wanted:
+            problems.append(f"verdict after {edges} edges, expected {wanted}")
 
     # operation sequence
-    if macro.trace != MARCH_TRACE:
-        step = next((i for i, (seen, wanted) in enumerate(zip(macro.trace, MARCH_TRACE))
-                     if seen != wanted), min(len(macro.trace), len(MARCH_TRACE)))
-        seen   = macro.trace[step] if step < len(macro.trace) else None
-        wanted = MARCH_TRACE[step] if step < len(MARCH_TRACE) else None
+    if macro.trace != trace:
+        step = next((i for i, pair in enumerate(zip(macro.trace, trace)) if pair[0] != pair[1]),
+                    min(len(macro.trace), len(trace)))
+        seen     = macro.trace[step] if step < len(macro.trace) else None
+        intended = trace[step] if step < len(trace) else None
         problems.append(f"macro saw {len(macro.trace)} operations, first difference at "
-                        f"operation {step}: {seen} instead of {wanted}")
+                        f"operation {step}: {seen} instead of {intended}")
     problems.extend(macro.errors)
 
     macro.attach(None)
@@ -195,19 +212,31 @@ class Recorder:
 
 def outcome_dict(outcome):
     return {"verdict": outcome.verdict, "address": outcome.first_address,
-            "element": outcome.first_element}
+            "element": outcome.first_element, "background": outcome.first_background}
 
 
-async def fault_cases(dut, group, faults):
+async def fault_cases(dut, group, faults, backgrounds=FULL, wanted=None):
+    """One run a fault. wanted, where given, is the verdict that the
+    Python reference must give for every case of the group."""
     macro    = await start_bench(dut)
     recorder = Recorder(dut, group, [fault.name for fault in faults])
     for fault in faults:
-        expected = expected_outcome([fault])
-        memory   = FaultyMemory(model.FunctionalMemory(*NOMINAL, seed=1), [fault])
-        observed, problems = await run_selftest(dut, macro, memory)
+        expected = expected_outcome([fault], backgrounds=backgrounds)
+        memory   = faulty_memory(model.FunctionalMemory(*NOMINAL, seed=1), [fault],
+                                 backgrounds=backgrounds)
+        observed, problems = await run_selftest(dut, macro, memory, backgrounds)
         problems = judge(observed, expected) + problems
+        if wanted is not None and expected.verdict != wanted:
+            problems.insert(0, f"the Python reference gives {expected.verdict}, "
+                               f"the case needs {wanted}")
         recorder.record(fault.name, outcome_dict(expected), observed, problems)
     recorder.close()
+
+
+def spread(index):
+    """Addresses for a run of cases, stepping by 7 so that neighbouring
+    cases land far apart and every address is used."""
+    return (7 * index + 3) % WORDS
 
 
 # ---------------------------------------------------------------- cases
@@ -266,6 +295,42 @@ async def coupling(dut):
 
 
 @cocotb.test()
+async def word_coupling(dut):
+    # Every ordered pair of bits, rising and falling, forcing 0 and 1, and
+    # each pair's inversion coupling once. Half of the forcing faults pass
+    # with the 00 background alone.
+    faults = [WordCoupling(0, aggressor, victim, rising, effect)
+              for aggressor in range(BITS) for victim in range(BITS) if aggressor != victim
+              for rising in (True, False) for effect in (0, 1)]
+    faults += [WordCoupling(0, aggressor, victim, (aggressor + victim) % 2 == 0, "invert")
+               for aggressor in range(BITS) for victim in range(BITS) if aggressor != victim]
+    faults = [WordCoupling(spread(index), fault.aggressor, fault.victim, fault.rising, fault.effect)
+              for index, fault in enumerate(faults)]
+    escaping = [fault for fault in faults
+                if expected_outcome([fault], backgrounds=SINGLE).verdict == "pass"]
+    dut._log.info("%d of %d coupling cases inside a word pass with one background",
+                  len(escaping), len(faults))
+    await fault_cases(dut, "word_coupling", faults, wanted="fail")
+
+
+@cocotb.test()
+async def word_bridges(dut):
+    faults = [Bridge(spread(2 * low + number), low, kind)
+              for low in range(BITS - 1) for number, kind in enumerate(("and", "or"))]
+    await fault_cases(dut, "word_bridges", faults, wanted="fail")
+
+
+@cocotb.test()
+async def unknown_reads(dut):
+    # (background, element, address, bit or None for all, level), from the
+    # first read of the run to the last
+    places = [(0, 1, 0, 0, "x"), (0, 2, 6, None, "x"), (1, 1, 3, 2, "z"), (1, 3, 9, 5, "x"),
+              (2, 4, 12, None, "x"), (2, 5, 10, None, "z"), (3, 4, 0, 6, "z"), (3, 5, 15, 7, "x")]
+    faults = [UnknownRead(*place) for place in places]
+    await fault_cases(dut, "unknown_reads", faults, wanted="fail")
+
+
+@cocotb.test()
 async def read_failures(dut):
     cases = []
     for seed in SEEDS:
@@ -277,7 +342,7 @@ async def read_failures(dut):
     recorder = Recorder(dut, "read_failures", [name for name, *_ in cases])
     for name, (vdd, code), seed, wanted in cases:
         probability = model.read_failure(vdd, code)
-        expected    = run_march(model.FunctionalMemory(vdd=vdd, code=code, seed=seed))
+        expected    = run_march(model.FunctionalMemory(vdd=vdd, code=code, seed=seed), backgrounds=FULL)
         memory      = model.FunctionalMemory(vdd=vdd, code=code, seed=seed)
         observed, problems = await run_selftest(dut, macro, memory)
         observed["injected"]    = int(memory.injected)
@@ -334,3 +399,16 @@ async def pass_through(dut):
     await run_selftest(dut, macro, model.FunctionalMemory(*NOMINAL, seed=1))
     await check(names[-1], (1, 0, 9, 0x3C))
     recorder.close()
+
+
+@cocotb.test()
+async def one_background(dut):
+    # Runs on the build with BACKGROUNDS = 1: 00 and FF only, 165 edges.
+    # The short and the coupling inside a word that escape there must pass.
+    faults = [StuckAt(0, 0, 1), StuckAt(7, 4, 0), StuckAt(15, 7, 1),
+              Transition(10, 3, rising=True), Transition(5, 6, rising=False),
+              Coupling(3, 9, 1, rising=True, effect=0), Coupling(12, 2, 6, rising=False, effect="invert"),
+              WordCoupling(4, 1, 6, rising=True, effect=0), WordCoupling(11, 2, 0, rising=True, effect=1),
+              Bridge(6, 0, "and"), Bridge(13, 3, "or"),
+              UnknownRead(0, 3, 9, 5, "x"), UnknownRead(0, 5, 15, None, "z")]
+    await fault_cases(dut, "one_background", faults, backgrounds=SINGLE)

@@ -1,15 +1,22 @@
 # ---------------------------------------------------------------------------
 # tests/test_logicbench.py  logic bench records, results and reset log
 # ---------------------------------------------------------------------------
+import importlib.util
 from pathlib import Path
 
 import pytest
 
+from nerve_split import logicbench
 from nerve_split.logicbench import (LogicBenchError, case_record, check_consistent,
                                     cocotb_outcomes, plan_record, split_listed, tally, unknown_outputs)
 
+ROOT   = Path(__file__).resolve().parent.parent
 CASES  = Path(__file__).resolve().parent / "cases"
 GROUPS = ("clean", "stuck_at", "coupling")
+
+spec = importlib.util.spec_from_file_location("run_logic", ROOT / "tb" / "run_logic.py")
+run_logic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run_logic)
 
 
 # ---------------------------------------------------------------- case records
@@ -63,6 +70,23 @@ def test_unplanned_case_fails(tmp_path):
                                case_record("clean", "z", {}, {}, [])]) + "\n")
     with pytest.raises(LogicBenchError, match="unplanned"):
         tally(path, ("clean",))
+
+
+def test_every_group_runs_on_exactly_one_build():
+    assert set(run_logic.BUILDS) == {1, 4}
+    runs = [group for groups in run_logic.BUILDS.values() for group in groups]
+    assert sorted(runs) == sorted(logicbench.GROUPS)
+    assert run_logic.BUILDS[1] == ("one_background",)
+
+
+def test_a_run_without_the_one_background_build_fails(tmp_path):
+    path = tmp_path / "cases.jsonl"
+    lines = []
+    for group in logicbench.GROUPS[:-1]:
+        lines += [plan_record(group, ["a"]), case_record(group, "a", {}, {}, [])]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(LogicBenchError, match="one_background never ran"):
+        tally(path)
 
 
 # ---------------------------------------------------------------- cocotb results
