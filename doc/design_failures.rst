@@ -281,3 +281,29 @@ dummy row still carried a 5 fF wire estimate where a real word line now
 carries about 12.3 fF, so DWL closed before the word lines. The dummy row's
 wire is now eight columns of the extracted row wiring (12.3 fF), and the
 CI run of commit 1a726c7 gave 120.7 ps there.
+
+18. Time step too small on the clock pin
+========================================
+
+The pattern bench at sf and 0.85 V stopped at 1.269 us with "Timestep too
+small ... trouble with node clk" on the macro of commit 753c583 (trap at
+trtol 14). A run of the same deck by hand with CLK and the first clock
+inverter's output saved shows the cause. CLK is the bench's 1 kOhm source
+resistor into the gate of XCK1 in ``ns_timing`` (about 2 fF), a pole near
+2 ps, while the steps are 20 ps to 500 ps. Trapezoidal integration does
+not damp a pole that is far faster than the step, so CLK and CK1 swapped
+sign from one step to the next by 0.1 mV for the whole run, and when SAE
+fired late at 1.2686 us the step was cut on that ringing until it fell to
+6e-22 s. trtol 20 had stopped the pattern bench at typical on the same
+node (note 14).
+
+The ringing is still there on the present macro, at 0.08 mV in the
+bitline bench at typical, but it no longer stops a run. The pattern bench
+at sf and 0.85 V on the present macro ran to the end and read 180 of 256
+bits, below the macro's working supply, and at 0.9 V it read all 256 bits
+at slow, sf, fs and fast without a stop (``signoff sim ... pattern --corner
+slow,sf,fs,fast --at vdd=0.9``, 1,051 CPU s a run at most), as at typical
+in the pattern_0v90 row. The settings stay trap at reltol 1e-4 and trtol
+14. Damping the trapezoidal steps (xmu below 0.5) or a wire load on the
+clock pin would end the ringing, but each moves every figure, and xmu 0.4
+at trtol 20 misread four bits (note 14).
