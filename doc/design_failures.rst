@@ -293,9 +293,9 @@ resistor into the gate of XCK1 in ``ns_timing`` (about 2 fF), a pole near
 2 ps, while the steps are 20 ps to 500 ps. Trapezoidal integration does
 not damp a pole that is far faster than the step, so CLK and CK1 swapped
 sign from one step to the next by 0.1 mV for the whole run, and when SAE
-fired late at 1.2686 us the step was cut on that ringing until it fell to
-6e-22 s. trtol 20 had stopped the pattern bench at typical on the same
-node (note 14).
+fired at 1.2686 us, 3.6 ns after the clock edge, the step was cut on
+that ringing until it fell to 6e-22 s. trtol 20 had stopped the pattern
+bench at typical on the same node (note 14).
 
 The ringing is still there on the present macro, at 0.08 mV in the
 bitline bench at typical, but it no longer stops a run. The pattern bench
