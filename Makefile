@@ -93,6 +93,24 @@ tables: venv
 flow: venv
 	$(PYTHON) flow/run_flow.py
 
+# The transistor self-test on a copy of the project with a planted weak
+# cell, which must end in FAIL at the address that March C- gives for it.
+# The copy shares this environment. signoff sim's own status is ignored,
+# because the failing run misses the self-test row by design.
+WEAKCELL         := build/selftest-weakcell
+WEAKCELL_PATCH   := tests/faults/selftest_weak_cell.patch
+WEAKCELL_ADDRESS := 1
+
+.PHONY: selftest-weakcell
+selftest-weakcell: venv
+	rm -rf $(WEAKCELL)
+	mkdir -p $(WEAKCELL)
+	git ls-files -z | rsync -a --from0 --files-from=- ./ $(WEAKCELL)/
+	patch -p1 -d $(WEAKCELL) < $(WEAKCELL_PATCH)
+	$(MAKE) -C $(WEAKCELL) layout VENV=$(abspath $(VENV))
+	-cd $(WEAKCELL) && signoff sim $(CONFIG) selftest --corner typ --out build/run
+	$(PYTHON) -m nerve_split.selftest expect-fail $(WEAKCELL_ADDRESS) $(WEAKCELL)/build/run/spec/selftest/typ/command.log
+
 # ---------------------------------------------------------------- sign-off
 signoff: layout
 	signoff run $(CONFIG)

@@ -60,8 +60,8 @@ ACTL   [DCLK DSTART DZERO DZERO DZERO DZERO DZERO DZERO
 .model selftest d_cosim simulation="ivlng" sim_args=["@vvp@"] delay=100p
 
 * Real edges into the macro's input source impedance
-ADRV   [DCE DWE DA3 DA2 DA1 DA0 DD7 DD6 DD5 DD4 DD3 DD2 DD1 DD0 DPASS DFAIL]
-+      [SCE SWE SA3 SA2 SA1 SA0 SD7 SD6 SD5 SD4 SD3 SD2 SD1 SD0 PASS FAIL] drive
+ADRV   [DCE DWE DA3 DA2 DA1 DA0 DD7 DD6 DD5 DD4 DD3 DD2 DD1 DD0]
++      [SCE SWE SA3 SA2 SA1 SA0 SD7 SD6 SD5 SD4 SD3 SD2 SD1 SD0] drive
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=250p t_fall=250p
 RCE SCE CE 1000
 RWE SWE WE 1000
@@ -78,7 +78,10 @@ RD5 SD5 D5 1000
 RD6 SD6 D6 1000
 RD7 SD7 D7 1000
 
-.save v(vdd) v(start) v(pass) v(fail) v(ce) v(we) v(a0) v(q0)
+* Result pins on the same 250 ps edges
+ARES   [DPASS DFAIL DFA3 DFA2 DFA1 DFA0] [PASS FAIL FA3 FA2 FA1 FA0] drive
+
+.save v(vdd) v(start) v(pass) v(fail) v(fa3) v(fa2) v(fa1) v(fa0) v(ce) v(we) v(a0) v(q0)
 .tran 0.1n @stop@ 0 0.5n
 
 .control
@@ -89,7 +92,7 @@ set xtrtol=14
 set wr_singlescale
 set wr_vecnames
 run
-wrdata selftest.txt v(vdd) v(start) v(pass) v(fail) v(ce) v(we) v(a0) v(q0)
+wrdata selftest.txt v(vdd) v(start) v(pass) v(fail) v(fa3) v(fa2) v(fa1) v(fa0) v(ce) v(we) v(a0) v(q0)
 rusage totcputime
 .endc
 .end

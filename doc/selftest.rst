@@ -18,22 +18,22 @@ and START low clears the controller synchronously.
 
 The ports are listed in the following table, in the order of the module.
 
-=============  =====  =========================================================
-Port           Dir    Function
-=============  =====  =========================================================
-clk            in     clock, every register loads on the rising edge
-start          in     low clears the controller, high runs the test once
-ce_in, we_in   in     functional chip and write enable, passed on while START is low
-a_in[3:0]      in     functional address, passed on while START is low
-d_in[7:0]      in     functional write data, passed on while START is low
-ce, we         out    chip and write enable to the macro
-a[3:0]         out    address to the macro
-d[7:0]         out    write data to the macro
-q[7:0]         in     read data from the macro
-pass           out    high once a run ends with every read correct
-fail           out    high once a run ends with a wrong read
-fail_addr[3:0] out    address of the first wrong read, valid while FAIL is high
-=============  =====  =========================================================
+==============  =====  =========================================================
+Port            Dir    Function
+==============  =====  =========================================================
+clk             in     clock, every register loads on the rising edge
+start           in     low clears the controller, high runs the test once
+ce_in, we_in    in     functional chip and write enable, passed on while START is low
+a_in[3:0]       in     functional address, passed on while START is low
+d_in[7:0]       in     functional write data, passed on while START is low
+ce, we          out    chip and write enable to the macro
+a[3:0]          out    address to the macro
+d[7:0]          out    write data to the macro
+q[7:0]          in     read data from the macro
+pass            out    high once a run ends with every read correct
+fail            out    high once a run ends with a wrong read
+fail_addr[3:0]  out    address of the first wrong read, valid while FAIL is high
+==============  =====  =========================================================
 
 The controller has one parameter, given in the following table.
 
@@ -298,11 +298,75 @@ otherwise drops it to 1 for any XSPICE device and doubles the steps of the
 analog macro (``doc/design_failures.rst``, note 14). The run stops at
 3.42 us, four cycles after the result.
 
-The bench prints ``passed`` (1 only when PASS is high and FAIL low at the
-end of the run), ``cycles`` (clock periods from START rising to PASS or FAIL
-rising) and ``cpu_s``. ``signoff sim signoff/nerve_split.toml selftest
---corner typ`` gave
+The bench prints ``passed``, ``cycles``, ``fail_addr`` (on a FAIL only) and
+``cpu_s``, as Section 7 lists them. ``signoff sim signoff/nerve_split.toml
+selftest --corner typ`` gave
 passed = 1 after 165 cycles and 4,254 CPU s (about 26 s a cycle) with gear
 steps at trtol 7, before the settings of note 14. With trapezoidal steps at
 trtol 14 the CI run of commit ea23103 gave passed = 1 after 165 cycles and
 2,435 CPU s (about 15 s a cycle).
+
+7. Failing address and a planted weak cell
+==========================================
+
+The controller's FAIL_ADDR[3:0] leaves ``d_cosim`` through the same
+``dac_bridge`` model as PASS and FAIL, with 250 ps edges, onto four unloaded
+nodes FA3 to FA0 that the deck saves with PASS and FAIL. The command reads
+all six result pins at the end of the run. Any of them that ends between a
+tenth and nine tenths of the supply stops the bench with an error and no
+figure. The controller is compiled with ``-P ns_selftest.BACKGROUNDS=1``, so
+the run on transistors keeps the single 00/FF background. The bench stops
+when iverilog rejects the parameter or reports on it, or when the compiled
+image does not hold BACKGROUNDS = 1.
+
+The figures of the bench are listed in the following table.
+
+=========  ===========================================================
+Figure     Meaning
+=========  ===========================================================
+passed     1 only when PASS ends high and FAIL low
+cycles     clock periods from START rising to PASS or FAIL rising
+fail_addr  FA3 to FA0 at the end of the run, printed only when FAIL
+           ends high, so a PASS or a run that never ends prints none
+cpu_s      CPU seconds of the ngspice run
+=========  ===========================================================
+
+``make selftest-weakcell`` shows that the transistor run can fail. It
+copies the tracked files into ``build/selftest-weakcell``, applies
+``tests/faults/selftest_weak_cell.patch`` to the copy, builds the layout
+there, runs ``signoff sim signoff/nerve_split.toml selftest --corner typ``
+in the copy and then checks the run's figures with ``python3 -m
+nerve_split.selftest expect-fail 1 LOG``. The target fails unless the run
+ends in FAIL at address 1. The product is not changed, and the defect
+exists only in the patched copy of the bench.
+
+The patch ties storage node Q of word 1, bit 5 to ground through 5 kOhm.
+In a 20 ns hold test of the schematic cell at typical, a '1' survived
+18 kOhm and was lost with 17 kOhm, so this cell cannot keep a '1' and acts
+as a stuck-at-0 cell. A run of the patched deck cut short at 0.52 us, with
+the cell's nodes saved, showed its Q rising to 0.19 V during the w1 of
+element 1 and falling back to 0 V, while bit 4 of the same word went to
+1.2 V (extracted column, 375 CPU s).
+
+``nerve_split/march.py`` replays March C- with one background on a
+stuck-at-0 cell at word 1, bit 5. The first wrong read is then the r1 at
+address 1 in element 2, and element 4 reads the cell wrong once more, so
+the run must end in FAIL with FAIL_ADDR at 1 on the 165th edge.
+
+The run of ``make selftest-weakcell`` on the extracted column at typical
+gave the results in the following table. It took 44 min 40 s of wall time
+in all, on a machine shared with other simulations.
+
+==========  ========  ========
+Figure      Expected  Run
+==========  ========  ========
+verdict     FAIL      FAIL
+fail_addr   1         1
+cycles      165       165
+cpu_s                 2,669
+==========  ========  ========
+
+FA0 rose at 1,105.65 ns, on the edge that compares the r1 of address 1 in
+element 2, and FAIL at 3,325.65 ns, on the 165th edge. The CPU time is 10 %
+above the 2,435 s of the passing CI run of commit ea23103, on the same 165
+cycles.
