@@ -114,7 +114,7 @@ XMAC clk_macro ce we a0 0 0 0 0 d1 0 0 0 0 0 0
 XCQ0 aq0 0 cparasitic c=5f $ predecoder inverter, two NOR inputs and wire
 XCD1 db1 0 cparasitic c=5f $ two write-driver gates and wire
 
-.tran 10p 29n 0 50p
+.tran 10p 29n 0 0.5n
 
 * ---------------------------------------------------------------- skew search
 * Edges at 5 ns (outputs rise) and 25 ns (outputs fall). A skew passes for
@@ -155,9 +155,11 @@ while level lt levels
           let skew_now = (low[path] + high[path]) / 2
         end
       end
-      alterparam skew = $&skew_now
-      reset
-      run
+      * Moving the pulse keeps the parsed circuit, which reset would build again
+      let delay = 4.875n + skew_now
+      let supply = @vdd[dc]
+      alter @vclkm[pulse] = [ 0 $&supply $&delay 250p 250p 9.75n 20n ]
+      tran 10p 29n 0 0.5n
       let runs = runs + 1
 
       let half = v(vdd)[0] / 2

@@ -359,3 +359,57 @@ each with the run or test that now covers it.
        mutants of the fit that the tests must catch.
      - row model_table (10 %); tests/test_model.py and
        tests/test_model_mutants.py
+   * - G6
+     - The controller wrote and expected only 00 and FF, so 112 of the 224
+       coupling faults between two bits of one word and all 14 shorts
+       between neighbouring bits passed; an AND short between bits 0 and
+       1 gave PASS.
+     - serious
+     - March C- runs once for each of the backgrounds 00, 55, 33 and 0F,
+       each with its inverse, and FAIL_ADDR keeps the first failing
+       address of the whole run. The parameter BACKGROUNDS sets how many
+       run; the transistor run keeps one (00 and FF) to stay within CI's
+       time (doc/selftest.rst, Sections 1 and 2).
+     - row logic_bench: the cocotb groups word_coupling (224 forcing and 56
+       inverting couplings over all 16 addresses) and word_bridges (all 14
+       shorts at 14 addresses), each expecting FAIL at its address, and
+       one_background, which shows the same faults escaping with
+       BACKGROUNDS = 1
+   * - G7
+     - The compare was ``q != expected``, so an X or Z on any bit of Q made
+       the mismatch unknown and the run gave PASS.
+     - moderate
+     - The compare is a case inequality (``!==``), so an unknown bit is a
+       mismatch in simulation. Synthesis maps it to an ordinary
+       inequality, which the routed controller keeps.
+     - row logic_bench: the cocotb group unknown_reads (one bit X, all bits
+       X, one bit Z, at several addresses and elements, each expecting
+       FAIL at its address); on a copy with ``!=`` the bench counted those
+       10 cases as misses
+   * - G8
+     - The reset test never raised START, so a register that drives the
+       macro could start unknown without an unknown output, and no failing
+       run had touched the transistors.
+     - moderate
+     - The reset test raises START after its idle cycles and checks all 20
+       output bits twice a cycle until PASS and for two cycles after.
+       FAIL_ADDR is bridged out of d_cosim and printed by the self-test
+       bench. ``make selftest-weakcell`` plants a cell that cannot hold a
+       '1' at word 1, bit 5 in a copy of the bench.
+     - row logic_reset; on copies without the reset of test_ce, test_we,
+       test_a or test_d the reset test counted 1, 1, 4 and 8 unknown
+       outputs (doc/selftest.rst, Section 4); the weak-cell run ended in
+       FAIL with FAIL_ADDR 1 after 165 cycles, as March C- predicts
+       (doc/selftest.rst, Section 7)
+   * - G9
+     - On a fresh clone with an empty HOME ``make test`` and ``make
+       layout`` stopped for want of pytest and gdstk, and ``make pattern``
+       needed the layout first.
+     - moderate
+     - The Makefile makes build/venv from requirements.txt on first use
+       and runs every target in it, ``make pattern`` and ``make signoff``
+       depend on the layout, and .ci/run calls the same ``make venv`` and
+       ``make test``.
+     - a clean clone with an empty HOME: ``make test`` 38 s (342 tests),
+       ``make pattern`` 19.6 minutes with 256 bits at 1.2 V, 1.08 V and
+       0.9 V (README, Running)

@@ -203,6 +203,14 @@ project's row hold_margin holds to at least 200 ps. A failed measure, a
 bracket end that does not hold or a port that does not toggle prints an
 error and no figure.
 
+Each step moves the macro clock's pulse with ``alter`` and runs again with
+a 0.5 ns maximum step. A first version of the deck rebuilt the circuit
+with ``reset`` for each step and held the step to 50 ps. On the ten runs
+below both versions gave the same margins to the last digit, and the
+present one took 1,391 CPU s in all (``signoff sim signoff/nerve_split.toml
+hold -j 5 --out build/probe/hold_all``, five runs side by side) against
+about 2,460 CPU s, and 108 s against 179 s for one run at fast, 0 C.
+
 The margin of each path at each corner and temperature is given below,
 with the printed minimum in the last two columns. All figures come from
 the schematic of the macro's timing block and the kit cells' netlists, on
