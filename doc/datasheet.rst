@@ -155,12 +155,31 @@ cycle (Section 6).
 -------------
 
 While START is low the controller is cleared and the functional pins reach
-the macro. When START goes high the controller runs March C- once with
-word-wide backgrounds (00 and FF), in 160 operations: up (w0), up (r0, w1),
-up (r1, w0), down (r0, w1), down (r1, w0), up (r0). It compares Q two edges
-after each read was launched, and PASS or FAIL rises 165 edges after the
-first edge that samples START high. FAIL_ADDR holds the first failing
-address. ``doc/selftest.rst`` describes the controller and its bench, and
+the macro. When START goes high the controller runs March C- once for each
+word background, 00, 55, 33 and 0F, each with its inverse for the '1'
+operations, in 160 operations a background: up (w0), up (r0, w1), up (r1,
+w0), down (r0, w1), down (r1, w0), up (r0). The backgrounds put every pair
+of bits of a word at opposite values, so coupling faults and shorts
+between the bits of one word are found as well as faults between words.
+The controller compares Q two edges after each read was launched, and an
+unknown bit on Q counts as a wrong read in simulation. PASS or FAIL rises
+645 edges after the first edge that samples START high (12.9 us at
+50 MHz), and FAIL_ADDR holds the first failing address of the whole run.
+
+The parameter BACKGROUNDS sets how many backgrounds run. The table below
+gives which ran where.
+
+==================================  ===========  ===========================================
+Run                                 Backgrounds  Controller
+==================================  ===========  ===========================================
+logic bench (cocotb, Icarus)        4, and 1     RTL around the model's functional memory
+reset test (Icarus)                 4            RTL, and the routed netlist once by hand
+flow and hold bench                 4            routed kit cells
+self-test on transistors (d_cosim)  1 (00, FF)   RTL in Icarus against the transistor macro
+==================================  ===========  ===========================================
+
+The run on transistors keeps one background, 165 edges, to stay within the
+CI time. ``doc/selftest.rst`` describes the controller and its benches, and
 ``doc/flow.rst`` its physical design and hold margin.
 
 5. Electrical characteristics
@@ -220,6 +239,14 @@ Every figure comes from one run:
   of them a listed miss (``tb/run_logic.py``); the flow timed the slow and
   fast Liberty with a 5 % derate; the hold bench ran the paths a[0], we and
   d[5] of the routed controller at every corner.
+
+The macro works below its rated supply. The pattern bench wrote and read
+all 256 bits at 0.9 V at slow, sf, fs and fast (``signoff sim
+signoff/nerve_split.toml pattern --corner slow,sf,fs,fast --at vdd=0.9``,
+extracted column, outside CI) and at typical in the pattern_0v90 row, so
+0.9 V is the lowest working supply at every corner. At sf and 0.85 V it
+read 180 of 256 bits. None of these runs stopped on a time step
+(``doc/design_failures.rst``, note 18).
 
 The asymmetric cell trails the conventional 6T of the same width sum on
 the same 40 samples: read SNM 146.7 mV against 151.5 mV at fs, write
