@@ -170,3 +170,113 @@ bitline sources instead keeps the parsed circuit. With that, a search of
 nine steps inside +-128 mV to 0.5 mV, and the seven other sense amplifiers
 on SAE replaced by their gate load, a sample takes 12.5 s. CI's 240 runs add about 3,000 CPU s, a little over six minutes on
 eight cores.
+
+6. Cost of a CI run
+===================
+
+The table below gives the time of every run of ``signoff/nerve_split.toml``
+in the ``.ci/run`` of commit 419223a on a clean clone with an empty HOME
+(run C of the datasheet), summed by bench. A run's time is the span from
+the first to the last file written in its folder
+(``python3 -m nerve_split.simcost build/signoff/nerve_split
+signoff/nerve_split.toml``). Each run is one thread and eight ran side by
+side on eight cores, so the span is the run's CPU time, stretched by the
+shared caches: the bitline bench took 50 s a run there against 36 s alone.
+
+=============  ======  =========  ===========  =======================================
+Bench          Runs    Time (s)   Longest (s)  Rows
+=============  ======  =========  ===========  =======================================
+bitline        264     13,523     63           bitline_read0 and 1, precharge_margin,
+                                               bitline_latched, model_spread_*
+pattern        8       9,119      1,203        pattern_typical, pattern, pattern_1v08,
+                                               pattern_0v90
+model          5       5,205      1,123        model_agreement, model_table,
+                                               model_code_typ
+disturb        10      5,107      535          unselected_flips, reference_flips,
+                                               adjacent_reads
+offset         240     3,931      24           offset_sigma0_CORNER, offset_sigma1_CORNER
+selftest       1       2,943      2,943        selftest_typical
+hold           10      1,658      201          hold_margin
+access         10      906        96           access_time
+cell           400     690        2            read_snm, write_margin, wm_*, the cell
+                                               comparison rows
+vref           5       270        55           vref_settling, vref_droop
+vreftap        120     233        3            vref_order, vref_taps
+rowdec         5       201        43           rowdec_wrong_lines
+supply         1       193        193          supply_current
+flow           1       85         85           flow_setup, flow_hold, flow_violations
+logic          1       59         59           logic_bench, logic_reset
+leakage        1       13         13           standby_leakage
+replicaload    5       8          2            replica_load
+all            1,087   44,143
+=============  ======  =========  ===========  =======================================
+
+Rows that share a bench share its runs. The bitline bench's 264 runs are
+the 240 of the differential rows (five corners, 0 C and 85 C, 24 samples),
+which precharge_margin, bitline_latched and the model spread rows of slow,
+sf, fast and fs read as well, and 24 at typical and 27 C for the typical
+model spread rows, whose table holds that temperature. signoff's spec
+stage took 5,541 s. Its faults stage then took 888 s: the model bench at
+typical for reference_na_half (886 s on one core while the other seven
+stood idle), the row decoder at five corners for predecoder_drops_a2
+(207 s) and the logic bench for march_wrong_direction (54 s).
+``signoff/column.toml`` ran beside it and took about a minute.
+
+Where a row reads only part of its bench's runs, its share is given in
+the following table, from the same command.
+
+==================================  ======  =========
+Row                                 Runs    Time (s)
+==================================  ======  =========
+pattern (five corners)              5       5,811
+pattern_1v08                        2       2,185
+pattern_typical                     1       1,155
+pattern_0v90                        1       1,122
+model_code_typ                      1       1,033
+model_spread_*_top and _bottom      24      1,170
+model_spread_*_cold (slow, sf)      48      2,550
+model_spread_*_hot (fast, fs)       48      2,454
+offset_sigma0_CORNER and 1          48      694 to 859
+each cell comparison row            80      136 to 139
+==================================  ======  =========
+
+A whole-macro cycle cost 17.8 s in this run (the pattern bench, 1,140 s
+for 64 cycles on average), against the 12 s target.
+
+7. The 45-minute budget
+=======================
+
+The review's run of ``.ci/run`` on commit d39344f took 5,607 s and
+36,696 CPU s. The locked differential rows then ran at the corner's own
+temperature; they now run at 0 C and 85 C at every corner, which adds 120
+bitline runs. The attempts at the budget are listed below, with what each
+saved.
+
+================================  ============================================  ==============================
+Attempt                           Measured                                      Result
+================================  ============================================  ==============================
+Bitline rows share their runs     360 runs with the earlier row conditions,     adopted
+                                  264 now, so 96 fewer (about 4,800 s at 50 s
+                                  a run)
+Configurations side by side       column.toml's minute no longer adds to the    adopted
+                                  wall time
+noopiter at the operating point   101 iterations less a run, 20.5 s to 16.5 s   adopted, outputs bit for bit
+                                  of parse and operating point on the macro,    the same (access and bitline
+                                  0.5 s on the bitline bench                    at typ)
+Hold bench by alter, 0.5 ns step  179 s to 108 s a run at fast, 0 C, about      adopted, the same margins at
+                                  2,460 s to 1,391 s for ten runs               every corner
+Device bypass                     no change in iterations (OSDI devices)        dropped
+itl1 500, source or spice3 gmin   864 to 866 iterations against 363             dropped
+20 fF wire load on every input    1,277 time points against 1,212 on the        dropped
+                                  bitline bench
+================================  ============================================  ==============================
+
+The run of Section 6 took 6,482 s of wall time and passed. The budget of
+45 minutes (2,700 s) is out of reach for now. The spec stage alone is
+44,143 s of runs over eight cores, 92 minutes, and the faults stage adds
+the model bench on one core. Two costs stand out. The in-place offset runs twice, 240
+samples in the offset bench and 52 a corner inside the model bench (782 s
+of its 1,033 s at typical), and the model bench is the one long run that
+must wait for the spec stage. The macro cycle is at 17.8 s. Neither is a
+setting: the first needs the model to take its offset from the offset
+bench's own figures, and the second fewer or cheaper device evaluations.

@@ -152,9 +152,9 @@ def main(argv):
         print(f"{bench:<14}{count:>6}{total:>10.0f}{longest:>10.0f}")
     print(f"{'all':<14}{len(runs):>6}{sum(run.seconds for run in runs):>10.0f}")
     print()
-    print(f"{'row':<28}{'bench':<14}{'runs':>6}{'seconds':>10}")
+    print(f"{'row':<34}{'bench':<14}{'runs':>6}{'seconds':>10}")
     for name, bench, count, total in by_row(rows, runs):
-        print(f"{name:<28}{bench:<14}{count:>6}{total:>10.0f}")
+        print(f"{name:<34}{bench:<14}{count:>6}{total:>10.0f}")
     return 0
 
 
