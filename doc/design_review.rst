@@ -410,6 +410,6 @@ each with the run or test that now covers it.
        and runs every target in it, ``make pattern`` and ``make signoff``
        depend on the layout, and .ci/run calls the same ``make venv`` and
        ``make test``.
-     - a clean clone with an empty HOME: ``make test`` 38 s (342 tests),
+     - a clean clone with an empty HOME: ``make test`` 49 s (443 tests),
        ``make pattern`` 19.6 minutes with 256 bits at 1.2 V, 1.08 V and
        0.9 V (README, Running)

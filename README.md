@@ -40,10 +40,11 @@ tester, and a March C- self-test controller. It runs from one supply of
 
 The table lists every row of the specification and the project's own rows.
 Every figure is from the run of `.ci/run` on a clean clone of commit
-1a726c7 with an empty HOME (`signoff run` whole on both configurations;
-the later commits change only documents and comments):
-`signoff/nerve_split.toml` gave SIGNOFF OPEN there with every row met and
-only the nine cell goals and the rule script open, and `signoff/column.toml`
+419223a with an empty HOME (`signoff run` whole on both configurations;
+the later commits change documents, comments and the column widths of
+`nerve_split/simcost.py`'s printout): `signoff/nerve_split.toml` gave
+SIGNOFF OPEN there with all 55 rows met, the three faults caught and only
+the nine cell goals and the rule script open, and `signoff/column.toml`
 gave SIGNOFF PASS. The column slice is drawn, so every bench that holds it
 (pattern, disturb, access, bitline, supply, leakage, offset, model,
 selftest) simulated its extracted netlist (Magic, capacitance only), with
@@ -64,37 +65,37 @@ temperatures and samples of each row.
 | reference_flips | at most 0 cells | 0 | every corner, 0 C and 85 C | extracted column |
 | adjacent_reads | at most 0 bits | 0 | every corner, 0 C and 85 C | extracted column |
 | access_time, clock to Q at 1.08 V | at most 6 ns | 3.058 ns | slow, 0 C | extracted column |
-| bitline_read0, 24 mismatch samples | at least 60 mV | 112.7 mV | sf, sample 10 | extracted column |
-| bitline_read1, 24 mismatch samples | at least 60 mV | 138.4 mV | slow, sample 6 | extracted column |
+| bitline_read0, 24 mismatch samples, 0 C and 85 C | at least 60 mV | 100.4 mV | sf, 85 C, sample 10 | extracted column |
+| bitline_read1, 24 mismatch samples, 0 C and 85 C | at least 60 mV | 138.4 mV | slow, 0 C, sample 6 | extracted column |
 | read_snm, mean minus 3 sigma of 40 | at least 90 mV | 146.7 mV | fs, 85 C, 1.08 V | schematic |
 | write_margin, mean minus 3 sigma of 40 | at least 150 mV | 182.2 mV | sf, 0 C, 1.08 V | schematic |
 | standby_leakage, per bit | at most 8 nA | 2.64 nA | fast (ff, 1.32 V, 85 C) | extracted column |
 | supply_current, 50 MHz read and write | at most 150 uA | 110.2 uA | typ | extracted column |
 | vref_settling, every code change | at most 20 ns | 8.56 ns | slow | schematic |
 | model_agreement, read by read at codes 00 and 11 | at most 15 % | 13.07 % | slow | model against extracted column |
-| selftest_typical, March C- through d_cosim | at least 1 | 1 (PASS after 165 cycles, 2,435 CPU s) | typ | extracted column, controller in Icarus |
-| logic_bench, missed cases of 315 | at most 0 | 0 | RTL | model (functional) |
+| selftest_typical, March C- through d_cosim, one background | at least 1 | 1 (PASS after 165 cycles, 2,917 CPU s) | typ | extracted column, controller in Icarus |
+| logic_bench, missed cases of 630 (one listed miss not counted) | at most 0 | 0 | RTL | model (functional) |
 | logic_reset, unknown outputs | at most 0 | 0 | RTL | Icarus |
-| flow_setup, routed controller | at least 0 ns | 12.35 ns | slow Liberty, 5 % derate | routed controller |
-| flow_hold, routed controller | at least 0 ns | 0.087 ns | fast Liberty, 5 % derate | routed controller |
+| flow_setup, routed controller | at least 0 ns | 12.07 ns | slow Liberty, 5 % derate | routed controller |
+| flow_hold, routed controller, lower of the script's and the report's | at least 0 ns | 0.091 ns | fast Liberty, 5 % derate | routed controller |
 | flow_violations | at most 0 | 0 | detailed route and antenna | routed controller |
 | model_code_typ (project), chosen margin code | exactly 0 (code 00) | 0 | typ | model |
-| hold_margin (project), macro input registers | at least 200 ps | 297 ps (we path) | fast, 0 C | kit cells and schematic |
+| hold_margin (project), macro input registers | at least 200 ps | 312.5 ps (d[1] path) | fast, 0 C | kit cells and schematic |
 | wm_reset (project), reset phase alone | at least 150 mV | 183.0 mV | sf, 0 C, 1.08 V | schematic |
 | wm_write (project), write phase alone | at least 150 mV | 173.8 mV | sf, 0 C, 1.08 V | schematic |
-| precharge_margin (project), word line shut to precharge | at least 100 ps | 120.7 ps | fast, 0 C, sample 16 | extracted column |
+| precharge_margin (project), word line shut to precharge | at least 100 ps | 120.7 ps | fast, 0 C, sample 16 (every corner, 0 C and 85 C) | extracted column |
 | vref_order (project), code order 10, 00, 01, 11 | at least 20 mV a step | 34.5 mV | slow, sample 17 | schematic, operating point (vreftap) |
 | vref_taps (project), distance from intended tap | at most 5 mV | 2.67 mV | fast, sample 22 | schematic, operating point (vreftap) |
 | vref_droop (project), twenty reads at 50 MHz | at most 20 mV | 14.5 mV | fast | schematic |
-| bitline_latched (project), wrong latched reads | at most 0 | 0 | every corner, 24 samples | extracted column |
+| bitline_latched (project), wrong latched reads | at most 0 | 0 | every corner, 0 C and 85 C, 24 samples | extracted column |
 | rowdec_wrong_lines (project) | at most 0 lines | 0 | every corner | schematic |
 | bitline_diff (project, column.toml) | at least 60 mV | 86.8 mV | slow, no mismatch | extracted column |
 | sense_trip_up and sense_trip_down (project, column.toml) | within 3 mV | -1.25 mV | typ, no mismatch | extracted column |
-| offset_sigma0_CORNER (project), 48 samples | a sixth of the corner's worst read '0' differential | 16.6 mV (limit 20.5) | fast | extracted column |
-| offset_sigma1_CORNER (project), 48 samples | a sixth of the corner's worst read '1' differential | 25.2 mV (limit 34.4) | fast | extracted column |
+| offset_sigma0_CORNER (project), 48 samples | a sixth of the corner's worst read '0' differential at its own temperature | 16.6 mV (limit 20.5) | fast | extracted column |
+| offset_sigma1_CORNER (project), 48 samples | a sixth of the corner's worst read '1' differential at its own temperature | 25.2 mV (limit 34.4) | fast | extracted column |
 | replica_load (project) | within 2 % | -1.17 % | fs | schematic replica, extracted column |
 | model_table (project) | at most 10 % | 0 % | every corner | model |
-| model_spread_* (project), 24 samples | 0.55 to 1.5 | 0.83 to 1.28 | slow and fast | model against extracted column |
+| model_spread_* (project), 24 samples at each corner's own temperature | 0.55 to 1.5 | 0.83 to 1.28 | slow and fast | model against extracted column |
 
 The asymmetric cell is compared with the iso-area conventional 6T on the
 same 40 samples, corner by corner, in stretch rows and goals. It trails the
@@ -106,14 +107,18 @@ unmet goals stay in `signoff/pending` with their figures. As drawn, the
 asymmetric cell is 8.487 um2 and the conventional cell 8.755 um2
 (`CELL.area_um2`, bounding boxes from `signoff/column.toml`).
 
-All four planted faults were caught in the CI run of 1a726c7 (faults 3 of
+All four planted faults were caught in the CI run of 419223a (faults 3 of
 3 in `signoff/nerve_split.toml`, 1 of 1 in `signoff/column.toml`) and in
 earlier hand runs on patched copies: the predecoder that drops A2 fails
 rowdec_wrong_lines (4 wrong lines at every corner), the column layout
 without one contact fails lvs, the reference cell with NA at half width,
 now drawn in the layout and the schematic, moved the model's code to 11 in a
 hand run on the first sizing of the sense amplifier (model_code_typ), and the March C- element
-run upward gives 286 missed cases in logic_bench. Rows still missed, and parts not built yet,
+run upward gives 600 missed cases in logic_bench (a hand run on a patched
+copy). `make selftest-weakcell` plants a cell that cannot hold a '1' at
+word 1, bit 5 in a copy of the self-test bench, and its one run on the
+transistor macro ended in FAIL with FAIL_ADDR 1 after 165 cycles
+(`doc/selftest.rst`, Section 7). Rows still missed, and parts not built yet,
 are listed with their reasons in `signoff/pending`. The design review and
 its coverage are in `doc/design_review.rst`, failures met during design in
 `doc/design_failures.rst`, the crossing runs in `doc/corners.rst`, and the
@@ -139,7 +144,7 @@ make test        # unit tests of the measurement code and generated files
 Both work on a fresh clone with an empty HOME. The first target that needs
 Python makes the virtual environment build/venv from `requirements.txt`
 and every target runs in it. On a clean clone with eight cores, `make test`
-took 38 s (the environment and 342 tests) and `make pattern` 19.6 minutes
+took 49 s (the environment and 443 tests) and `make pattern` 19.6 minutes
 (the layout, then the pattern bench at typical at 1.2 V, 1.08 V and 0.9 V,
 three runs side by side, 48 CPU minutes). `make pattern` draws the layout
 first, because the macro benches simulate the column extracted from
@@ -148,7 +153,9 @@ the generated macro netlist and bench stimulus, `make tables` writes the
 gm/ID and delay tables used for sizing, `make cellsizing` reruns the cell
 width trials of `doc/cell.rst`, and `make signoff` runs the macro's
 sign-off. `make logic` runs the controller's cocotb bench and reset test,
-`make flow` the controller's stock OpenROAD flow, and `make model-params`
+`make flow` the controller's stock OpenROAD flow, `make selftest-weakcell`
+the transistor self-test on a copy with a planted weak cell (about 45
+minutes of one core, `doc/selftest.rst`, Section 7), and `make model-params`
 regenerates the model's typical table `nerve_split/model_typ.toml` from the
 model bench at six supplies and the other corners' tables
 `nerve_split/model_CORNER.toml`. `make offset-campaign` runs 200 mismatch
@@ -187,18 +194,21 @@ eight cores). trtol 20 was tried and dropped: it
 stopped the pattern bench at typical with a time step too small, and with
 xmu 0.4 it misread four bits. The 12 s target is still not met.
 
-The run of `.ci/run` on a clean clone of commit 1a726c7, with an empty
-HOME and eight cores, took 5,522 s and passed (exit 0); the offset bench's
-240 runs and the model bench, now about 20 minutes a corner with its 52
-offset samples, account for the growth. The run of `.ci/run` on a clean
-clone of commit ea23103, with an empty
-HOME and `signoff run` at its default parallelism on eight cores, took
-5,084 s (85 minutes) of wall time and passed (exit 0): under the 120-minute
-limit, over the plan's 45-minute budget and its 30-minute aim. The
-self-test is still the long pole: it started 2,470 s in and its one run
-took 2,435 CPU s. Each whole-macro bench allows at least twice its
-measured run time (`minutes` in `signoff/nerve_split.toml`). `.ci/run`
-prints its wall time at the end.
+The run of `.ci/run` on a clean clone of commit 419223a, with an empty
+HOME and eight cores, took 6,482 s and passed (exit 0), against 5,522 s
+for commit 1a726c7. The locked differential rows now run at 0 C and 85 C
+at every corner, which adds 120 bitline runs; the other rows on the
+bitline bench take the same conditions, so the bench runs 264 times
+instead of the 360 that the earlier row conditions would need. The spec
+stage took 5,541 s with every core busy (44,143 s of runs, the bitline
+bench 13,523 s, the pattern bench 9,119 s, the model bench 5,205 s), and
+the faults stage 888 s, nearly all of it the model bench at typical on one
+core for the reference-cell fault. A whole-macro cycle cost 17.8 s there.
+The plan's 45-minute budget is out of reach after the recorded attempts of
+`doc/simcost.rst`, Section 7, and its 30-minute aim with it. The two
+configurations run side by side, each whole-macro bench allows at least
+twice its measured run time (`minutes` in `signoff/nerve_split.toml`), and
+`.ci/run` prints its wall time at the end.
 
 Every run uses rshunt = 1e12 (1 pA at 1 V on each node) so that the
 operating point is found at every corner, and the KLU solver;
