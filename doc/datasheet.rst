@@ -30,9 +30,9 @@ The sense amplifier's trip point is held to 3 mV on the extracted column
 (-1.25 mV to -0.75 mV over typ, slow and fast), and its offset in place has
 a sigma of 10.3 mV to 16.6 mV at a read '0' and 13.9 mV to 25.2 mV at a
 read '1' over the corners, at least 7.4 times below the worst bitline
-differential of the same read at each corner (CI run of commit 1a726c7, 48
-samples a corner, ``doc/offset.rst``; a 200-sample campaign at fast and fs
-found no sample at half of that differential).
+differential of the same read at each corner over 0 C and 85 C (run C of
+Section 5, 48 samples a corner, ``doc/offset.rst``; a 200-sample campaign
+at fast and fs found no sample at half of that differential).
 
 The cell and its write follow Section 2 of *Asymmetric 6T SRAM with
 Two-phase Write and Split Bitline Differential Sensing for Low Voltage
@@ -193,52 +193,56 @@ that made it, as listed after the table.
 ======================  ================  ========  ========================  ==============================  ===
 Row                     Limit             Figure    Where                     Netlist                         Run
 ======================  ================  ========  ========================  ==============================  ===
-pattern_typical         at least 256      256       typ                       extracted column                B
-pattern                 at least 256      256       every corner              extracted column                B
-pattern_1v08            at least 256      256       typ, fast at 1.08 V       extracted column                B
-pattern_0v90 (stretch)  at least 256      256       typ at 0.9 V              extracted column                B
-unselected_flips        at most 0         0         every corner, 0/85 C      extracted column                B
-reference_flips         at most 0         0         every corner, 0/85 C      extracted column                B
-adjacent_reads          at most 0         0         every corner, 0/85 C      extracted column                B
-access_time             at most 6 ns      3.058 ns  slow, 0 C, 1.08 V         extracted column                B
-bitline_read0           at least 60 mV    112.7 mV  sf, sample 10             extracted column                B
-bitline_read1           at least 60 mV    138.4 mV  slow, sample 6            extracted column                B
-read_snm                at least 90 mV    146.7 mV  fs, 85 C, 1.08 V          schematic                       B
-write_margin            at least 150 mV   182.2 mV  sf, 0 C, 1.08 V           schematic                       B
-standby_leakage         at most 8 nA/bit  2.64 nA   fast, 1.32 V, 85 C        extracted column                B
-supply_current          at most 150 uA    110.2 uA  typ, 50 MHz               extracted column                B
-vref_settling           at most 20 ns     8.56 ns   slow                      schematic                       B
-model_agreement         at most 15 %      13.07 %   slow                      model against extracted column  B
-selftest_typical        at least 1        1         typ                       extracted column                B
-logic_bench             at most 0         0         RTL                       model (functional)              B
-logic_reset             at most 0         0         RTL                       Icarus                          B
-flow_setup              at least 0 ns     12.35 ns  slow Liberty              routed controller               B
-flow_hold               at least 0 ns     0.087 ns  fast Liberty              routed controller               B
-flow_violations         at most 0         0         detailed route            routed controller               B
-hold_margin             at least 200 ps   297 ps    fast, 0 C, we path        kit cells and schematic         B
-precharge_margin        at least 100 ps   120.7 ps  fast, 0 C, sample 16      extracted column                B
-bitline_latched         at most 0         0         every corner, 24 samples  extracted column                B
-vref_droop              at most 20 mV     14.5 mV   fast                      schematic                       B
+pattern_typical         at least 256      256       typ                       extracted column                C
+pattern                 at least 256      256       every corner              extracted column                C
+pattern_1v08            at least 256      256       typ, fast at 1.08 V       extracted column                C
+pattern_0v90 (stretch)  at least 256      256       typ at 0.9 V              extracted column                C
+unselected_flips        at most 0         0         every corner, 0/85 C      extracted column                C
+reference_flips         at most 0         0         every corner, 0/85 C      extracted column                C
+adjacent_reads          at most 0         0         every corner, 0/85 C      extracted column                C
+access_time             at most 6 ns      3.058 ns  slow, 0 C, 1.08 V         extracted column                C
+bitline_read0           at least 60 mV    100.4 mV  sf, 85 C, sample 10       extracted column                C
+bitline_read1           at least 60 mV    138.4 mV  slow, 0 C, sample 6       extracted column                C
+read_snm                at least 90 mV    146.7 mV  fs, 85 C, 1.08 V          schematic                       C
+write_margin            at least 150 mV   182.2 mV  sf, 0 C, 1.08 V           schematic                       C
+standby_leakage         at most 8 nA/bit  2.64 nA   fast, 1.32 V, 85 C        extracted column                C
+supply_current          at most 150 uA    110.2 uA  typ, 50 MHz               extracted column                C
+vref_settling           at most 20 ns     8.56 ns   slow                      schematic                       C
+model_agreement         at most 15 %      13.07 %   slow                      model against extracted column  C
+selftest_typical        at least 1        1         typ                       extracted column                C
+logic_bench             at most 0         0         RTL                       model (functional)              C
+logic_reset             at most 0         0         RTL                       Icarus                          C
+flow_setup              at least 0 ns     12.07 ns  slow Liberty              routed controller               C
+flow_hold               at least 0 ns     0.091 ns  fast Liberty              routed controller               C
+flow_violations         at most 0         0         detailed route            routed controller               C
+hold_margin             at least 200 ps   312.5 ps  fast, 0 C, d[1] path      kit cells and schematic         C
+precharge_margin        at least 100 ps   120.7 ps  fast, 0 C, sample 16      extracted column                C
+bitline_latched         at most 0         0         every corner, 0/85 C      extracted column                C
+vref_droop              at most 20 mV     14.5 mV   fast                      schematic                       C
 ======================  ================  ========  ========================  ==============================  ===
 
 Every figure comes from one run:
 
-- B: ``.ci/run`` on a clean clone of commit 1a726c7 with an empty HOME,
-  ``signoff run`` whole on both configurations, SIGNOFF OPEN on
-  ``signoff/nerve_split.toml`` with only the nine cell goals and the rule
-  script open, and SIGNOFF PASS on ``signoff/column.toml``. The project's
-  own rows of that run include the sense amplifier's offset in place
+- C: ``.ci/run`` on a clean clone of commit 419223a with an empty HOME,
+  ``signoff run`` whole on both configurations, 6,482 s of wall time,
+  SIGNOFF OPEN on ``signoff/nerve_split.toml`` with all 55 rows met, the
+  three faults caught and only the nine cell goals and the rule script
+  open, and SIGNOFF PASS on ``signoff/column.toml``. The project's own rows
+  of that run include the sense amplifier's offset in place
   (``offset_sigma0_CORNER`` and ``offset_sigma1_CORNER``, worst 16.6 mV
   and 25.2 mV at fast against 20.5 mV and 34.4 mV), its trip point on the
   extracted column (-1.25 mV at worst, limit 3 mV either way), the replica
   load (-1.17 % at fs), the model's tables (0 %) and the bitline spread
-  over the model's (0.83 to 1.28).
+  over the model's (0.83 to 1.28, each corner at its own temperature).
   Every simulation took trapezoidal steps at reltol 1e-4 and trtol 14,
   which read the access time 1.9 % long against a reltol 1e-5 reference
-  (``doc/design_failures.rst``, note 14). The logic bench ran 315 cases, one
-  of them a listed miss (``tb/run_logic.py``); the flow timed the slow and
-  fast Liberty with a 5 % derate; the hold bench ran the paths a[0], we and
-  d[5] of the routed controller at every corner.
+  (``doc/design_failures.rst``, note 14). The differential rows and the
+  rows that share their runs ran at 0 C and 85 C at every corner. The
+  logic bench ran 630 cases, one of them a listed miss
+  (``tb/run_logic.py``); the flow timed the slow and fast Liberty with a
+  5 % derate and printed the lower of its own and the flow report's slack;
+  the hold bench ran the paths a[0], we, ce and d[1] of the routed
+  controller at every corner and both temperatures.
 
 The macro works below its rated supply. The pattern bench wrote and read
 all 256 bits at 0.9 V at slow, sf, fs and fast (``signoff sim
