@@ -304,7 +304,9 @@ selftest --corner typ`` gave
 passed = 1 after 165 cycles and 4,254 CPU s (about 26 s a cycle) with gear
 steps at trtol 7, before the settings of note 14. With trapezoidal steps at
 trtol 14 the CI run of commit ea23103 gave passed = 1 after 165 cycles and
-2,435 CPU s (about 15 s a cycle).
+2,435 CPU s (about 15 s a cycle). With the controller of four backgrounds
+compiled for one, the CI run of commit 419223a gave passed = 1 after 165
+cycles and 2,917 CPU s, with every core busy.
 
 7. Failing address and a planted weak cell
 ==========================================
