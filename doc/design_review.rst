@@ -274,8 +274,9 @@ shows it.
 
 The complete macro was reviewed by running held-out sequences and a second
 mismatch draw on the extracted column and by reading the layout script, the
-model and its block runs. The findings on the read path are listed below,
-each with the run or test that now covers it.
+model and its block runs. The findings on the read path, the self-test
+and the fresh clone are listed below, each with the run or test that now
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -413,3 +414,13 @@ each with the run or test that now covers it.
      - a clean clone with an empty HOME: ``make test`` 49 s (443 tests),
        ``make pattern`` 19.6 minutes with 256 bits at 1.2 V, 1.08 V and
        0.9 V (README, Running)
+
+Three lesser points of the same review are closed as follows. The flow
+script prints the lower of its own setup and hold slack and the flow
+report's, and fails when the two differ by more than 20 ps
+(tests/test_run_flow.py; 0.0907 ns against its own 0.0973 ns in the CI run
+of 419223a). The time step that stopped the pattern bench at sf and 0.85 V
+is explained in ``doc/design_failures.rst``, note 18, and the pattern bench
+runs to its end at 0.9 V at every corner with the settings in use. CI's
+wall time is measured by bench and row in ``doc/simcost.rst``, Sections 6
+and 7, where the 45-minute budget is recorded as not met (6,482 s).
