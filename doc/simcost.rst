@@ -271,8 +271,11 @@ itl1 500, source or spice3 gmin   864 to 866 iterations against 363             
                                   bitline bench
 ================================  ============================================  ==============================
 
-The run of Section 6 took 6,482 s of wall time and passed. The budget of
-45 minutes (2,700 s) is out of reach for now. The spec stage alone is
+The run of Section 6 took 6,482 s of wall time and passed. Its runs add up
+to 45,290 s (44,143 s in the spec stage, 1,147 s of faults), so a machine
+with two cores would need more than six hours for the same run, and CI
+there would stop at its limit. The budget of 45 minutes (2,700 s) is out
+of reach for now. The spec stage alone is
 44,143 s of runs over eight cores, 92 minutes, and the faults stage adds
 the model bench on one core. Two costs stand out. The in-place offset runs twice, 240
 samples in the offset bench and 52 a corner inside the model bench (782 s
