@@ -266,7 +266,7 @@ noopiter at the operating point   101 iterations less a run, 20.5 s to 16.5 s   
 Hold bench by alter, 0.5 ns step  179 s to 108 s a run at fast, 0 C, about      adopted, the same margins at
                                   2,460 s to 1,391 s for ten runs               every corner
 Device bypass                     no change in iterations (OSDI devices)        dropped
-itl1 500, source or spice3 gmin   864 to 866 iterations against 363             dropped
+itl1 500, source or spice3 gmin   664 to 866 iterations against 363             dropped
 20 fF wire load on every input    1,277 time points against 1,212 on the        dropped
                                   bitline bench
 ================================  ============================================  ==============================
