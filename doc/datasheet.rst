@@ -121,6 +121,23 @@ A read presents Q within the access time of Section 5 after the rising
 edge that samples it. Precharge restarts only after the dummy word line has
 closed, so a read that follows a write starts on full bitlines.
 
+After power-up VREF starts at 0 V and charges the four 2.4 pF reservoirs
+of the reference supply through its ladder (``doc/vref.rst``, Section 1).
+Until VREF has settled the reference cell is too weak, and a read can
+return a stored '1' as '0'. The first read must come at least 509 ns,
+26 cycles at 50 MHz, after VDD reaches 1.08 V. That is the time VREF took
+to stay within 5 mV of its settled level, the band of the vref_settling
+row, at the slow corner (ss, 0 C, resistors and MIM capacitors at wcs)
+with VDD ramped from 0 V to 1.08 V in 10 ns, close to a step; codes 10,
+00, 01 and 11 took 506, 509, 502 and 487 ns (schematic, no mismatch,
+reference lines closed). The run, outside CI: ``signoff sim
+signoff/nerve_split.toml vref --corner slow --out build/pwr/sim`` wrote
+the reference-supply deck at slow; in a copy of its run deck the bench
+part was replaced by four copies of ``ns_vref``, one at each static
+margin code, each with the two reference drivers and rows of
+``benches/refrows.sp`` held closed, both supplies ramped from 0 V to
+1.08 V in 10 ns, and a 3 us transient (``ngspice -b powerup.sp``, 43 s).
+
 4.2 Margin screen
 -----------------
 
@@ -190,36 +207,36 @@ main hazards, are listed below. Each figure is the worst over the corners,
 temperatures and mismatch samples of its row. The Run column names the run
 that made it, as listed after the table.
 
-======================  ================  ========  ========================  ==============================  ===
-Row                     Limit             Figure    Where                     Netlist                         Run
-======================  ================  ========  ========================  ==============================  ===
-pattern_typical         at least 256      256       typ                       extracted column                C
-pattern                 at least 256      256       every corner              extracted column                C
-pattern_1v08            at least 256      256       typ, fast at 1.08 V       extracted column                C
-pattern_0v90 (stretch)  at least 256      256       typ at 0.9 V              extracted column                C
-unselected_flips        at most 0         0         every corner, 0/85 C      extracted column                C
-reference_flips         at most 0         0         every corner, 0/85 C      extracted column                C
-adjacent_reads          at most 0         0         every corner, 0/85 C      extracted column                C
-access_time             at most 6 ns      3.058 ns  slow, 0 C, 1.08 V         extracted column                C
-bitline_read0           at least 60 mV    100.4 mV  sf, 85 C, sample 10       extracted column                C
-bitline_read1           at least 60 mV    138.4 mV  slow, 0 C, sample 6       extracted column                C
-read_snm                at least 90 mV    146.7 mV  fs, 85 C, 1.08 V          schematic                       C
-write_margin            at least 150 mV   182.2 mV  sf, 0 C, 1.08 V           schematic                       C
-standby_leakage         at most 8 nA/bit  2.64 nA   fast, 1.32 V, 85 C        extracted column                C
-supply_current          at most 150 uA    110.2 uA  typ, 50 MHz               extracted column                C
-vref_settling           at most 20 ns     8.56 ns   slow                      schematic                       C
-model_agreement         at most 15 %      13.07 %   slow                      model against extracted column  C
-selftest_typical        at least 1        1         typ                       extracted column                C
-logic_bench             at most 0         0         RTL                       model (functional)              C
-logic_reset             at most 0         0         RTL                       Icarus                          C
-flow_setup              at least 0 ns     12.07 ns  slow Liberty              routed controller               C
-flow_hold               at least 0 ns     0.091 ns  fast Liberty              routed controller               C
-flow_violations         at most 0         0         detailed route            routed controller               C
-hold_margin             at least 200 ps   312.5 ps  fast, 0 C, d[1] path      kit cells and schematic         C
-precharge_margin        at least 100 ps   120.7 ps  fast, 0 C, sample 16      extracted column                C
-bitline_latched         at most 0         0         every corner, 0/85 C      extracted column                C
-vref_droop              at most 20 mV     14.5 mV   fast                      schematic                       C
-======================  ================  ========  ========================  ==============================  ===
+======================  ================  ========  ============================  ==============================  ===
+Row                     Limit             Figure    Where                         Netlist                         Run
+======================  ================  ========  ============================  ==============================  ===
+pattern_typical         at least 256      256       typ                           extracted column                C
+pattern                 at least 256      256       every corner                  extracted column                C
+pattern_1v08            at least 256      256       typ, fast at 1.08 V           extracted column                C
+pattern_0v90 (stretch)  at least 256      256       typ at 0.9 V                  extracted column                C
+unselected_flips        at most 0         0         every corner, 0/85 C          extracted column                C
+reference_flips         at most 0         0         every corner, 0/85 C          extracted column                C
+adjacent_reads          at most 0         0         every corner, 0/85 C          extracted column                C
+access_time             at most 6 ns      3.058 ns  slow, 0 C, 1.08 V             extracted column                C
+bitline_read0           at least 60 mV    100.4 mV  sf, 85 C, sample 10           extracted column                C
+bitline_read1           at least 60 mV    138.4 mV  slow, 0 C, sample 6           extracted column                C
+read_snm                at least 90 mV    146.7 mV  fs, 85 C, 1.08 V              schematic                       C
+write_margin            at least 150 mV   182.2 mV  sf, 0 C, 1.08 V               schematic                       C
+standby_leakage         at most 8 nA/bit  2.64 nA   fast, 1.32 V, 85 C            extracted column                C
+supply_current          at most 150 uA    110.2 uA  typ, 50 MHz, words 5A and A5  extracted column                C
+vref_settling           at most 20 ns     8.56 ns   slow                          schematic                       C
+model_agreement         at most 15 %      13.07 %   slow                          model against extracted column  C
+selftest_typical        at least 1        1         typ                           extracted column                C
+logic_bench             at most 0         0         RTL                           model (functional)              C
+logic_reset             at most 0         0         RTL                           Icarus                          C
+flow_setup              at least 0 ns     12.07 ns  slow Liberty                  routed controller               C
+flow_hold               at least 0 ns     0.091 ns  fast Liberty                  routed controller               C
+flow_violations         at most 0         0         detailed route                routed controller               C
+hold_margin             at least 200 ps   312.5 ps  fast, 0 C, d[1] path          kit cells and schematic         C
+precharge_margin        at least 100 ps   120.7 ps  fast, 0 C, sample 16          extracted column                C
+bitline_latched         at most 0         0         every corner, 0/85 C          extracted column                C
+vref_droop              at most 20 mV     14.5 mV   fast                          schematic                       C
+======================  ================  ========  ============================  ==============================  ===
 
 Every figure comes from one run:
 
@@ -265,11 +282,12 @@ drc runs those rules of the kit's decks, and that item is open in
 =============================
 
 The supply current at 50 MHz with alternating reads and writes, the
-supply_current row of Section 5, includes the reference ladder. In standby
-(CE low) the array, its precharge devices and the ladder draw current. The
-ladder has no power-down, so it flows whenever VDD is up and is by far the
-larger share. The table gives both parts. The ladder currents are the
-ladder_ua figures of ``signoff sim signoff/nerve_split.toml vref --corner
+supply_current row of Section 5, includes the reference ladder. Words with
+more '0' bits draw more, because each written '0' discharges its bitline. In
+standby (CE low) the array, its precharge devices and the ladder draw
+current. The ladder has no power-down, so it flows whenever VDD is up and is
+by far the larger share. The table gives both parts. The ladder currents are
+the ladder_ua figures of ``signoff sim signoff/nerve_split.toml vref --corner
 typ,slow,fast,sf,fs`` (schematic, ``doc/vref.rst``, Section 8), and the
 array's is the standby_leakage row of Section 5 times the 128 data bits,
 since that row counts the reference and replica cells against them.

@@ -414,6 +414,12 @@ covers it.
      - a clean clone with an empty HOME: ``make test`` 49 s (443 tests),
        ``make pattern`` 19.6 minutes with 256 bits at 1.2 V, 1.08 V and
        0.9 V (README, Running)
+   * - D1
+     - The datasheet gave the supply current without its data, and no wait
+       from power-up to the first read.
+     - moderate
+     - Section 5 names words 5A and A5; Section 4.1 gives the wait.
+     - power-up run, datasheet Section 4.1
 
 Three lesser points of the same review are closed as follows. The flow
 script prints the lower of its own setup and hold slack and the flow

@@ -70,7 +70,7 @@ temperatures and samples of each row.
 | read_snm, mean minus 3 sigma of 40 | at least 90 mV | 146.7 mV | fs, 85 C, 1.08 V | schematic |
 | write_margin, mean minus 3 sigma of 40 | at least 150 mV | 182.2 mV | sf, 0 C, 1.08 V | schematic |
 | standby_leakage, per bit | at most 8 nA | 2.64 nA | fast (ff, 1.32 V, 85 C) | extracted column |
-| supply_current, 50 MHz read and write | at most 150 uA | 110.2 uA | typ | extracted column |
+| supply_current, 50 MHz read and write | at most 150 uA | 110.2 uA | typ, 50 MHz, words 5A and A5 | extracted column |
 | vref_settling, every code change | at most 20 ns | 8.56 ns | slow | schematic |
 | model_agreement, read by read at codes 00 and 11 | at most 15 % | 13.07 % | slow | model against extracted column |
 | selftest_typical, March C- through d_cosim, one background | at least 1 | 1 (PASS after 165 cycles, 2,917 CPU s) | typ | extracted column, controller in Icarus |
