@@ -137,6 +137,10 @@ part was replaced by four copies of ``ns_vref``, one at each static
 margin code, each with the two reference drivers and rows of
 ``benches/refrows.sp`` held closed, both supplies ramped from 0 V to
 1.08 V in 10 ns, and a 3 us transient (``ngspice -b powerup.sp``, 43 s).
+From 250 ns to 500 ns the approach falls with a time constant of 95 ns,
+so a higher supply, which starts VREF further from its level, adds about
+95 ns times ln(VDD / 1.08 V), 19 ns at 1.32 V (an estimate from that run,
+not simulated).
 
 4.2 Margin screen
 -----------------
