@@ -38,15 +38,16 @@ plots-layout: layout
 # ---------------------------------------------------------------- read-failure model
 # The model bench at typical over the supply grid and at the other corners
 # on their own conditions; each run leaves its fitted parameters, and
-# collect writes one committed table a corner.
+# collect writes one committed table a corner. One run at a time, since each
+# runs its decks side by side on the machine's cores.
 MODEL_SUPPLIES := 0.8,0.9,1.0,1.08,1.2,1.32
 MODEL_CORNERS  := slow,fast,sf,fs
 MODEL_RUNS     := build/model-params
 
 model-params: venv
 	rm -rf $(MODEL_RUNS)
-	signoff sim $(CONFIG) model --corner typ --at vdd=$(MODEL_SUPPLIES) -j 2 --out $(MODEL_RUNS)/typ
-	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 2 --out $(MODEL_RUNS)/corners
+	signoff sim $(CONFIG) model --corner typ --at vdd=$(MODEL_SUPPLIES) -j 1 --out $(MODEL_RUNS)/typ
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 1 --out $(MODEL_RUNS)/corners
 	$(PYTHON) -m nerve_split.model collect nerve_split $(MODEL_RUNS)
 
 plots-model: venv

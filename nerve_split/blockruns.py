@@ -12,6 +12,7 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -39,6 +40,7 @@ OFFSET_SAMPLES   = 52         # mismatch samples of the offset bench
 MISMATCH_SEED    = 7          # fixed seed of every mismatch run, and of the first offset sample
 READ_ADDRESS     = 3          # top-half read of the strobe deck; its reference row is RWLB
 RUN_TIMEOUT_S    = 600
+MAX_WORKERS      = 8          # decks side by side, one ngspice thread each
 
 
 # ---------------------------------------------------------------- running
@@ -77,6 +79,22 @@ def run_deck(folder, name, text):
         reason = problem.group(0).strip() if problem else f"exit status {result.returncode}"
         raise BlockRunError(f"{name}: {reason} (see {log})")
     return log
+
+
+def workers():
+    """Decks that run side by side: the cores this process may use, at most MAX_WORKERS."""
+    return max(1, min(MAX_WORKERS, len(os.sched_getaffinity(0))))
+
+
+def run_decks(jobs, run=None):
+    """Run (folder, name, text) decks side by side, each in one ngspice thread.
+
+    Returns their logs in the order given. Every deck finishes before the
+    first failure, in that order, is raised."""
+    run = run or run_deck
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        futures = [pool.submit(run, folder, name, text) for folder, name, text in jobs]
+    return [future.result() for future in futures]
 
 
 def control(*commands):
@@ -430,18 +448,26 @@ def read_offset_log(path):
     return tuple(found[name] for name in OFFSET_NAMES)
 
 
-def run_offsets(folder, header_text, netlist, count=OFFSET_SAMPLES, run=None, source=OFFSET_DECK):
-    """Trip points (V) of count mismatch samples, seeds MISMATCH_SEED onwards, as rows (read '0', read '1')."""
-    run = run or run_deck
+def offset_jobs(folder, header_text, netlist, count=OFFSET_SAMPLES, source=OFFSET_DECK):
+    """(folder, name, deck) of count mismatch samples, seeds MISMATCH_SEED onwards, in folder/offset."""
     place = Path(folder) / "offset"
     place.mkdir(exist_ok=True)
-    found = []
+    jobs = []
     for sample in range(count):
         header = place / f"header{sample}.spice"
         header.write_text(mismatch_header(header_text, MISMATCH_SEED + sample))
-        log = run(place, f"offset{sample}", offset_deck(header, netlist, source))
-        found.append(read_offset_log(log))
-    return np.array(found)
+        jobs.append((place, f"offset{sample}", offset_deck(header, netlist, source)))
+    return jobs
+
+
+def read_offsets(logs):
+    """Trip points (V) from the samples' logs, as rows (read '0', read '1')."""
+    return np.array([read_offset_log(log) for log in logs])
+
+
+def run_offsets(folder, header_text, netlist, count=OFFSET_SAMPLES, run=None, source=OFFSET_DECK):
+    """Trip points (V) of count mismatch samples, run side by side, as rows (read '0', read '1')."""
+    return read_offsets(run_decks(offset_jobs(folder, header_text, netlist, count, source), run))
 
 
 # ---------------------------------------------------------------- transistor bitline

@@ -510,28 +510,33 @@ def environment():
 
 def bench():
     folder, header, netlist, vdd, temp, corner = environment()
-    run = blockruns.run_deck
 
-    # Block runs
-    run(folder, "currents", blockruns.currents_deck(header, netlist, vdd))
+    # The read currents first: the current mismatch run biases its word
+    # lines at the nominal tap, which the ladder's foot sets.
+    blockruns.run_deck(folder, "currents", blockruns.currents_deck(header, netlist, vdd))
     currents = blockruns.read_currents(folder, vdd)
-    run(folder, "capacitance", blockruns.capacitance_deck(header, netlist, vdd))
-    caps = blockruns.read_capacitance(folder)
-    run(folder, "strobe", blockruns.strobe_deck(header, netlist, vdd, 2, codes=True))
-    strobe, loaded = blockruns.read_strobes(folder, vdd, 2)
-    code_lines = blockruns.read_code_lines(folder, loaded.fire)
+    nominal_vref = currents.foot + TAPS[NOMINAL] / UNITS * (vdd - currents.foot)
 
-    # Mismatch runs, fixed seeds
+    # Every other deck side by side, the longest first. Mismatch runs take
+    # fixed seeds.
     mismatch = blockruns.mismatch_header(header.read_text())
     jitter = folder / "jitter"
     jitter.mkdir(exist_ok=True)
     (jitter / "header.spice").write_text(mismatch)
-    run(jitter, "strobe", blockruns.strobe_deck(jitter / "header.spice", netlist, vdd, blockruns.STROBE_COPIES))
+    jobs = [(jitter, "strobe", blockruns.strobe_deck(jitter / "header.spice", netlist, vdd, blockruns.STROBE_COPIES))]
+    jobs += [transistor_job(folder / f"code{code}", header, netlist, code) for code in AGREEMENT_CODES]
+    jobs += [(folder, "strobe", blockruns.strobe_deck(header, netlist, vdd, 2, codes=True)),
+             (folder, "capacitance", blockruns.capacitance_deck(header, netlist, vdd)),
+             (folder, "mismatch", blockruns.mismatch_deck(mismatch, netlist, vdd, nominal_vref))]
+    offset_jobs = blockruns.offset_jobs(folder, header.read_text(), netlist)
+    logs = blockruns.run_decks(jobs + offset_jobs)
+
+    caps = blockruns.read_capacitance(folder)
+    strobe, loaded = blockruns.read_strobes(folder, vdd, 2)
+    code_lines = blockruns.read_code_lines(folder, loaded.fire)
     strobes = blockruns.read_strobes(jitter, vdd, blockruns.STROBE_COPIES)
-    nominal_vref = currents.foot + TAPS[NOMINAL] / UNITS * (vdd - currents.foot)
-    run(folder, "mismatch", blockruns.mismatch_deck(mismatch, netlist, vdd, nominal_vref))
     cells, references = blockruns.read_mismatch(folder)
-    offsets = blockruns.run_offsets(folder, header.read_text(), netlist)
+    offsets = blockruns.read_offsets(logs[len(jobs):])
 
     parameters = fit(vdd, temp, currents, caps, strobe, code_lines, strobes, offsets, cells, references)
     write_parameters([parameters], folder / "model_params.toml", "the model bench (nerve_split/model.py bench)", corner)
@@ -539,7 +544,7 @@ def bench():
     # Transistor bitline, read by read
     measured, modelled = {}, {}
     for code in AGREEMENT_CODES:
-        for address, difference in transistor_reads(folder / f"code{code}", header, netlist, code).items():
+        for address, difference in transistor_reads(folder / f"code{code}", code).items():
             measured[code, address] = difference
         for address, found in bench_reads(parameters, code).items():
             modelled[code, address] = found.difference
@@ -593,13 +598,18 @@ def bench():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
 
 
-def transistor_reads(folder, header, netlist, code):
-    """{address: differential V} of the bitline bench's slice at one margin code."""
+def transistor_job(folder, header, netlist, code):
+    """(folder, name, deck) of the bitline bench's slice at one margin code."""
     folder.mkdir(exist_ok=True)
-    cycles, memory = bench_sequence()
+    cycles, _memory = bench_sequence()
     stimulus = folder / "stimulus.sp"
     stimulus.write_text(sequence.stimulus("bitline", cycles, CODE_NUMBER[code]))
-    blockruns.run_deck(folder, "bitline", blockruns.transistor_deck(header, netlist, stimulus))
+    return folder, "bitline", blockruns.transistor_deck(header, netlist, stimulus)
+
+
+def transistor_reads(folder, code):
+    """{address: differential V} from the slice's run at one margin code."""
+    cycles, memory = bench_sequence()
     table = blockruns.table(folder / "bitline.txt", ["v(vdd)", "v(q0)", "v(xdut.sae)", "v(xdut.blt0)", "v(xdut.blb0)"])
     try:
         points = bitline.sense_points(table, cycles, memory)

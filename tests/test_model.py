@@ -5,6 +5,7 @@ import math
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -580,19 +581,44 @@ def test_offset_runs_take_one_seed_a_sample(tmp_path):
     seen = []
 
     def run(place, name, text):
+        # Samples run side by side, so each answer comes from its own seed.
         title, included_header, included_netlist = text.splitlines()[:3]
-        seen.append((Path(included_header.split()[1]).read_text(), included_netlist, title))
-        index = len(seen) - 1
+        seed_text = Path(included_header.split()[1]).read_text()
+        seen.append((seed_text, included_netlist, title))
+        index = int(seed_text.split("seed=")[1].split()[0]) - blockruns.MISMATCH_SEED
         return offset_log(place / f"{name}.log", f"offset0_mv = {-10.0 - index}", f"offset1_mv = {20.0 + 2 * index}")
 
     deck = tmp_path / "offset.sp"
     deck.write_text("offset title\n.control\nprint offset0_mv offset1_mv\n.endc\n.end\n")
     found = blockruns.run_offsets(tmp_path, header, "/cells.spice", count=3, run=run, source=deck)
     assert found == pytest.approx(np.array([[-10e-3, 20e-3], [-11e-3, 22e-3], [-12e-3, 24e-3]]))
-    seeds = [text.split("seed=")[1].split()[0] for text, _netlist, _title in seen]
-    assert seeds == [str(blockruns.MISMATCH_SEED + index) for index in range(3)]
+    seeds = sorted(int(text.split("seed=")[1].split()[0]) for text, _netlist, _title in seen)
+    assert seeds == [blockruns.MISMATCH_SEED + index for index in range(3)]
     assert all("mos_tt_mismatch" in text for text, _netlist, _title in seen)
     assert all(netlist == ".include /cells.spice" for _text, netlist, _title in seen)
+
+
+def test_decks_side_by_side_keep_their_order_and_raise_a_failure(tmp_path):
+    finished = []
+
+    def run(place, name, text):
+        # The first deck is the slowest, so later ones finish before it.
+        if name == "a":
+            time.sleep(0.2)
+        finished.append(name)
+        if text == "broken":
+            raise blockruns.BlockRunError(f"{name}: ngspice error")
+        return place / f"{name}.log"
+
+    jobs = [(tmp_path, "a", "deck"), (tmp_path, "b", "deck"), (tmp_path, "c", "deck")]
+    assert blockruns.run_decks(jobs, run) == [tmp_path / "a.log", tmp_path / "b.log", tmp_path / "c.log"]
+    finished.clear()
+    jobs[1] = (tmp_path, "b", "broken")
+    with pytest.raises(blockruns.BlockRunError, match="b: ngspice error"):
+        blockruns.run_decks(jobs, run)
+    # Every deck ran to its end before the failure was raised.
+    assert sorted(finished) == ["a", "b", "c"]
+    assert 1 <= blockruns.workers() <= blockruns.MAX_WORKERS
 
 
 def test_offset_deck_includes_header_and_netlist_after_its_title(tmp_path):
