@@ -12,7 +12,8 @@ import math
 import os
 import re
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -41,6 +42,8 @@ MISMATCH_SEED    = 7          # fixed seed of every mismatch run, and of the fir
 READ_ADDRESS     = 3          # top-half read of the strobe deck; its reference row is RWLB
 RUN_TIMEOUT_S    = 600
 MAX_WORKERS      = 8          # decks side by side, one ngspice thread each
+IDLE_SAMPLE_S    = 0.5        # s, window in which idle cores are counted
+POLL_S           = 2.0        # s, between looks for an idle core while decks run
 
 
 # ---------------------------------------------------------------- running
@@ -82,19 +85,51 @@ def run_deck(folder, name, text):
 
 
 def workers():
-    """Decks that run side by side: the cores this process may use, at most MAX_WORKERS."""
+    """Most decks that run side by side: the cores this process may use, at most MAX_WORKERS."""
     return max(1, min(MAX_WORKERS, len(os.sched_getaffinity(0))))
 
 
-def run_decks(jobs, run=None):
+def cpu_times(path="/proc/stat"):
+    """(idle, total) jiffies of all cores together; (0, 0) where the file cannot be read."""
+    try:
+        values = [int(word) for word in Path(path).read_text().split("\n", 1)[0].split()[1:9]]
+    except (OSError, ValueError):
+        return 0, 0
+    if len(values) < 5:
+        return 0, 0
+    return values[3] + values[4], sum(values)
+
+
+def idle_cores(interval=IDLE_SAMPLE_S, times=cpu_times):
+    """Cores that stood idle over interval seconds, as a number of cores; 0 where unknown."""
+    idle0, total0 = times()
+    time.sleep(interval)
+    idle1, total1 = times()
+    if total1 <= total0:
+        return 0.0
+    return (idle1 - idle0) / (total1 - total0) * (os.cpu_count() or 1)
+
+
+def run_decks(jobs, run=None, idle=idle_cores):
     """Run (folder, name, text) decks side by side, each in one ngspice thread.
 
-    Returns their logs in the order given. Every deck finishes before the
-    first failure, in that order, is raised."""
+    A deck starts when none of this call's decks runs, or when a core stands
+    idle, so the decks take the cores that other runs leave free and do not
+    crowd them. Returns the logs in the order given; every deck finishes
+    before the first failure, in that order, is raised."""
     run = run or run_deck
-    with ThreadPoolExecutor(max_workers=workers()) as pool:
-        futures = [pool.submit(run, folder, name, text) for folder, name, text in jobs]
-    return [future.result() for future in futures]
+    limit = workers()
+    pending = list(enumerate(jobs))
+    started, running = {}, set()
+    with ThreadPoolExecutor(max_workers=limit) as pool:
+        while pending or running:
+            while pending and len(running) < limit and (not running or idle() >= 1.0):
+                index, (folder, name, text) = pending.pop(0)
+                started[index] = pool.submit(run, folder, name, text)
+                running.add(started[index])
+            finished, _ = wait(running, timeout=POLL_S, return_when=FIRST_COMPLETED)
+            running -= finished
+    return [started[index].result() for index in range(len(jobs))]
 
 
 def control(*commands):

@@ -610,15 +610,55 @@ def test_decks_side_by_side_keep_their_order_and_raise_a_failure(tmp_path):
             raise blockruns.BlockRunError(f"{name}: ngspice error")
         return place / f"{name}.log"
 
+    def idle():
+        return 8.0
+
     jobs = [(tmp_path, "a", "deck"), (tmp_path, "b", "deck"), (tmp_path, "c", "deck")]
-    assert blockruns.run_decks(jobs, run) == [tmp_path / "a.log", tmp_path / "b.log", tmp_path / "c.log"]
+    assert blockruns.run_decks(jobs, run, idle) == [tmp_path / "a.log", tmp_path / "b.log", tmp_path / "c.log"]
     finished.clear()
     jobs[1] = (tmp_path, "b", "broken")
     with pytest.raises(blockruns.BlockRunError, match="b: ngspice error"):
-        blockruns.run_decks(jobs, run)
+        blockruns.run_decks(jobs, run, idle)
     # Every deck ran to its end before the failure was raised.
     assert sorted(finished) == ["a", "b", "c"]
     assert 1 <= blockruns.workers() <= blockruns.MAX_WORKERS
+
+
+def test_decks_run_one_at_a_time_on_busy_cores(tmp_path, monkeypatch):
+    monkeypatch.setattr(blockruns, "POLL_S", 0.01)
+    monkeypatch.setattr(blockruns, "workers", lambda: 4)
+    active, most = [], []
+
+    def run(place, name, text):
+        active.append(name)
+        most.append(len(active))
+        time.sleep(0.05)
+        active.remove(name)
+        return place / f"{name}.log"
+
+    jobs = [(tmp_path, f"d{index}", "deck") for index in range(4)]
+    assert blockruns.run_decks(jobs, run, lambda: 0.4) == [tmp_path / f"d{index}.log" for index in range(4)]
+    assert max(most) == 1
+    most.clear()
+    blockruns.run_decks(jobs, run, lambda: 3.0)
+    assert 1 < max(most) <= 4
+
+
+def test_idle_cores_from_the_kernel_counters(tmp_path, monkeypatch):
+    stat = tmp_path / "stat"
+    stat.write_text("cpu  100 0 50 800 50 0 0 0 0 0\ncpu0 1 2 3 4 5\n")
+    assert blockruns.cpu_times(stat) == (850, 1000)
+    for garbled in ("", "cpu  1 2 x 4 5\n", "cpu 1 2\n"):
+        stat.write_text(garbled)
+        assert blockruns.cpu_times(stat) == (0, 0)
+    assert blockruns.cpu_times(tmp_path / "none") == (0, 0)
+
+    # Over the window 600 of 1,000 jiffies were idle: six tenths of the cores.
+    monkeypatch.setattr(blockruns.os, "cpu_count", lambda: 8)
+    readings = iter([(1000, 2000), (1600, 3000)])
+    assert blockruns.idle_cores(0.0, lambda: next(readings)) == pytest.approx(4.8)
+    # Counters that do not move, or cannot be read, give no idle core.
+    assert blockruns.idle_cores(0.0, lambda: (0, 0)) == 0.0
 
 
 def test_offset_deck_includes_header_and_netlist_after_its_title(tmp_path):
