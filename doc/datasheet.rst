@@ -28,11 +28,14 @@ request.
 
 The sense amplifier's trip point is held to 3 mV on the extracted column
 (-1.25 mV to -0.75 mV over typ, slow and fast), and its offset in place has
-a sigma of 10.3 mV to 16.6 mV at a read '0' and 13.9 mV to 25.2 mV at a
-read '1' over the corners, at least 7.4 times below the worst bitline
-differential of the same read at each corner over 0 C and 85 C (run C of
-Section 5, 48 samples a corner, ``doc/offset.rst``; a 200-sample campaign
-at fast and fs found no sample at half of that differential).
+a sigma of 10.5 mV to 17.7 mV at a read '0' and 14.9 mV to 28.0 mV at a
+read '1' over the corners, at least 6.9 times below the worst bitline
+differential of the same read at each corner over 0 C and 85 C (fast, read
+'0': 123.0 mV against 17.66 mV). These are the model bench's 52 samples a
+corner, which the offset rows read, in the ``.ci/run`` of commit 0695684,
+whose bitline figures are those of run C (Section 5, ``doc/offset.rst``,
+Section 4); a 200-sample campaign at fast and fs found no sample at half
+of that differential.
 
 The cell and its write follow Section 2 of *Asymmetric 6T SRAM with
 Two-phase Write and Split Bitline Differential Sensing for Low Voltage
@@ -251,7 +254,9 @@ Every figure comes from one run:
   open, and SIGNOFF PASS on ``signoff/column.toml``. The project's own rows
   of that run include the sense amplifier's offset in place
   (``offset_sigma0_CORNER`` and ``offset_sigma1_CORNER``, worst 16.6 mV
-  and 25.2 mV at fast against 20.5 mV and 34.4 mV), its trip point on the
+  and 25.2 mV at fast against 20.5 mV and 34.4 mV on 48 samples of the
+  offset bench; the rows now read the model bench's 52 samples, Section
+  1), its trip point on the
   extracted column (-1.25 mV at worst, limit 3 mV either way), the replica
   load (-1.17 % at fs), the model's tables (0 %) and the bitline spread
   over the model's (0.83 to 1.28, each corner at its own temperature).

@@ -83,7 +83,7 @@ case or run that covers it. Rows, benches and figures are those of
      - leakage bench at the fast corner (row standby_leakage).
 
 2. Findings on the design
-========================
+=========================
 
 A second reading of the plan found the cases below. Each held for the plan
 as written, and each is covered by a bench case of the design.
@@ -314,8 +314,9 @@ covers it.
        Section 3). Sigma 10.3 to 16.6 mV for read '0' and 13.9 to 25.2 mV
        for read '1' over the corners in the CI run of commit 1a726c7, at
        least 7.4 times below the worst differential of the same read.
-     - rows offset_sigma0_CORNER and offset_sigma1_CORNER, 48 samples at
-       every corner; the 200-sample campaign at fast and fs
+     - rows offset_sigma0_CORNER and offset_sigma1_CORNER, the model
+       bench's 52 samples at every corner; the 200-sample campaign at fast
+       and fs
        (make offset-campaign, doc/offset.rst, Section 5)
    * - G3
      - The strobe deck already carries a read's dip of VREF in t_ref, and

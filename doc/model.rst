@@ -212,16 +212,16 @@ a8f2009, extracted column, the same bitline bench as now), divided by the
 committed tables' spread of each read, give the ratios below, each the
 sigma of ``bitline.diff_a<address>_norm`` over the samples.
 
-=======  ==========  ==========  ==========  ==========
-Corner   Read '0'    Read '1'    Read '0'    Read '1'
-         top (3)     top (4)     bottom (11) bottom (12)
-=======  ==========  ==========  ==========  ==========
-typ      1.25        1.08        0.96        1.22
-slow     1.09        1.06        0.83        1.14
-fast     1.28        1.03        0.96        1.25
-sf       1.08        1.00        0.84        1.08
-fs       1.21        1.08        0.90        1.21
-=======  ==========  ==========  ==========  ==========
+=======  ==========  ==========  ===========  ===========
+Corner   Read '0'    Read '1'    Read '0'     Read '1'
+         top (3)     top (4)     bottom (11)  bottom (12)
+=======  ==========  ==========  ===========  ===========
+typ      1.25        1.08        0.96         1.22
+slow     1.09        1.06        0.83         1.14
+fast     1.28        1.03        0.96         1.25
+sf       1.08        1.00        0.84         1.08
+fs       1.21        1.08        0.90         1.21
+=======  ==========  ==========  ===========  ===========
 
 At typical the bench's sigma is 23.9 mV and 18.2 mV for read '0' in the top
 and bottom half against the model's 19.0 mV, and 12.9 mV and 14.5 mV for
@@ -386,5 +386,19 @@ in-place bench (``signoff sim signoff/nerve_split.toml model --corner typ``
 on commit ea6e860) and 1,286 CPU s after it on commit d85059e, of which the
 52 offset samples took about 1,000 s (19 s each) and the jitter run 73 s.
 The offset bench now costs about 12.5 s a sample (``doc/simcost.rst``,
-Section 5), so the 52 samples take about 650 s. The bench allows 60
-minutes.
+Section 5). The bench allows 60 minutes.
+
+After the read currents, which set the reference tap of the current
+mismatch run, the bench runs its other decks side by side, one ngspice
+thread each: a deck starts when none of the bench's decks runs or when a
+core stood idle over the last half second (``nerve_split/blockruns.py``,
+``run_decks``). In signoff's spec stage, with every core busy, that is
+about one deck at a time; alone, as under the fault reference_na_half
+after the spec stage, it takes the idle cores. ``signoff sim
+signoff/nerve_split.toml model --corner typ -j 1`` on commit 1eb37af took
+202 s of wall time and 1,312 CPU s on eight otherwise idle cores, with the
+same figures as the CI run of commit 0695684, where the bench ran its
+decks one after another (1,331 s at typ, 1,027 s of it the 52 offset
+samples). Its offset sigmas are the figures of the rows
+``offset_sigma0_CORNER`` and ``offset_sigma1_CORNER`` (``doc/offset.rst``,
+Section 4).

@@ -30,8 +30,17 @@ exceed BLB by that much to read as the higher input. A trip point outside
 the search range prints an error and no figure.
 
 A sample costs 12.5 CPU s at typical (19 transients, ngspice alone, timed
-with ``/usr/bin/time`` on the deck that ``signoff sim`` wrote). CI runs 48
-samples at each of the five corners, 240 runs or about 3,000 CPU s.
+with ``/usr/bin/time`` on the deck that ``signoff sim`` wrote). In CI the
+deck runs once a corner, inside the model bench: 52 samples with the kit's
+mismatch models and seeds 7 to 58 (``nerve_split/blockruns.py``), whose
+sigma at each common mode feeds the model and the rows
+``offset_sigma0_CORNER`` and ``offset_sigma1_CORNER`` alike (Section 4).
+One of those samples at typical took 23.7 CPU s alone (``ngspice -b`` on
+its deck from ``signoff sim signoff/nerve_split.toml model --corner typ``,
+with ``rusage all``): 15,924 Newton iterations, 8,958 of them in the 19
+operating points, where the direct attempt fails and dynamic gmin stepping
+takes over. ``signoff sim ... offset`` still runs the deck on its own,
+with signoff's samples.
 
 2. Systematic offset
 ====================
@@ -143,6 +152,14 @@ signoff/nerve_split.toml offset --corner CORNER --samples 48`` on commit
 b9e8913), with seven schematic sense amplifiers as the SAE load and a
 0.2 mV search, gave sigmas 0.5 mV to 1 mV lower (fast 15.5 mV and
 24.6 mV) and means of -2.4 mV to -2.9 mV.
+
+The rows now read the model bench's sigma over its 52 samples a corner
+(Section 1) instead of 48 samples of the offset bench. In the CI run of
+commit 0695684 the model bench printed, read '0' / read '1': typ 12.98 /
+20.04 mV, slow 10.50 / 14.89 mV, fast 17.66 / 28.02 mV, sf 11.03 /
+16.75 mV and fs 12.63 / 19.96 mV, each within its row; fast read '0' is
+the closest, 17.66 mV against 20.5 mV. The same run's offset bench gave
+sigmas 0.2 mV to 2.8 mV lower on its own 48 samples.
 
 Each read's offset is compared with the differential of the same read,
 because the offset depends on the common mode, which a read '0' pulls much

@@ -158,7 +158,7 @@ under ``/usr/bin/time`` (one thread, other runs sharing the machine):
 ==================================  ==========  =====================================
 Bench                               CPU s       Runs in CI
 ==================================  ==========  =====================================
-offset (one mismatch sample)        12.5        48 samples at five corners, 240 runs
+offset (one mismatch sample)        12.5        none; the model bench runs the deck
 sensetrip (``column.toml``)         17          one at typ, slow and fast
 replicaload                         under 1     one a corner, AC only
 ==================================  ==========  =====================================
@@ -168,8 +168,10 @@ parameter changed by ``alterparam`` and ``reset``: every reset parsed and
 expanded the netlist again (0.8 s of the 1.1 s a step). Altering the two
 bitline sources instead keeps the parsed circuit. With that, a search of
 nine steps inside +-128 mV to 0.5 mV, and the seven other sense amplifiers
-on SAE replaced by their gate load, a sample takes 12.5 s. CI's 240 runs add about 3,000 CPU s, a little over six minutes on
-eight cores.
+on SAE replaced by their gate load, a sample takes 12.5 s. CI ran it 240
+times (48 samples at five corners) until the offset rows came to read the
+model bench's 52 samples a corner of the same deck (Section 7); no row
+reads the offset bench now, so CI no longer runs it.
 
 6. Cost of a CI run
 ===================

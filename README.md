@@ -41,8 +41,11 @@ tester, and a March C- self-test controller. It runs from one supply of
 The table lists every row of the specification and the project's own rows.
 Every figure is from the run of `.ci/run` on a clean clone of commit
 419223a with an empty HOME (`signoff run` whole on both configurations;
-the later commits change documents, comments and the column widths of
-`nerve_split/simcost.py`'s printout): `signoff/nerve_split.toml` gave
+the later commits up to 0695684 change documents, comments, a message of
+`make pattern` and the column widths of `nerve_split/simcost.py`'s
+printout), except the two offset rows, which now read the model bench's
+sigma and give that bench's figures in the same kind of run of 0695684:
+`signoff/nerve_split.toml` gave
 SIGNOFF OPEN there with all 55 rows met, the three faults caught and only
 the nine cell goals and the rule script open, and `signoff/column.toml`
 gave SIGNOFF PASS. The column slice is drawn, so every bench that holds it
@@ -91,8 +94,8 @@ temperatures and samples of each row.
 | rowdec_wrong_lines (project) | at most 0 lines | 0 | every corner | schematic |
 | bitline_diff (project, column.toml) | at least 60 mV | 86.8 mV | slow, no mismatch | extracted column |
 | sense_trip_up and sense_trip_down (project, column.toml) | within 3 mV | -1.25 mV | typ, no mismatch | extracted column |
-| offset_sigma0_CORNER (project), 48 samples | a sixth of the corner's worst read '0' differential at its own temperature | 16.6 mV (limit 20.5) | fast | extracted column |
-| offset_sigma1_CORNER (project), 48 samples | a sixth of the corner's worst read '1' differential at its own temperature | 25.2 mV (limit 34.4) | fast | extracted column |
+| offset_sigma0_CORNER (project), 52 samples of the model bench | a sixth of the corner's worst read '0' differential at its own temperature | 17.66 mV (limit 20.5) | fast | extracted column, run of 0695684 |
+| offset_sigma1_CORNER (project), 52 samples of the model bench | a sixth of the corner's worst read '1' differential at its own temperature | 28.02 mV (limit 34.4) | fast | extracted column, run of 0695684 |
 | replica_load (project) | within 2 % | -1.17 % | fs | schematic replica, extracted column |
 | model_table (project) | at most 10 % | 0 % | every corner | model |
 | model_spread_* (project), 24 samples at each corner's own temperature | 0.55 to 1.5 | 0.83 to 1.28 | slow and fast | model against extracted column |
