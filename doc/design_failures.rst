@@ -307,3 +307,29 @@ in the pattern_0v90 row. The settings stay trap at reltol 1e-4 and trtol
 14. Damping the trapezoidal steps (xmu below 0.5) or a wire load on the
 clock pin would end the ringing, but each moves every figure, and xmu 0.4
 at trtol 20 misread four bits (note 14).
+
+19. CI past its time limit on the landing runner
+================================================
+
+The submission of commit 5362a21, which changed documents only, stopped at
+CI's 7,200 s limit on the landing runner. The same ``.ci/run`` on a clean
+clone of commit 0695684 took 7,660 s here: a spec stage of 6,326 s with
+every core busy (50,276 s of runs by ``nerve_split/simcost.py``, 14 % more
+than the same benches in the run of 419223a), then a faults stage of
+1,274 s, nearly all of it the model bench at typical on one core for the
+fault reference_na_half. Two costs had no reason to be there. The in-place
+offset ran twice in CI, 240 runs of the offset bench (4,996 s) and 52
+samples inside each of the five model runs, and the one fault that reruns
+the model bench waited for the spec stage and then ran the bench's decks
+one after another while seven cores stood idle.
+
+The offset rows now read the model bench's sigma over its 52 samples a
+corner, the same deck with the same limits (``doc/offset.rst``, Section 4),
+so CI no longer runs the offset bench. The model bench runs its decks side
+by side once its read currents are known, starting a deck only on an idle
+core: alone on eight cores it took 202 s at typical (``signoff sim``),
+with the same figures, where that run's faults stage, the same bench one
+deck after another, took 1,274 s (``doc/model.rst``, Section 10). ``make
+test`` runs beside the sign-off. The ``.ci/run`` of commit 49c21a2 on a
+clean clone then passed in 5,236 s, with a faults stage of 191 s
+(``doc/simcost.rst``, Section 7).

@@ -271,6 +271,13 @@ Device bypass                     no change in iterations (OSDI devices)        
 itl1 500, source or spice3 gmin   664 to 866 iterations against 363             dropped
 20 fF wire load on every input    1,277 time points against 1,212 on the        dropped
                                   bitline bench
+Offset measured once a corner     the offset rows read the model bench's 52     adopted, the same limits
+                                  samples; the offset bench's 240 runs
+                                  (4,996 s in the run of 0695684) leave CI
+Model decks side by side          the model bench at typ alone: 202 s of wall   adopted, figures the same
+                                  time on eight cores, against 1,274 s of the
+                                  faults stage in the run of 0695684
+Unit tests beside the sign-off    make test's 57 s share the cores              adopted
 ================================  ============================================  ==============================
 
 The run of Section 6 took 6,482 s of wall time and passed. Its runs add up
@@ -279,9 +286,30 @@ with two cores would need more than six hours for the same run, and CI
 there would stop at its limit. The budget of 45 minutes (2,700 s) is out
 of reach for now. The spec stage alone is
 44,143 s of runs over eight cores, 92 minutes, and the faults stage adds
-the model bench on one core. Two costs stand out. The in-place offset runs twice, 240
-samples in the offset bench and 52 a corner inside the model bench (782 s
-of its 1,033 s at typical), and the model bench is the one long run that
-must wait for the spec stage. The macro cycle is at 17.8 s. Neither is a
-setting: the first needs the model to take its offset from the offset
-bench's own figures, and the second fewer or cheaper device evaluations.
+the model bench on one core. Two costs stood out. The in-place offset ran
+twice, 240 samples in the offset bench and 52 a corner inside the model
+bench (782 s of its 1,033 s at typical), and the model bench was the one
+long run that waited for the spec stage.
+
+The ``.ci/run`` of commit 0695684 on a clean clone, the same benches as the
+run of Section 6, took 7,660 s here, on a machine that ran them 14 %
+slower (50,276 s of runs, a spec stage of 6,326 s and a faults stage of
+1,274 s), and the submission of the commit after it stopped at CI's
+7,200 s limit on the landing runner (``doc/design_failures.rst``, note
+19). The last three rows of the table end both costs. The ``.ci/run`` of
+commit 49c21a2 on a clean clone with an empty HOME then passed in 5,236 s
+of wall time (exit 0): ``signoff/nerve_split.toml`` SIGNOFF OPEN with all
+55 rows met, the spec stage 5,024 s, the faults stage 191 s with the three
+faults caught, and ``signoff/column.toml`` SIGNOFF PASS. Its runs add up to
+39,903 s by ``nerve_split/simcost.py`` (bitline 12,881 s, pattern 10,011 s,
+model 5,062 s, disturb 4,875 s, selftest 2,949 s, hold 1,492 s). The model
+bench's figure there is the span of its runs, no longer its CPU time,
+since its decks share whatever cores stand idle. The offset rows gave the
+model bench's sigmas (fast 17.66 and 28.02 mV against 20.5 and 34.4 mV).
+
+The 45-minute budget is still out of reach: the spec stage is about 40,000
+s of runs over eight cores, 83 minutes, and a machine with two cores would
+still need about five and a half hours. The macro cycle is at 17.8 s. What
+is left is not a setting: the four whole-macro benches and the bitline
+bench hold 72 % of the runs' time (the self-test, also a whole-macro run,
+7 % more), and they need fewer or cheaper device evaluations.

@@ -147,7 +147,9 @@ make test        # unit tests of the measurement code and generated files
 Both work on a fresh clone with an empty HOME. The first target that needs
 Python makes the virtual environment build/venv from `requirements.txt`
 and every target runs in it. On a clean clone with eight cores, `make test`
-took 49 s (the environment and 443 tests) and `make pattern` 19.6 minutes
+took 49 s (the environment and 443 tests; its 446 tests now took 80 s of
+pytest beside the sign-off in the `.ci/run` of commit 49c21a2, and 51 s
+alone in a working copy) and `make pattern` 19.6 minutes
 (the layout, then the pattern bench at typical at 1.2 V, 1.08 V and 0.9 V,
 three runs side by side, 48 CPU minutes). `make pattern` draws the layout
 first, because the macro benches simulate the column extracted from
@@ -207,6 +209,14 @@ stage took 5,541 s with every core busy (44,143 s of runs, the bitline
 bench 13,523 s, the pattern bench 9,119 s, the model bench 5,205 s), and
 the faults stage 888 s, nearly all of it the model bench at typical on one
 core for the reference-cell fault. A whole-macro cycle cost 17.8 s there.
+The same run of commit 0695684 took 7,660 s here on a slower day, and the
+submission after it stopped at CI's 7,200 s limit on the landing runner
+(`doc/design_failures.rst`, note 19). The in-place offset now runs once a
+corner, inside the model bench, whose sigma the offset rows read; the
+model bench runs its decks side by side on idle cores; and `make test`
+runs beside the sign-off. The `.ci/run` of commit 49c21a2 on a clean clone
+with an empty HOME then passed in 5,236 s (39,903 s of runs, a spec stage
+of 5,024 s and a faults stage of 191 s), with the same verdicts.
 The plan's 45-minute budget is out of reach after the recorded attempts of
 `doc/simcost.rst`, Section 7, and its 30-minute aim with it. The two
 configurations run side by side, each whole-macro bench allows at least
