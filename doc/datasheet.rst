@@ -32,10 +32,11 @@ a sigma of 10.5 mV to 17.7 mV at a read '0' and 14.9 mV to 28.0 mV at a
 read '1' over the corners, at least 6.9 times below the worst bitline
 differential of the same read at each corner over 0 C and 85 C (fast, read
 '0': 123.0 mV against 17.66 mV). These are the model bench's 52 samples a
-corner, which the offset rows read, in the ``.ci/run`` of commit 0695684,
-whose bitline figures are those of run C (Section 5, ``doc/offset.rst``,
-Section 4); a 200-sample campaign at fast and fs found no sample at half
-of that differential.
+corner, which the offset rows read, against the bitline differentials of
+the same run, the ``.ci/run`` of commit 0695684 (``doc/offset.rst``,
+Section 4; the ``.ci/run`` of commit 49c21a2 gave the same sigmas); a
+200-sample campaign at fast and fs found no sample at half of that
+differential.
 
 The cell and its write follow Section 2 of *Asymmetric 6T SRAM with
 Two-phase Write and Split Bitline Differential Sensing for Low Voltage
