@@ -500,11 +500,6 @@ def read_offsets(logs):
     return np.array([read_offset_log(log) for log in logs])
 
 
-def run_offsets(folder, header_text, netlist, count=OFFSET_SAMPLES, run=None, source=OFFSET_DECK):
-    """Trip points (V) of count mismatch samples, run side by side, as rows (read '0', read '1')."""
-    return read_offsets(run_decks(offset_jobs(folder, header_text, netlist, count, source), run))
-
-
 # ---------------------------------------------------------------- transistor bitline
 # The bitline bench's slice and stimulus, cut after its four reads.
 

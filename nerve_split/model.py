@@ -519,7 +519,8 @@ def bench():
 
     # Every other deck side by side, the longest first. Mismatch runs take
     # fixed seeds.
-    mismatch = blockruns.mismatch_header(header.read_text())
+    header_text = header.read_text()
+    mismatch = blockruns.mismatch_header(header_text)
     jitter = folder / "jitter"
     jitter.mkdir(exist_ok=True)
     (jitter / "header.spice").write_text(mismatch)
@@ -528,8 +529,8 @@ def bench():
     jobs += [(folder, "strobe", blockruns.strobe_deck(header, netlist, vdd, 2, codes=True)),
              (folder, "capacitance", blockruns.capacitance_deck(header, netlist, vdd)),
              (folder, "mismatch", blockruns.mismatch_deck(mismatch, netlist, vdd, nominal_vref))]
-    offset_jobs = blockruns.offset_jobs(folder, header.read_text(), netlist)
-    logs = blockruns.run_decks(jobs + offset_jobs)
+    samples = blockruns.offset_jobs(folder, header_text, netlist)
+    logs = blockruns.run_decks(jobs + samples)
 
     caps = blockruns.read_capacitance(folder)
     strobe, loaded = blockruns.read_strobes(folder, vdd, 2)

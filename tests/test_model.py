@@ -590,7 +590,8 @@ def test_offset_runs_take_one_seed_a_sample(tmp_path):
 
     deck = tmp_path / "offset.sp"
     deck.write_text("offset title\n.control\nprint offset0_mv offset1_mv\n.endc\n.end\n")
-    found = blockruns.run_offsets(tmp_path, header, "/cells.spice", count=3, run=run, source=deck)
+    jobs = blockruns.offset_jobs(tmp_path, header, "/cells.spice", count=3, source=deck)
+    found = blockruns.read_offsets(blockruns.run_decks(jobs, run, lambda: 8.0))
     assert found == pytest.approx(np.array([[-10e-3, 20e-3], [-11e-3, 22e-3], [-12e-3, 24e-3]]))
     seeds = sorted(int(text.split("seed=")[1].split()[0]) for text, _netlist, _title in seen)
     assert seeds == [blockruns.MISMATCH_SEED + index for index in range(3)]
